@@ -1,0 +1,34 @@
+.subckt brodem_slicer env vref envd ibp_sl pd pdb vdd vss
+
+* BIAS
+xdiode ibp_sl ibp_sl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 20 nA feed, unit of the tail
+xtail tail ibp_sl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 60 nA tail, three units
+xtailsw source pd tail vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pd cut, wide for a small drop
+
+* INPUT PAIR
+xinp left env source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um2, small drain load for speed
+xinn right vref source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xinp
+
+* HYSTERESIS LOAD
+* Small load devices keep the latch nodes light, because the off side collapses to ground and must be slewed back.
+xdl left left vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdr right right vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcl left right vss vss sky130_fd_pr__nfet_01v8 w=0.46 l=0.5 ad=0.13 as=0.13 pd=1.5 ps=1.5 $ 1.1 times the diode, about 20 mV of hysteresis
+xcr right left vss vss sky130_fd_pr__nfet_01v8 w=0.46 l=0.5 ad=0.13 as=0.13 pd=1.5 ps=1.5
+
+* OUTPUT STAGE
+* copies of both load currents meet at gain, so it trips where the latch flips
+xcopyr mirror right vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ copy of the right load
+xmirror mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmirrorout gain mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to xmirror
+xcopyl gain left vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ copy of the left load
+xgainoff gain pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds envd low in pd
+
+* OUTPUT INVERTERS
+xi1p mid gain vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, light load on gain
+xi1n mid gain vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long L limits crossover current
+xi2p envd mid vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ drives steer and pulse generator
+xi2n envd mid vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+cwenvd envd vss 15f $ wire estimate, envd to steer and pulse generator
+
+.ends brodem_slicer
