@@ -2,70 +2,110 @@
 
 * BIAS DIODES
 * Each feed diode is a composite pair with a common gate. The wide upper device
-* sets the drain of the long lower device about 0.1 V off the rail, so the same
-* gate biases every current source and its cascode with no extra branch.
-* long L for mirror matching
-xpref vpref ibp_ota vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* sets vpref near 0.1 V below vdd
-xprefc ibp_ota ibp_ota vpref vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* long L for mirror matching
-xnref vnref ibn_ota vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* sets vnref near 0.1 V above vss
-xnrefc ibn_ota ibn_ota vnref vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* holds the drain of the long lower device about 0.15 V off the rail, so one gate
+* biases every current source and its cascode with no extra branch.
+* Mirrors are built from repeated unit instances rather than nf or wider W,
+* because the kit scales its corner threshold shift with total W and a scaled
+* device then drifts from its unit by several percent at ss and ff.
+* pfet unit, long L for mirror matching
+xpref vpref ibp_ota vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 32x the unit's W/L for about 0.15 V across the unit
+xprefc ibp_ota ibp_ota vpref vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* nfet unit, long L for mirror matching
+xnref vnref ibn_ota vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* low Vt over the standard Vt unit lifts vnref to about 0.15 V at every corner
+xnrefc ibn_ota ibn_ota vnref vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * TAIL AND INPUT PAIR
-* 12x feed, 240 nA
-xtail cs ibp_ota tailsrc vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* on the supply side to avoid starving it when the inputs sit low
-xtailsw tailsrc pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* W/L 57 for weak inversion, area for offset
-xinp foldn inp cs cs sky130_fd_pr__pfet_01v8_lvt w=80 l=1.4 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
-* W/L 57 for weak inversion, area for offset
-xinn foldp inn cs cs sky130_fd_pr__pfet_01v8_lvt w=80 l=1.4 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+* 12 units, 240 nA
+xtail1 cs ibp_ota tailsrc vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtail2 cs ibp_ota tailsrc vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtail3 cs ibp_ota tailsrc vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtail4 cs ibp_ota tailsrc vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtail5 cs ibp_ota tailsrc vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtail6 cs ibp_ota tailsrc vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtail7 cs ibp_ota tailsrc vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtail8 cs ibp_ota tailsrc vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtail9 cs ibp_ota tailsrc vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtail10 cs ibp_ota tailsrc vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtail11 cs ibp_ota tailsrc vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtail12 cs ibp_ota tailsrc vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The power-down switch sits on the supply side because a drain-side switch
+* starves the tail whenever the inputs sit low.
+xtailsw tailsrc pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+* W/L 120 keeps Vsg low enough for the tail at ss_cold, 120 um2 for offset
+xinp foldn inp cs cs sky130_fd_pr__pfet_01v8_lvt w=120 l=1 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
+xinn foldp inn cs cs sky130_fd_pr__pfet_01v8_lvt w=120 l=1 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
 
-* FOLDING SOURCES
-* 9x feed, 180 nA, area for offset
-xsinkn sinkn ibn_ota vss vss sky130_fd_pr__nfet_01v8_lvt w=9 l=10 ad=2.61 as=2.61 pd=18.58 ps=18.58
-* 9x feed, 180 nA, area for offset
-xsinkp sinkp ibn_ota vss vss sky130_fd_pr__nfet_01v8_lvt w=9 l=10 ad=2.61 as=2.61 pd=18.58 ps=18.58
+* FOLDING SINKS
+* 9 units a side, 180 nA
+xsinkn1 sinkn ibn_ota vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsinkn2 sinkn ibn_ota vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsinkn3 sinkn ibn_ota vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsinkn4 sinkn ibn_ota vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsinkn5 sinkn ibn_ota vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsinkn6 sinkn ibn_ota vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsinkn7 sinkn ibn_ota vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsinkn8 sinkn ibn_ota vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsinkn9 sinkn ibn_ota vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsinkp1 sinkp ibn_ota vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsinkp2 sinkp ibn_ota vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsinkp3 sinkp ibn_ota vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsinkp4 sinkp ibn_ota vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsinkp5 sinkp ibn_ota vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsinkp6 sinkp ibn_ota vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsinkp7 sinkp ibn_ota vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsinkp8 sinkp ibn_ota vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsinkp9 sinkp ibn_ota vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsinknsw foldn pdb sinkn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsinkpsw foldp pdb sinkp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 3x reference cascode at 60 nA
-xcasn outn ibn_ota foldn vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
-* 3x reference cascode at 60 nA
-xcasp outp ibn_ota foldp vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
+* 3x the reference cascode at 60 nA
+xcasn outn ibn_ota foldn vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xcasp outp ibn_ota foldp vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16
 
 * OUTPUT SOURCES
-* A fixed 40 nA from the feed plus 20 nA from the common-mode loop keeps the
-* controlled devices small, so the loop's mirror pole stays far out.
-* 2x feed, 40 nA
-xtopn topn ibp_ota vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 2x feed, 40 nA
-xtopp topp ibp_ota vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 1:1 with the cmfb diode
-xtrimn topn cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 1:1 with the cmfb diode
-xtrimp topp cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* A fixed 20 nA from the feed plus 40 nA from the common-mode loop gives the
+* loop enough range for mirror errors while its devices stay small.
+* one unit, 20 nA
+xtopn topn ibp_ota vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtopp topp ibp_ota vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* two copies of the cmfb diode, 40 nA
+xtrimn1 topn cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtrimn2 topn cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtrimp1 topp cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtrimp2 topp cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtopnsw topsn pd topn vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtoppsw topsp pd topp vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 3x reference cascode at 60 nA
-xcastn outn ibp_ota topsn vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* 3x reference cascode at 60 nA
-xcastp outp ibp_ota topsp vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* 3x the reference cascode at 60 nA
+xcastn outn ibp_ota topsn vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=3 ad=9.28 as=9.28 pd=65.16 ps=65.16
+xcastp outp ibp_ota topsp vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=3 ad=9.28 as=9.28 pd=65.16 ps=65.16
 
 * COMMON-MODE FEEDBACK
-* 1x feed, 20 nA
-xcmtaila cmtaila ibn_ota vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 1x feed, 20 nA
-xcmtailb cmtailb ibn_ota vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Each output is compared with vref by two pairs whose widths are skewed 8:1 in
+* opposite directions. The two offsets of about 70 mV keep some gain at 150 mV of
+* swing, and the balance point stays at vref because the skews cancel.
+* two stacked units each, 10 nA
+xcmtaila1 cmmida ibn_ota vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcmtaila2 cmtaila ibn_ota cmmida vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcmtailb1 cmmidb ibn_ota vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcmtailb2 cmtailb ibn_ota cmmidb vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcmtailc1 cmmidc ibn_ota vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcmtailc2 cmtailc ibn_ota cmmidc vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcmtaild1 cmmidd ibn_ota vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcmtaild2 cmtaild ibn_ota cmmidd vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcmswa cmsa pdb cmtaila vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcmswb cmsb pdb cmtailb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* weak inversion for headroom at 0.35 V
-xsensep cmout outp cmsa vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrefa cmfb vref cmsa vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* weak inversion for headroom at 0.35 V
-xsensen cmout outn cmsb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrefb cmfb vref cmsb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcmswc cmsc pdb cmtailc vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcmswd cmsd pdb cmtaild vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 8:1 skew, wide and short for headroom with an output at 0.35 V
+xsensep1 cmout outp cmsa vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xrefa cmfb vref cmsa vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsensep2 cmout outp cmsb vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrefb cmfb vref cmsb vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xsensen1 cmout outn cmsc vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xrefc cmfb vref cmsc vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsensen2 cmout outn cmsd vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrefd cmfb vref cmsd vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
 * small gate area for a fast mirror
 xcmdiode cmfb cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * matches the drain voltage of the cmfb side
@@ -73,9 +113,9 @@ xcmload cmout cmout vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 
 
 * DUMP SWITCHES
 * small for low charge injection
-xdumpn1 inp dump outn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xdumpp1 inp dump_b outn vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xdumpn2 inn dump outp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xdumpp2 inn dump_b outp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdumpn1 inp dump outn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdumpp1 inp dump_b outn vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdumpn2 inn dump outp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdumpp2 inn dump_b outp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends brodem_ota

@@ -1,0 +1,120 @@
+"""Writes the plain decks function.sp and startup.sp from the shared fixture and stimulus.
+
+The envelope's times are written as expressions of the period, so one deck serves both ranges.
+"""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from brodem import deck, stimulus  # noqa: E402
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+PATTERN = "1010110011100010"
+STARTUP_FIRST = "10110010"
+STARTUP_SECOND = "01001101"
+PERIOD = "{16u-12u*range}"
+PROBE_TEXT = " ".join(deck.PROBES.values())
+
+
+def time_expression(offset, periods):
+    """offset seconds plus a number of periods, as a brace expression."""
+    return f"{{{offset:.9g}+{periods:.6g}*(16u-12u*range)}}"
+
+
+def envelope(edges):
+    """PWL of an envelope that idles high, from a list of (offset s, periods, level) changes.
+
+    Each change is a 1 us ramp centred on its time, so the 50% crossings fall exactly there.
+    """
+    edge = stimulus.EDGE
+    level = stimulus.HIGH
+    points = [("0", level)]
+    for offset, periods, next_level in edges:
+        points.append((time_expression(offset - edge / 2, periods), level))
+        points.append((time_expression(offset + edge / 2, periods), next_level))
+        level = next_level
+    return " ".join(f"{time} {value}" for time, value in points)
+
+
+def symbol_edges(offset, first_period, duties):
+    """Falling edge at offset + first_period periods, then one symbol per duty, each ending with a fall."""
+    edges = [(offset, first_period, stimulus.LOW)]
+    for index, duty in enumerate(duties):
+        begin = first_period + index
+        edges.append((offset, begin + 1 - duty, stimulus.HIGH))
+        edges.append((offset, begin + 1, stimulus.LOW))
+    return edges
+
+
+def duties_of(bits):
+    return [0.6 if bit == "1" else (0.4 if bit == "0" else 0.5) for bit in bits]
+
+
+def control(stop):
+    return f""".control
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+tran 20n {stop} 0 50n
+wrdata wave.txt {PROBE_TEXT}
+.endc
+.end
+"""
+
+
+def function_deck():
+    # envelope idles high, falls at 4 us, two 50% carrier symbols, the pattern, closing edge
+    edges = symbol_edges(4e-6, 0, duties_of("cc" + PATTERN))
+    text = f"""* brodem function: pattern at code 8
+.include cells/brodem.spice
+{deck.fixture()}
+* STIMULUS
+venv envs 0 pwl({envelope(edges)})
+vrange ranges 0 {{range*vdd}}
+vpd pds 0 0
+vtrim3 trims3 0 {{vdd}}
+vtrim2 trims2 0 0
+vtrim1 trims1 0 0
+vtrim0 trims0 0 0
+{control(time_expression(4e-6 + 1.5e-6, 18))}"""
+    return text
+
+
+def startup_deck():
+    # supply ramps over 10 us with pd low, first falling edge at 12 us, eight symbols, pd for
+    # three periods, released 0.5 us before a falling edge, eight more symbols
+    # the envelope keeps running at 50% while pd is high
+    edges = symbol_edges(12e-6, 0, duties_of(STARTUP_FIRST + "ccc" + STARTUP_SECOND))
+    periods_to_release = len(STARTUP_FIRST) + 3
+    pd_on = time_expression(12e-6 + 0.2e-6, len(STARTUP_FIRST))
+    pd_off = time_expression(12e-6 - 0.5e-6, periods_to_release)
+    pd_off_end = time_expression(12e-6 - 0.5e-6 + 10e-9, periods_to_release)
+    pd_on_end = time_expression(12e-6 + 0.2e-6 + 10e-9, len(STARTUP_FIRST))
+    supply = "vdd vdd 0 pwl(0 0 10u {vdd})"
+    text = f"""* brodem startup: supply ramp, then power-down release
+.include cells/brodem.spice
+{deck.fixture(supply=supply)}
+* STIMULUS
+venv envs 0 pwl({envelope(edges)})
+vrange ranges 0 pwl(0 0 10u {{range*vdd}})
+vpd pds 0 pwl(0 0 {pd_on} 0 {pd_on_end} {{vdd}} {pd_off} {{vdd}} {pd_off_end} 0)
+vtrim3 trims3 0 pwl(0 0 10u {{vdd}})
+vtrim2 trims2 0 0
+vtrim1 trims1 0 0
+vtrim0 trims0 0 0
+{control(time_expression(12e-6 + 1.5e-6, len(STARTUP_FIRST) + 3 + len(STARTUP_SECOND)))}"""
+    return text
+
+
+def main():
+    notice = "* Written by benches/make_decks.py; edit the generator, not this file.\n"
+    for name, text in (("function.sp", function_deck()), ("startup.sp", startup_deck())):
+        title, rest = text.split("\n", 1)
+        with open(os.path.join(HERE, name), "w") as handle:
+            handle.write(title + "\n" + notice + rest)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,42 @@
+"""Pattern 1010110011100010 at the trimmed code: errors, valid delay and supply power."""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from brodem import bench, decode, deck, stimulus, trim  # noqa: E402
+from brodem.wave import WaveformError  # noqa: E402
+
+PATTERN = "1010110011100010"
+
+
+def pattern_symbols(period):
+    """Two symbols of carrier, then the pattern; the last symbol ends with the closing falling edge."""
+    symbols = [stimulus.Symbol(period, 0.5), stimulus.Symbol(period, 0.5)]
+    symbols += [stimulus.Symbol(period, 0.6 if bit == "1" else 0.4) for bit in PATTERN]
+    expected = [None, None, None] + [int(bit) for bit in PATTERN]
+    return symbols, expected
+
+
+def main():
+    context = bench.Context()
+    period = trim.period_of(context.range_)
+    result = trim.run_trim(context.header, context.netlist, context.range_, os.path.join(context.folder, "trim"))
+    print(f"code = {result.code}")
+
+    symbols, expected = pattern_symbols(period)
+    waves, falls = bench.sequence_run(context, "pattern", symbols, [(0.0, result.code)])
+    found = bench.decisions(waves, falls, context.vdd)
+    print(f"errors = {decode.count_errors(found, expected)}")
+    print(f"valid_delay_us = {decode.worst_valid_delay(found, expected) * 1e6:.4f}")
+    print(f"power_uw = {decode.average_power(waves, context.vdd, falls[2], falls[-1]) * 1e6:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (WaveformError, deck.SimulationError, OSError, ValueError) as error:
+        print(f"pattern: {error}", file=sys.stderr)
+        sys.exit(1)

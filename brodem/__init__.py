@@ -1,0 +1,1 @@
+"""Measurement, stimulus and trim code of the brodem demodulator."""

@@ -1,0 +1,196 @@
+"""Trim procedure: one short transient at 1.2 V and 27 C, then the code whose predicted threshold is nearest 50%.
+
+From the transient we take the differential ramp slopes of every code, the effective dead time
+t_eff from the held value of a 50% symbol at code 8, and the comparator offset from the decisions
+of a sweep of symbols around 50%. For code c, with slopes S_up(c) > 0 and S_down(c) < 0 of
+outp - outn, a symbol of period T and high time t_h is held at
+
+    V_h = S_up t_h + S_down (T - t_h - t_eff)
+
+and is decided a one where V_h exceeds the offset V_os, so its threshold in duty is
+
+    theta(c) = (V_os - S_down(c) (T - t_eff)) / (T (S_up(c) - S_down(c)))
+"""
+
+import argparse
+import os
+import sys
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from . import deck, decode, stimulus
+from .wave import WaveformError, crossings, slope
+
+TRIM_VDD = 1.2
+TRIM_TEMP = 27
+CENTRE_CODE = 8
+SWEEP = [round(0.46 + 0.005 * step, 4) for step in range(17)]  # duties of the offset sweep
+START = 4e-6
+
+# slope windows, after the falling and rising 50% crossings of env
+DOWN_START = 1.0e-6
+UP_START = 0.5e-6
+STROBE_WINDOW = 1.5e-6
+
+
+def period_of(range_):
+    if range_ not in (0, 1):
+        raise ValueError(f"range must be 0 or 1, not {range_!r}")
+    return 16e-6 if range_ == 0 else 4e-6
+
+
+@dataclass
+class Plan:
+    """Stimulus of the trim transient and where each measurement is taken."""
+
+    range_: int
+    period: float
+    symbols: list
+    points: list
+    falls: list
+    schedule: list  # (time, code) for the trim pins
+    sweep: list = field(default_factory=list)  # duties of the offset symbols
+
+    @property
+    def stop(self):
+        return self.falls[-1] + STROBE_WINDOW
+
+
+def make_plan(range_):
+    """Sixteen 50% symbols, one per code, then the offset sweep at code 8."""
+    period = period_of(range_)
+    symbols = [stimulus.Symbol(period, 0.5) for _ in range(16)]
+    symbols += [stimulus.Symbol(period, duty) for duty in SWEEP]
+    points, falls = stimulus.envelope_points(symbols, start=START)
+
+    # a code changes 100 ns after the falling edge that opens its symbol, before the dump
+    schedule = [(0.0, 0)]
+    for code in range(1, 16):
+        schedule.append((falls[code] + 100e-9, code))
+    schedule.append((falls[16] + 100e-9, CENTRE_CODE))
+    return Plan(range_, period, symbols, points, falls, schedule, list(SWEEP))
+
+
+@dataclass
+class TrimResult:
+    code: int
+    predicted_pct: list  # threshold of every code, % duty
+    slope_up: list  # V/s of outp - outn
+    slope_down: list
+    dead_time: float  # t_eff, s
+    offset: float  # V_os, V
+
+    def report(self):
+        lines = [f"code = {self.code}", f"predicted_pct = {self.predicted_pct[self.code]:.4f}",
+                 f"dead_time_ns = {self.dead_time * 1e9:.2f}", f"offset_mv = {self.offset * 1e3:.3f}"]
+        for code, value in enumerate(self.predicted_pct):
+            lines.append(f"code{code}_pct = {value:.4f}")
+        return "\n".join(lines)
+
+
+def predict(slope_up, slope_down, dead_time, offset, period):
+    """Threshold in duty (fraction) for each code."""
+    up = np.asarray(slope_up, dtype=float)
+    down = np.asarray(slope_down, dtype=float)
+    if np.any(up <= 0) or np.any(down >= 0):
+        raise WaveformError("a ramp runs the wrong way: up slopes must be positive and down slopes negative")
+    return (offset - down * (period - dead_time)) / (period * (up - down))
+
+
+def edges(waves, plan):
+    """The envelope's 50% crossings, checked against the plan."""
+    level = (stimulus.LOW + stimulus.HIGH) / 2
+    falls = crossings(waves["time"], waves["env"], level, "fall")
+    rises = crossings(waves["time"], waves["env"], level, "rise")
+    if len(falls) != len(plan.falls) or len(rises) != len(plan.symbols):
+        raise WaveformError(f"the envelope has {len(falls)} falling and {len(rises)} rising edges, "
+                            f"the plan {len(plan.falls)} and {len(plan.symbols)}")
+    if np.max(np.abs(falls - np.array(plan.falls))) > 0.2 * plan.period:
+        raise WaveformError("the envelope's falling edges are not where the plan put them")
+    return falls, rises
+
+
+def analyse(waves, plan, vdd=TRIM_VDD):
+    """Slopes, dead time, offset and the chosen code from the trim transient's waveforms."""
+    for name in ("env", "outp", "outn", "sample", "holdp", "holdn", "data", "valid"):
+        if name not in waves:
+            raise WaveformError(f"the waveforms lack {name}")
+    falls, rises = edges(waves, plan)
+    if waves["time"][-1] < falls[-1] + STROBE_WINDOW * 0.9:
+        raise WaveformError("the record ends before the last strobe")
+    time = waves["time"]
+    diff = waves["outp"] - waves["outn"]
+
+    slope_up, slope_down = [], []
+    for code in range(16):
+        slope_down.append(slope(time, diff, falls[code] + DOWN_START, rises[code]))
+        slope_up.append(slope(time, diff, rises[code] + UP_START, falls[code + 1]))
+
+    held, bits = [], []
+    decisions = decode.strobes(waves, falls[17:], vdd, STROBE_WINDOW)
+    for index, (fall, instant, bit) in enumerate(decisions):
+        if instant is None:
+            raise WaveformError(f"no decision after the sweep symbol ending at {fall:.4g} s")
+        held.append(decode.held_difference(waves, vdd, fall, STROBE_WINDOW))
+        bits.append(bit)
+
+    # dead time from the 50% symbol of the sweep, referred to the measured crossings
+    middle = plan.sweep.index(0.5)
+    symbol = 16 + middle
+    high = falls[symbol + 1] - rises[symbol]
+    period = falls[symbol + 1] - falls[symbol]
+    up, down = slope_up[CENTRE_CODE], slope_down[CENTRE_CODE]
+    dead_time = period - high - (held[middle] - up * high) / down
+
+    offset, _ = decode.threshold_from_trials(list(zip(held, bits)))
+    theta = predict(slope_up, slope_down, dead_time, offset, plan.period)
+    code = int(np.argmin(np.abs(theta - 0.5)))
+    return TrimResult(code, [float(value) * 100 for value in theta], slope_up, slope_down, dead_time, offset)
+
+
+def transient_body(plan, vdd=TRIM_VDD):
+    lines = [f"venv envs 0 pwl({stimulus.pwl_text(plan.points)})",
+             f"vrange ranges 0 {plan.range_ * vdd}",
+             "vpd pds 0 0"]
+    lines += [deck.code_pwl(f"trim{bit}", plan.schedule, vdd) for bit in range(4)]
+    return "\n".join(lines)
+
+
+def run_trim(header_text, netlist_path, range_, folder):
+    """Simulate the trim transient at 1.2 V and 27 C on this corner and sample, and analyse it."""
+    plan = make_plan(range_)
+    header = deck.header_at(header_text, vdd=TRIM_VDD, temp=TRIM_TEMP)
+    text = deck.transient_deck("* brodem trim transient", header, netlist_path, transient_body(plan), plan.stop)
+    deck.run(text, folder, "trim")
+    waves = deck.read_probes(os.path.join(folder, "wave.txt"))
+    return analyse(waves, plan)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Pick the brodem trim code from one transient.")
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--range", type=int, default=int(os.environ.get("SIGNOFF_RANGE", "0")))
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--waves", help="analyse this wrdata file instead of simulating")
+    args = parser.parse_args(argv)
+    try:
+        if args.waves:
+            plan = make_plan(args.range)
+            result = analyse(deck.read_probes(args.waves), plan)
+        else:
+            if not args.header or not args.netlist:
+                raise WaveformError("no header or netlist given")
+            with open(args.header) as handle:
+                header_text = handle.read()
+            result = run_trim(header_text, args.netlist, args.range, os.path.join(args.folder, "trim"))
+    except (WaveformError, deck.SimulationError, OSError, ValueError) as error:
+        print(f"trim: {error}", file=sys.stderr)
+        return 1
+    print(result.report())
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
