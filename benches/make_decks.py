@@ -53,11 +53,12 @@ def duties_of(bits):
 
 
 def control(stop):
-    return f""".control
+    return f""".tran 20n {stop} 0 50n
+.control
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-tran 20n {stop} 0 50n
+run
 wrdata wave.txt {PROBE_TEXT}
 .endc
 .end
