@@ -40,7 +40,7 @@ vtrim3 trims3 0 {vdd}
 vtrim2 trims2 0 0
 vtrim1 trims1 0 0
 vtrim0 trims0 0 0
-.tran 20n {5.5e-06+18*(16u-12u*range)} 0 50n
+.tran 10n {5.5e-06+18*(16u-12u*range)} 0 10n
 .control
 set wr_singlescale
 set wr_vecnames

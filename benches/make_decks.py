@@ -53,7 +53,7 @@ def duties_of(bits):
 
 
 def control(stop):
-    return f""".tran 20n {stop} 0 50n
+    return f""".tran 10n {stop} 0 10n
 .control
 set wr_singlescale
 set wr_vecnames

@@ -98,7 +98,7 @@ def header_at(header_text, vdd=None, temp=None):
     return text
 
 
-def transient_deck(title, header_text, netlist_path, body, stop, step="20n", maxstep="50n", wrfile="wave.txt", probes=PROBES):
+def transient_deck(title, header_text, netlist_path, body, stop, step="10n", maxstep="10n", wrfile="wave.txt", probes=PROBES):
     """A complete deck: header, leaf cells, top level, fixture and stimulus, transient, wrdata."""
     vectors = " ".join(probes.values())
     return f"""{title}

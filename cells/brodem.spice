@@ -10,7 +10,7 @@ xslicer env vref envd ibp_sl pd pdb vdd vss brodem_slicer
 xsteer envd ibp_ramp ibn_ramp sump sumn pd pdb vdd vss brodem_steer
 xtrim trim0 trim1 trim2 trim3 ibp_trim ibn_trim sump sumn pd pdb vdd vss brodem_trimdac
 xota sump sumn outp outn vref dump dump_b pd pdb ibp_ota ibn_ota vdd vss brodem_ota
-xcap sump sumn outp outn brodem_intcap
+xcap sump sumn outp outn vss brodem_intcap
 
 * TIMING AND DECISION
 xpulse envd pd pdb ibp_pg ibn_pg sample sample_b dump dump_b capture capture_b valid vdd vss brodem_pulsegen

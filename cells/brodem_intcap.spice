@@ -1,4 +1,4 @@
-.subckt brodem_intcap sump sumn outp outn
+.subckt brodem_intcap sump sumn outp outn vss
 
 * SUMP TO OUTN
 * 8 units of 250 fF a side, top plate on the summing node, drawn later as a 4 x 4 common centroid
