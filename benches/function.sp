@@ -46,6 +46,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 run
-wrdata wave.txt v(env) v(xdut.outp) v(xdut.outn) v(xdut.sample) v(xdut.xdecide.holdp) v(xdut.xdecide.holdn) v(data) v(valid) i(vmeas)
+wrdata wave.txt v(env) v(xdut.outp) v(xdut.outn) v(xdut.sample) v(xdut.xdecide.holdp) v(xdut.xdecide.holdn) v(xdut.dump) v(xdut.capture) v(xdut.xdecide.cmpp) v(xdut.xdecide.cmpn) v(data) v(valid) i(vmeas)
 .endc
 .end

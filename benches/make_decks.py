@@ -12,8 +12,20 @@ from brodem import deck, stimulus  # noqa: E402
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 PATTERN = "1010110011100010"
-STARTUP_FIRST = "10110010"
-STARTUP_SECOND = "01001101"
+RAMP = 10e-6  # supply ramp
+FIRST_FALL = 30e-6  # 20 us of carrier after the ramp
+
+# start-up sequence: (bit, judged); the strobe after each symbol is skipped where judged is False
+STARTUP = ([(bit, True) for bit in "10110010"]
+           + [("c", False), ("c", False)]  # pd asserted, strobes cancelled
+           + [("0", False)]  # pd released 0.5 us before this symbol's falling edge
+           + [(bit, True) for bit in "1001101"]
+           + [("c", False)]  # pd asserted again
+           + [("1", False)]  # pd released while env is low
+           + [(bit, True) for bit in "011010"])
+PD_ON = (8, 18)  # pd rises 1.5 us after these falling edges
+PD_RELEASE_HIGH = 11  # released 0.5 us before this falling edge
+PD_RELEASE_LOW = 19  # released 0.2 periods after this falling edge, in the symbol's low part
 PERIOD = "{16u-12u*range}"
 PROBE_TEXT = " ".join(deck.PROBES.values())
 
@@ -84,28 +96,26 @@ vtrim0 trims0 0 0
 
 
 def startup_deck():
-    # supply ramps over 10 us with pd low, first falling edge at 12 us, eight symbols, pd for
-    # three periods, released 0.5 us before a falling edge, eight more symbols
-    # the envelope keeps running at 50% while pd is high
-    edges = symbol_edges(12e-6, 0, duties_of(STARTUP_FIRST + "ccc" + STARTUP_SECOND))
-    periods_to_release = len(STARTUP_FIRST) + 3
-    pd_on = time_expression(12e-6 + 0.2e-6, len(STARTUP_FIRST))
-    pd_off = time_expression(12e-6 - 0.5e-6, periods_to_release)
-    pd_off_end = time_expression(12e-6 - 0.5e-6 + 10e-9, periods_to_release)
-    pd_on_end = time_expression(12e-6 + 0.2e-6 + 10e-9, len(STARTUP_FIRST))
-    supply = "vdd vdd 0 pwl(0 0 10u {vdd})"
-    text = f"""* brodem startup: supply ramp, then power-down release
+    # supply ramps over 10 us with env high, 20 us of carrier, then the start-up sequence
+    edges = symbol_edges(FIRST_FALL, 0, duties_of("".join(bit for bit, _ in STARTUP)))
+    points = ["0 0"]
+    for fall in PD_ON:
+        points += [f"{time_expression(FIRST_FALL + 1.5e-6, fall)} 0", f"{time_expression(FIRST_FALL + 1.51e-6, fall)} {{vdd}}"]
+        release = (FIRST_FALL - 0.5e-6, PD_RELEASE_HIGH) if fall == PD_ON[0] else (FIRST_FALL, PD_RELEASE_LOW + 0.2)
+        points += [f"{time_expression(release[0], release[1])} {{vdd}}", f"{time_expression(release[0] + 10e-9, release[1])} 0"]
+    supply = f"vdd vdd 0 pwl(0 0 {RAMP:g} {{vdd}})"
+    text = f"""* brodem startup: supply ramp, carrier, power-down released with env high and with env low
 .include cells/brodem.spice
 {deck.fixture(supply=supply)}
 * STIMULUS
 venv envs 0 pwl({envelope(edges)})
-vrange ranges 0 pwl(0 0 10u {{range*vdd}})
-vpd pds 0 pwl(0 0 {pd_on} 0 {pd_on_end} {{vdd}} {pd_off} {{vdd}} {pd_off_end} 0)
-vtrim3 trims3 0 pwl(0 0 10u {{vdd}})
+vrange ranges 0 pwl(0 0 {RAMP:g} {{range*vdd}})
+vpd pds 0 pwl({" ".join(points)})
+vtrim3 trims3 0 pwl(0 0 {RAMP:g} {{vdd}})
 vtrim2 trims2 0 0
 vtrim1 trims1 0 0
 vtrim0 trims0 0 0
-{control(time_expression(12e-6 + 1.5e-6, len(STARTUP_FIRST) + 3 + len(STARTUP_SECOND)))}"""
+{control(time_expression(FIRST_FALL + 1.5e-6, len(STARTUP)))}"""
     return text
 
 

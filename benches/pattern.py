@@ -1,4 +1,4 @@
-"""Pattern 1010110011100010 at the trimmed code: errors, valid delay and supply power."""
+"""Pattern 1010110011100010 at the trimmed code, from a supply ramp: errors, valid delay and supply power."""
 
 import os
 import sys
@@ -9,6 +9,8 @@ from brodem import bench, decode, deck, stimulus, trim  # noqa: E402
 from brodem.wave import WaveformError  # noqa: E402
 
 PATTERN = "1010110011100010"
+RAMP = 10e-6
+CARRIER = 20e-6
 
 
 def pattern_symbols(period):
@@ -26,11 +28,22 @@ def main():
     print(f"code = {result.code}")
 
     symbols, expected = pattern_symbols(period)
-    waves, falls = bench.sequence_run(context, "pattern", symbols, [(0.0, result.code)])
+    waves, falls = bench.sequence_run(context, "pattern", symbols, [(0.0, result.code)], start=RAMP + CARRIER,
+                                      ramp=RAMP)
     found = bench.decisions(waves, falls, context.vdd)
-    print(f"errors = {decode.count_errors(found, expected)}")
+    decisions = decode.count_errors(found, expected)
+    edges = decode.data_edge_errors(waves, context.vdd, start=falls[0])
+    extra = decode.extra_strobes(waves, falls, context.vdd, bench.STROBE_WINDOW)
+    carrier = decode.average_power(waves, context.vdd, RAMP, RAMP + CARRIER)
+    running = decode.average_power(waves, context.vdd, falls[2], falls[-1])
+    print(f"decision_errors = {decisions}")
+    print(f"data_edge_errors = {edges}")
+    print(f"extra_strobes = {extra}")
+    print(f"errors = {decisions + edges + extra}")
     print(f"valid_delay_us = {decode.worst_valid_delay(found, expected) * 1e6:.4f}")
-    print(f"power_uw = {decode.average_power(waves, context.vdd, falls[2], falls[-1]) * 1e6:.4f}")
+    print(f"carrier_power_uw = {carrier * 1e6:.4f}")
+    print(f"pattern_power_uw = {running * 1e6:.4f}")
+    print(f"power_uw = {max(carrier, running) * 1e6:.4f}")
     return 0
 
 

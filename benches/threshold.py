@@ -5,62 +5,54 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from brodem import bench, decode, deck, stimulus, trim  # noqa: E402
+from brodem import bench, deck, search, stimulus, trim  # noqa: E402
 from brodem.wave import WaveformError  # noqa: E402
 
-# trial duties around the predicted threshold, and the widening when a bracket stays open
-OFFSETS = [-0.03, -0.015, -0.0075, -0.0025, 0.0025, 0.0075, 0.015, 0.03]
-WIDEN = [-0.08, -0.055, 0.055, 0.08]
-CONDITIONS = (0.4, 0.6)
+HISTORIES = (0.4, 0.6)
 
 
-def trial_block(period, duties):
-    """Each duty is tried once after a 40% symbol and once after a 60% symbol."""
-    symbols, kinds = [], []
-    for duty in duties:
-        for condition in CONDITIONS:
-            symbols += [stimulus.Symbol(period, condition), stimulus.Symbol(period, duty)]
-            kinds += [None, (condition, duty)]
-    return symbols, kinds
-
-
-def run_trials(context, name, period, plan):
-    """plan maps code to trial duties; one transient tries them all. Returns {code: {condition: trials}}."""
-    symbols, kinds, schedule = [], [], [(0.0, 0)]
-    for code, duties in plan.items():
-        # one 50% symbol after each code change lets the trim current settle
-        start = len(symbols)
+def round_symbols(period, asked):
+    """Symbols of one round: per code a 50% symbol to settle its trim current, then every
+    trial after a 40% and after a 60% symbol. Returns symbols, what each decides, and the
+    trim schedule as indices of the symbols that open a code."""
+    symbols, kinds, switches = [], [], []
+    codes = sorted({code for code, _ in asked})
+    for code in codes:
+        switches.append((len(symbols), code))
         symbols.append(stimulus.Symbol(period, 0.5))
-        kinds.append(("switch", code))
-        block, block_kinds = trial_block(period, duties)
-        symbols += block
-        kinds += [None if kind is None else (code,) + kind for kind in block_kinds]
-    codes = list(plan)
-    _, falls = stimulus.envelope_points(symbols, start=4e-6)
-    schedule = [(0.0, codes[0])]
-    index = 0
-    for position, kind in enumerate(kinds):
-        if kind is not None and kind[0] == "switch":
-            if index > 0:
-                schedule.append((falls[position] + 100e-9, kind[1]))
-            index += 1
-    waves, falls = bench.sequence_run(context, name, symbols, schedule)
-    found = bench.decisions(waves, falls[1:], context.vdd)
-    results = {code: {condition: [] for condition in CONDITIONS} for code in plan}
-    for kind, (fall, instant, bit) in zip(kinds, found):
-        if kind is None or kind[0] == "switch":
-            continue
-        code, condition, duty = kind
-        if instant is None:
-            raise WaveformError(f"no decision for a {duty:.4f} trial at code {code}")
-        results[code][condition].append((duty, bit))
-    return results
+        kinds.append(None)
+        for history in HISTORIES:
+            for duty in asked.get((code, history), []):
+                symbols += [stimulus.Symbol(period, history), stimulus.Symbol(period, duty)]
+                kinds += [None, (code, history, duty)]
+    return symbols, kinds, switches
 
 
-def worst_threshold(trials_by_condition):
-    """Threshold of each history; the one farthest from 50% stands for the code."""
-    values = [decode.threshold_from_trials(trials)[0] for trials in trials_by_condition.values()]
-    return max(values, key=lambda value: abs(value - 0.5)), values
+class Rounds:
+    """Runs each round of the search as one transient of the whole macro."""
+
+    def __init__(self, context, period):
+        self.context = context
+        self.period = period
+        self.count = 0
+
+    def __call__(self, asked):
+        self.count += 1
+        symbols, kinds, switches = round_symbols(self.period, asked)
+        _, falls = stimulus.envelope_points(symbols, start=bench.START)
+        # a code changes 100 ns after the falling edge that opens its settling symbol
+        schedule = [(0.0, switches[0][1])] + [(falls[index] + 100e-9, code) for index, code in switches[1:]]
+        waves, falls = bench.sequence_run(self.context, f"round{self.count}", symbols, schedule)
+        found = bench.decisions(waves, falls[1:], self.context.vdd)
+        answers = {key: [] for key in asked}
+        for kind, (fall, instant, bit) in zip(kinds, found):
+            if kind is None:
+                continue
+            code, history, duty = kind
+            if instant is None:
+                raise WaveformError(f"no decision for the {duty:.4f} trial at code {code} ending at {fall:.4g} s")
+            answers[(code, history)].append((duty, bit))
+        return answers
 
 
 def main():
@@ -69,28 +61,19 @@ def main():
     result = trim.run_trim(context.header, context.netlist, context.range_, os.path.join(context.folder, "trim"))
     print(result.report())
 
-    codes = [result.code, trim.CENTRE_CODE] if result.code != trim.CENTRE_CODE else [trim.CENTRE_CODE]
-    centre = {code: result.predicted_pct[code] / 100 for code in codes}
-    plan = {code: [round(centre[code] + offset, 5) for offset in OFFSETS] for code in codes}
-    trials = run_trials(context, "trials", period, plan)
-
-    open_codes = []
-    for code in codes:
-        try:
-            worst_threshold(trials[code])
-        except WaveformError:
-            open_codes.append(code)
-    if open_codes:
-        wider = {code: [round(centre[code] + offset, 5) for offset in WIDEN] for code in open_codes}
-        extra = run_trials(context, "wider", period, wider)
-        for code in open_codes:
-            for condition in CONDITIONS:
-                trials[code][condition] += extra[code][condition]
+    codes = sorted({result.code, trim.CENTRE_CODE})
+    starts = {(code, history): result.predicted_pct[code] / 100 for code in codes for history in HISTORIES}
+    rounds = Rounds(context, period)
+    brackets = search.search(rounds, starts)
+    print(f"search_rounds = {rounds.count}")
 
     for code in codes:
-        worst, values = worst_threshold(trials[code])
-        for condition, value in zip(CONDITIONS, values):
-            print(f"code{code}_after{int(condition * 100)}_pct = {value * 100:.3f}")
+        values = []
+        for history in HISTORIES:
+            value = brackets[(code, history)].value
+            values.append(value)
+            print(f"code{code}_after{int(history * 100)}_pct = {value * 100:.3f}")
+        worst = max(values, key=lambda value: abs(value - 0.5))
         if code == result.code:
             print(f"trimmed_pct = {worst * 100:.3f}")
         if code == trim.CENTRE_CODE:
@@ -101,6 +84,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (WaveformError, deck.SimulationError, OSError, ValueError) as error:
+    except (WaveformError, deck.SimulationError, search.SearchError, OSError, ValueError) as error:
         print(f"threshold: {error}", file=sys.stderr)
         sys.exit(1)

@@ -17,6 +17,10 @@ PROBES = {
     "sample": "v(xdut.sample)",
     "holdp": "v(xdut.xdecide.holdp)",
     "holdn": "v(xdut.xdecide.holdn)",
+    "dump": "v(xdut.dump)",
+    "capture": "v(xdut.capture)",
+    "cmpp": "v(xdut.xdecide.cmpp)",
+    "cmpn": "v(xdut.xdecide.cmpn)",
     "data": "v(data)",
     "valid": "v(valid)",
     "imacro": "i(vmeas)",
@@ -69,14 +73,21 @@ xlvn validb valid 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 """
 
 
-def code_pwl(name, schedule, vdd, edge=10e-9):
-    """PWL source for trim bit 'name' (trim0..trim3) from a schedule of (time, code)."""
+def code_pwl(name, schedule, vdd, edge=10e-9, ramp=None):
+    """PWL source for trim bit 'name' (trim0..trim3) from a schedule of (time, code).
+
+    With ramp, the first code's level rises with the supply from 0 to ramp seconds.
+    """
     bit = int(name[-1])
     points = []
     for index, (time, code) in enumerate(schedule):
         level = vdd if (code >> bit) & 1 else 0.0
         if index == 0:
-            points.append((0.0, level))
+            if ramp:
+                points.append((0.0, 0.0))
+                points.append((ramp, level))
+            else:
+                points.append((0.0, level))
         else:
             points.append((time, points[-1][1]))
             points.append((time + edge, level))
@@ -98,14 +109,15 @@ def header_at(header_text, vdd=None, temp=None):
     return text
 
 
-def transient_deck(title, header_text, netlist_path, body, stop, step="10n", maxstep="10n", wrfile="wave.txt", probes=PROBES):
+def transient_deck(title, header_text, netlist_path, body, stop, step="10n", maxstep="10n", wrfile="wave.txt",
+                   probes=PROBES, supply=None):
     """A complete deck: header, leaf cells, top level, fixture and stimulus, transient, wrdata."""
     vectors = " ".join(probes.values())
     return f"""{title}
 {header_text}
 .include {netlist_path}
 .include {TOP}
-{fixture()}
+{fixture(supply=supply)}
 {body}
 .control
 set wr_singlescale

@@ -90,3 +90,76 @@ def threshold_from_trials(trials):
     band_low = min(d for d in ones if d < low)
     band_high = max(d for d in zeros if d > high)
     return (band_low + band_high) / 2, band_high - band_low
+
+
+def need(waves, *names):
+    missing = [name for name in names if name not in waves]
+    if missing:
+        raise WaveformError(f"the waveforms lack {', '.join(missing)}")
+
+
+def largest(values):
+    """The value of largest magnitude, with its sign."""
+    if len(values) == 0:
+        raise WaveformError("no values to pick from")
+    return max(values, key=abs)
+
+
+def data_edge_errors(waves, vdd, start=0.0, margin=20e-9, shortest=100e-9):
+    """Edges of data after start that lie outside the capture slot, or end a pulse shorter than shortest.
+
+    Each such edge counts once. An edge within margin of a capture pulse counts as inside it.
+    """
+    need(waves, "time", "data", "capture")
+    time = waves["time"]
+    edges = np.sort(np.concatenate([crossings(time, waves["data"], vdd / 2, "rise"),
+                                    crossings(time, waves["data"], vdd / 2, "fall")]))
+    edges = edges[edges >= start]
+    opens = crossings(time, waves["capture"], vdd / 2, "rise")
+    closes = crossings(time, waves["capture"], vdd / 2, "fall")
+    if waves["capture"][0] > vdd / 2:
+        opens = np.concatenate([[time[0]], opens])
+    if waves["capture"][-1] > vdd / 2:
+        closes = np.concatenate([closes, [time[-1]]])
+    if len(opens) != len(closes) or np.any(closes < opens):
+        raise WaveformError("the capture pulses do not pair into slots")
+    errors = 0
+    for index, edge in enumerate(edges):
+        inside = np.any((edge >= opens - margin) & (edge <= closes + margin))
+        short = index > 0 and edge - edges[index - 1] < shortest
+        if not inside or short:
+            errors += 1
+    return errors
+
+
+def extra_strobes(waves, falls, vdd, window):
+    """Rising edges of valid with no falling edge of env in the window before them."""
+    need(waves, "time", "valid")
+    falls = np.asarray(falls)
+    extra = 0
+    for rise in crossings(waves["time"], waves["valid"], vdd / 2, "rise"):
+        if not np.any((falls < rise) & (falls >= rise - window)):
+            extra += 1
+    return extra
+
+
+def residue_after_dump(waves, vdd, fall, window, settle=150e-9):
+    """outp - outn settle seconds after the dump that follows fall ends."""
+    need(waves, "time", "dump", "outp", "outn")
+    ends = crossings(waves["time"], waves["dump"], vdd / 2, "fall")
+    after = ends[(ends > fall) & (ends <= fall + window)]
+    if len(after) == 0:
+        raise WaveformError(f"no dump ends after the falling edge at {fall:.4g} s")
+    instant = float(after[0]) + settle
+    return value_at(waves["time"], waves["outp"], instant) - value_at(waves["time"], waves["outn"], instant)
+
+
+def regenerated_at_capture(waves, vdd, fall, window):
+    """cmpp - cmpn as capture rises after fall: how far the comparator has regenerated."""
+    need(waves, "time", "capture", "cmpp", "cmpn")
+    opens = crossings(waves["time"], waves["capture"], vdd / 2, "rise")
+    after = opens[(opens > fall) & (opens <= fall + window)]
+    if len(after) == 0:
+        raise WaveformError(f"no capture pulse after the falling edge at {fall:.4g} s")
+    instant = float(after[0])
+    return value_at(waves["time"], waves["cmpp"], instant) - value_at(waves["time"], waves["cmpn"], instant)

@@ -1,9 +1,10 @@
-"""Trim procedure: one short transient at 1.2 V and 27 C, then the code whose predicted threshold is nearest 50%.
+"""Trim procedure: two short transients at 1.2 V and 27 C, then the code whose predicted threshold is nearest 50%.
 
-From the transient we take the differential ramp slopes of every code, the effective dead time
-t_eff from the held value of a 50% symbol at code 8, and the comparator offset from the decisions
-of a sweep of symbols around 50%. For code c, with slopes S_up(c) > 0 and S_down(c) < 0 of
-outp - outn, a symbol of period T and high time t_h is held at
+The first transient gives the differential ramp slopes of every code and the effective dead time
+t_eff from the held value of a 50% symbol at code 8. The second gives the comparator offset from
+the decisions of a sweep of symbols around the code-8 threshold that the first predicts. For code
+c, with slopes S_up(c) > 0 and S_down(c) < 0 of outp - outn, a symbol of period T and high time
+t_h is held at
 
     V_h = S_up t_h + S_down (T - t_h - t_eff)
 
@@ -25,7 +26,8 @@ from .wave import WaveformError, crossings, slope
 TRIM_VDD = 1.2
 TRIM_TEMP = 27
 CENTRE_CODE = 8
-SWEEP = [round(0.46 + 0.005 * step, 4) for step in range(17)]  # duties of the offset sweep
+SWEEP_STEP = 0.005  # duty between offset symbols, about 3 mV of held value
+SWEEP_HALF = 6  # symbols on each side of the predicted threshold, about 18 mV of offset
 START = 4e-6
 
 # slope windows, after the falling and rising 50% crossings of env
@@ -58,10 +60,9 @@ class Plan:
 
 
 def make_plan(range_):
-    """Sixteen 50% symbols, one per code, then the offset sweep at code 8."""
+    """Sixteen 50% symbols, one per code, then two more at code 8 for the dead time."""
     period = period_of(range_)
-    symbols = [stimulus.Symbol(period, 0.5) for _ in range(16)]
-    symbols += [stimulus.Symbol(period, duty) for duty in SWEEP]
+    symbols = [stimulus.Symbol(period, 0.5) for _ in range(18)]
     points, falls = stimulus.envelope_points(symbols, start=START)
 
     # a code changes 100 ns after the falling edge that opens its symbol, before the dump
@@ -69,7 +70,23 @@ def make_plan(range_):
     for code in range(1, 16):
         schedule.append((falls[code] + 100e-9, code))
     schedule.append((falls[16] + 100e-9, CENTRE_CODE))
-    return Plan(range_, period, symbols, points, falls, schedule, list(SWEEP))
+    return Plan(range_, period, symbols, points, falls, schedule)
+
+
+def sweep_duties(centre):
+    """Duties of the offset sweep, on a fixed grid around the predicted code-8 threshold."""
+    middle = round(centre / SWEEP_STEP) * SWEEP_STEP
+    duties = [round(middle + SWEEP_STEP * step, 4) for step in range(-SWEEP_HALF, SWEEP_HALF + 1)]
+    return [duty for duty in duties if 0.3 <= duty <= 0.7]
+
+
+def make_sweep(range_, centre):
+    """A 50% symbol to settle, then the offset sweep at code 8."""
+    period = period_of(range_)
+    duties = sweep_duties(centre)
+    symbols = [stimulus.Symbol(period, 0.5)] + [stimulus.Symbol(period, duty) for duty in duties]
+    points, falls = stimulus.envelope_points(symbols, start=START)
+    return Plan(range_, period, symbols, points, falls, [(0.0, CENTRE_CODE)], duties)
 
 
 @dataclass
@@ -111,14 +128,19 @@ def edges(waves, plan):
     return falls, rises
 
 
-def analyse(waves, plan, vdd=TRIM_VDD):
-    """Slopes, dead time, offset and the chosen code from the trim transient's waveforms."""
+def check_waves(waves, plan):
     for name in ("env", "outp", "outn", "sample", "holdp", "holdn", "data", "valid"):
         if name not in waves:
             raise WaveformError(f"the waveforms lack {name}")
     falls, rises = edges(waves, plan)
     if waves["time"][-1] < falls[-1] + STROBE_WINDOW * 0.9:
         raise WaveformError("the record ends before the last strobe")
+    return falls, rises
+
+
+def analyse_slopes(waves, plan, vdd=TRIM_VDD):
+    """Slopes of every code and the dead time, from the first transient."""
+    falls, rises = check_waves(waves, plan)
     time = waves["time"]
     diff = waves["outp"] - waves["outn"]
 
@@ -126,27 +148,48 @@ def analyse(waves, plan, vdd=TRIM_VDD):
     for code in range(16):
         slope_down.append(slope(time, diff, falls[code] + DOWN_START, rises[code]))
         slope_up.append(slope(time, diff, rises[code] + UP_START, falls[code + 1]))
+    if min(slope_up) <= 0 or max(slope_down) >= 0:
+        raise WaveformError("a ramp runs the wrong way: up slopes must be positive and down slopes negative")
 
+    # dead time from the last 50% symbol at code 8, referred to the measured crossings
+    last = len(plan.symbols) - 1
+    held = decode.held_difference(waves, vdd, falls[last + 1], STROBE_WINDOW)
+    high = falls[last + 1] - rises[last]
+    period = falls[last + 1] - falls[last]
+    up, down = slope_up[CENTRE_CODE], slope_down[CENTRE_CODE]
+    dead_time = period - high - (held - up * high) / down
+    return slope_up, slope_down, dead_time
+
+
+def analyse_offset(waves, plan, vdd=TRIM_VDD):
+    """Comparator offset: the held value at which the sweep's decisions change."""
+    falls, _ = check_waves(waves, plan)
     held, bits = [], []
-    decisions = decode.strobes(waves, falls[17:], vdd, STROBE_WINDOW)
-    for index, (fall, instant, bit) in enumerate(decisions):
+    for fall, instant, bit in decode.strobes(waves, falls[2:], vdd, STROBE_WINDOW):
         if instant is None:
             raise WaveformError(f"no decision after the sweep symbol ending at {fall:.4g} s")
         held.append(decode.held_difference(waves, vdd, fall, STROBE_WINDOW))
         bits.append(bit)
-
-    # dead time from the 50% symbol of the sweep, referred to the measured crossings
-    middle = plan.sweep.index(0.5)
-    symbol = 16 + middle
-    high = falls[symbol + 1] - rises[symbol]
-    period = falls[symbol + 1] - falls[symbol]
-    up, down = slope_up[CENTRE_CODE], slope_down[CENTRE_CODE]
-    dead_time = period - high - (held[middle] - up * high) / down
-
     offset, _ = decode.threshold_from_trials(list(zip(held, bits)))
-    theta = predict(slope_up, slope_down, dead_time, offset, plan.period)
+    return offset
+
+
+def choose(slope_up, slope_down, dead_time, offset, period):
+    theta = predict(slope_up, slope_down, dead_time, offset, period)
     code = int(np.argmin(np.abs(theta - 0.5)))
     return TrimResult(code, [float(value) * 100 for value in theta], slope_up, slope_down, dead_time, offset)
+
+
+def analyse(slope_waves, slope_plan, sweep_waves, sweep_plan, vdd=TRIM_VDD):
+    """The chosen code and every code's predicted threshold, from both transients."""
+    slope_up, slope_down, dead_time = analyse_slopes(slope_waves, slope_plan, vdd)
+    offset = analyse_offset(sweep_waves, sweep_plan, vdd)
+    return choose(slope_up, slope_down, dead_time, offset, slope_plan.period)
+
+
+def sweep_centre(slope_up, slope_down, dead_time, period):
+    """The code-8 threshold with no offset, where the sweep is centred."""
+    return float(predict(slope_up, slope_down, dead_time, 0.0, period)[CENTRE_CODE])
 
 
 def transient_body(plan, vdd=TRIM_VDD):
@@ -158,27 +201,38 @@ def transient_body(plan, vdd=TRIM_VDD):
 
 
 def run_trim(header_text, netlist_path, range_, folder):
-    """Simulate the trim transient at 1.2 V and 27 C on this corner and sample, and analyse it."""
-    plan = make_plan(range_)
+    """Simulate both trim transients at 1.2 V and 27 C on this corner and sample, and analyse them."""
     header = deck.header_at(header_text, vdd=TRIM_VDD, temp=TRIM_TEMP)
-    text = deck.transient_deck("* brodem trim transient", header, netlist_path, transient_body(plan), plan.stop)
-    deck.run(text, folder, "trim")
-    waves = deck.read_probes(os.path.join(folder, "wave.txt"))
-    return analyse(waves, plan)
+    slope_plan = make_plan(range_)
+    text = deck.transient_deck("* brodem trim slopes", header, netlist_path, transient_body(slope_plan),
+                               slope_plan.stop, wrfile="slopes.txt")
+    deck.run(text, folder, "slopes")
+    slope_up, slope_down, dead_time = analyse_slopes(deck.read_probes(os.path.join(folder, "slopes.txt")), slope_plan)
+
+    sweep_plan = make_sweep(range_, sweep_centre(slope_up, slope_down, dead_time, slope_plan.period))
+    text = deck.transient_deck("* brodem trim offset", header, netlist_path, transient_body(sweep_plan),
+                               sweep_plan.stop, wrfile="offset.txt")
+    deck.run(text, folder, "offset")
+    offset = analyse_offset(deck.read_probes(os.path.join(folder, "offset.txt")), sweep_plan)
+    return choose(slope_up, slope_down, dead_time, offset, slope_plan.period)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Pick the brodem trim code from one transient.")
+    parser = argparse.ArgumentParser(description="Pick the brodem trim code from two short transients.")
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--range", type=int, default=int(os.environ.get("SIGNOFF_RANGE", "0")))
+    parser.add_argument("--range", type=int, default=int(float(os.environ.get("SIGNOFF_RANGE", "0"))))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
-    parser.add_argument("--waves", help="analyse this wrdata file instead of simulating")
+    parser.add_argument("--waves", nargs=2, metavar=("SLOPES", "OFFSET"),
+                        help="analyse these wrdata files of the two transients instead of simulating")
     args = parser.parse_args(argv)
     try:
         if args.waves:
-            plan = make_plan(args.range)
-            result = analyse(deck.read_probes(args.waves), plan)
+            slope_plan = make_plan(args.range)
+            slope_up, slope_down, dead_time = analyse_slopes(deck.read_probes(args.waves[0]), slope_plan)
+            sweep_plan = make_sweep(args.range, sweep_centre(slope_up, slope_down, dead_time, slope_plan.period))
+            offset = analyse_offset(deck.read_probes(args.waves[1]), sweep_plan)
+            result = choose(slope_up, slope_down, dead_time, offset, slope_plan.period)
         else:
             if not args.header or not args.netlist:
                 raise WaveformError("no header or netlist given")

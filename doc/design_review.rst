@@ -1,0 +1,127 @@
+Design review findings
+======================
+
+The plan was reviewed twice before design work, and the first whole-macro netlist once more. The
+reviews worked concrete cases through the plan by hand or ran the first cut, and reported only faults
+they could show with a failing case. This table keeps each finding, its fix, and what in this
+project covers it now. A cover marked pending has no run or test yet and stands in the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 30 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Trim units that add to one ramp only give a 0.6% step and a 9% span at tt.
+     - fatal
+     - Differential source-and-sink units of 0.012 I_r steered by the trim bits, one fixed unit, constant I_t = u (16 - 2c); C_f raised to 2 pF.
+     - trim bench (trim_min_step, trim_max_step, trim_span)
+   * - R2
+     - A 50 nA single-stage comparator without regeneration keeps the previous decision for bits within 2 to 5% of threshold (fast range).
+     - fatal
+     - Cross-coupled comparator load shorted during sample, regenerating when sample falls; a latch transparent only during capture drives data.
+     - threshold bench (trials after 40% and 60% symbols), pattern_errors, valid_delay
+   * - R3
+     - A 60 ns slicer fall-minus-rise difference moves the fast-range threshold by 1.5%, and the trim had no such term.
+     - serious
+     - The trim procedure takes an effective dead time from the held value of a 50% symbol, referred to env's 50% crossings.
+     - tests/test_trim.py (slicer skew of +60 ns and -60 ns); threshold_trimmed
+   * - R4
+     - The OTA's lag (C_f + C_L)/g_m and its offset were missing from the prediction, about 3% at tt.
+     - serious
+     - Both are inside the measured dead time; OTA tail doubled to 240 nA; the model takes them from the OTA bench.
+     - threshold_trimmed at every corner; model_agreement pending
+   * - R5
+     - At ss, 1.1 V, 0 C, strong-inversion CMFB pairs need more than the supply.
+     - fatal
+     - Weak-inversion sense pairs, 20 dB of common-mode loop gain at peak swing, 100 mV across every tail and cascode at ss_cold.
+     - stability bench (cmfb_phase_margin, operating-point print)
+   * - R6
+     - After pd release about 55 mirror gates recharge from 20 nA, taking 25 us against a 4 us symbol.
+     - serious
+     - pd cuts the legs at their drains and keeps the master and intermediate diodes biased.
+     - startup bench (startup_errors)
+   * - R7
+     - A large OTA load forced by a 20 fF hold leaves the previous symbol in the held value at ff_hot.
+     - minor
+     - C_h = 20 fF with no added load; the doubled g_m covers W_s five times over.
+     - threshold bench (trials after 40% and 60% symbols)
+   * - R8
+     - No bench gave the code-8 threshold per sample.
+     - minor
+     - The threshold bench searches at code 8 in the same run.
+     - threshold_untrimmed
+   * - R9
+     - Bisecting all 16 codes in the slow range costs about 15 CPU-minutes.
+     - minor
+     - Each code's threshold from the held value at 45% and 55% duty, interpolated.
+     - trim bench; CI time in the README
+   * - R10
+     - Linearity mixed differential and per-side swing, the pattern lacked a closing edge, and an I_s to I_k mismatch ramps the summing nodes' common mode.
+     - minor
+     - Swing stated per side (112 mV, linear to 150 mV at ss_cold); closing falling edge; common-mode excursion in the headroom check.
+     - pattern bench; stability bench operating-point print
+   * - R11
+     - Trapezoidal integration at a 50 ns or 10 ns step turned decisions of the function bench at tt (3 and 8 errors).
+     - fatal
+     - Every transient runs gear, reltol 1e-4, 10 ns maximum step; a decision that moves with the method or step is a fault of the decision path.
+     - [spice] options of signoff/brodem.toml; function bench at 10 ns and at 5 ns (README)
+   * - R12
+     - Capture rising 40 ns after sample joined the holds to equalizer nodes left at 0.39 V and turned a +55 mV decision.
+     - serious
+     - Nothing switches onto the holds or comparator inputs while it regenerates; equalizer nodes driven; decision at the rails before capture.
+     - function bench (regenerated_min_mv printed; trials after 40% and 60% symbols in the threshold bench)
+   * - R13
+     - The macro's operating point fails and the fallback leaves latches drawing 6.4 to 6.8 uA until the first edge.
+     - serious
+     - Power and start-up benches start from a supply ramp; latches get a defined power-on state.
+     - pattern bench (power as the larger of carrier and pattern); startup bench
+   * - R14
+     - The start-up bench counted a cancelled strobe, never released pd with env low, and did not count extra strobes.
+     - serious
+     - 20 us of carrier after the ramp, one release while env is low, a strobe with no falling edge in the 1.5 us before it is an error.
+     - startup bench (startup_errors, extra_strobes)
+   * - R15
+     - The calibration logic's flow was timed at Liberty voltages far above the 1.1 V supply.
+     - serious
+     - Data registered on valid's falling edge; real clock and lead in the constraints; derate measured in ngspice.
+     - pending (calibration logic not built)
+   * - R16
+     - A search that only halves a window around the prediction could never report a threshold outside it, so the row could not fail.
+     - fatal
+     - Both ends of the window are tried first, the window moves outward until its ends differ, then it is split; beyond reach the search limit is printed.
+     - tests/test_search.py (threshold outside the window on each side, beyond reach); threshold bench
+   * - R17
+     - The comparator offset was taken from an initial condition that the sample pulse overwrites.
+     - serious
+     - The offset comes from decisions the macro makes at code 8 in a sweep around the predicted threshold.
+     - tests/test_trim.py (offsets of +6, -6, +15 and -15 mV)
+   * - R18
+     - At ss_cold capture rose 50 ns into regeneration, leaving inputs under 22 mV still undecided.
+     - serious
+     - Capture gets its own slot after regeneration (600 ns for 50 ns at ss_cold), valid at 700 ns.
+     - function bench (regenerated_min_mv); valid_delay
+   * - R19
+     - The CPU estimate of the threshold run was low by half.
+     - serious
+     - Short trim transients, a search of a few rounds per sample, faults aimed at short benches.
+     - CI time in the README
+   * - R20
+     - Counting every strobe after a pd release fails a macro that does what its ports say.
+     - serious
+     - The first strobe after the carrier and after each release is skipped; one release falls inside a zero.
+     - startup bench
+   * - R21
+     - The dump left 31 to 40 mV of the previous symbol at tt and most of it at ss_cold.
+     - fatal
+     - Dump switches of 15 kOhm or less at ss, 0 C, 1.1 V, matched on both sides with dummies.
+     - function bench (residue_one_mv, residue_zero_mv printed)
+   * - R22
+     - data fell back to zero with no new decision at ff_hot, fast range, and toggled around capture.
+     - serious
+     - A static data latch that holds from one capture to the next; data changes once per decision, inside capture.
+     - function and pattern benches (data_edge_errors counted in errors)

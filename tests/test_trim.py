@@ -1,0 +1,125 @@
+import numpy as np
+import pytest
+
+from brodem import trim
+from brodem.wave import WaveformError
+from tests import synthetic
+
+FAST = 1
+PERIOD = 4e-6
+SLOPE = 80e3  # I_r / C_f of the fast range, V/s
+UNIT = 0.012  # trim unit over I_r
+GAP = synthetic.DUMP[1] - synthetic.SAMPLE[1]  # dead time the strobes leave, 170 ns
+
+
+def plan_slopes(up_scale=1.0, down_scale=1.0):
+    up, down = [], []
+    for code in range(16):
+        trim_current = UNIT * (16 - 2 * code)
+        up.append(up_scale * SLOPE * (1 + trim_current))
+        down.append(-down_scale * SLOPE * (1 - trim_current))
+    return up, down
+
+
+def truth(up, down, skew, offset):
+    """Threshold of the ideal demodulator, from its own integration windows."""
+    up, down = np.array(up), np.array(down)
+    return (offset - up * skew - down * (PERIOD - skew - GAP)) / (PERIOD * (up - down))
+
+
+def cut_short(waves, stop):
+    keep = waves["time"] < stop
+    return {name: values[keep] for name, values in waves.items()}
+
+
+def analyse(up, down, rise_delay=100e-9, fall_delay=100e-9, offset=0.0):
+    """Both trim transients of the ideal demodulator, analysed as the procedure does."""
+    delays = (rise_delay, fall_delay, offset)
+    slope_plan = trim.make_plan(FAST)
+    slope_waves = synthetic.waves(slope_plan.points, slope_plan.schedule, up, down, slope_plan.stop, *delays)
+    slope_up, slope_down, dead_time = trim.analyse_slopes(slope_waves, slope_plan)
+    sweep_plan = trim.make_sweep(FAST, trim.sweep_centre(slope_up, slope_down, dead_time, PERIOD))
+    sweep_waves = synthetic.waves(sweep_plan.points, sweep_plan.schedule, up, down, sweep_plan.stop, *delays)
+    return trim.analyse(slope_waves, slope_plan, sweep_waves, sweep_plan)
+
+
+def test_known_slopes_give_the_plan_threshold_and_code():
+    up, down = plan_slopes()
+    result = analyse(up, down)
+    assert result.slope_up[8] == pytest.approx(SLOPE, rel=0.01)
+    assert result.slope_down[0] == pytest.approx(-SLOPE * (1 - 16 * UNIT), rel=0.01)
+    assert result.dead_time == pytest.approx(GAP, abs=15e-9)
+    assert result.offset == pytest.approx(0.0, abs=2e-3)
+    expected = truth(up, down, 0.0, 0.0) * 100
+    assert np.allclose(result.predicted_pct, expected, atol=0.15)
+    # the dead time pulls code 8 below 50%, so the next code up is nearest
+    assert expected[8] < 50 and result.code == int(np.argmin(np.abs(expected - 50)))
+
+
+def test_unequal_ramps_move_the_threshold_opposite_ways_in_both_orders():
+    up_strong = analyse(*plan_slopes(up_scale=1.1))
+    down_strong = analyse(*plan_slopes(down_scale=1.1))
+    base = analyse(*plan_slopes())
+    assert up_strong.predicted_pct[8] < base.predicted_pct[8] - 1.5
+    assert down_strong.predicted_pct[8] > base.predicted_pct[8] + 1.5
+    assert up_strong.code > base.code > down_strong.code or up_strong.code > down_strong.code
+
+
+def test_swapped_slopes_fail():
+    up, down = plan_slopes()
+    with pytest.raises(WaveformError):
+        analyse(down, up)
+
+
+@pytest.mark.parametrize("skew, shift", [(60e-9, -1.5), (-60e-9, 1.5)])
+def test_slicer_skew_moves_the_prediction_by_one_and_a_half_percent(skew, shift):
+    up, down = plan_slopes()
+    base = analyse(up, down)
+    skewed = analyse(up, down, rise_delay=100e-9, fall_delay=100e-9 + skew)
+    assert skewed.dead_time - base.dead_time == pytest.approx(2 * skew, abs=15e-9)
+    assert skewed.predicted_pct[8] - base.predicted_pct[8] == pytest.approx(shift, abs=0.2)
+
+
+@pytest.mark.parametrize("offset", [6e-3, -6e-3, 15e-3, -15e-3])
+def test_comparator_offset_of_either_sign_is_measured_and_predicted(offset):
+    up, down = plan_slopes()
+    shifted = analyse(up, down, offset=offset)
+    assert shifted.offset == pytest.approx(offset, abs=1.7e-3)
+    # V_os / (2 S T) in duty, against the ideal demodulator's own threshold
+    expected = truth(up, down, 0.0, offset) * 100
+    assert expected[8] - truth(up, down, 0.0, 0.0)[8] * 100 == pytest.approx(offset / (2 * SLOPE * PERIOD) * 100, rel=0.05)
+    assert shifted.predicted_pct[8] == pytest.approx(expected[8], abs=0.3)
+    assert shifted.code == int(np.argmin(np.abs(expected - 50)))
+
+
+def test_offset_beyond_the_sweep_fails():
+    up, down = plan_slopes()
+    with pytest.raises(WaveformError):
+        analyse(up, down, offset=60e-3)
+
+
+def test_truncated_records_fail():
+    up, down = plan_slopes()
+    slope_plan = trim.make_plan(FAST)
+    waves = synthetic.waves(slope_plan.points, slope_plan.schedule, up, down, slope_plan.stop)
+    with pytest.raises(WaveformError):
+        trim.analyse_slopes(cut_short(waves, slope_plan.falls[-3]), slope_plan)
+    sweep_plan = trim.make_sweep(FAST, 0.48)
+    waves = synthetic.waves(sweep_plan.points, sweep_plan.schedule, up, down, sweep_plan.stop)
+    with pytest.raises(WaveformError):
+        trim.analyse_offset(cut_short(waves, sweep_plan.falls[-1] + 300e-9), sweep_plan)
+
+
+def test_missing_probe_fails():
+    up, down = plan_slopes()
+    plan = trim.make_plan(FAST)
+    waves = synthetic.waves(plan.points, plan.schedule, up, down, plan.stop)
+    del waves["holdn"]
+    with pytest.raises(WaveformError):
+        trim.analyse_slopes(waves, plan)
+
+
+def test_sweep_is_centred_on_the_prediction_and_stays_in_reach():
+    assert trim.sweep_duties(0.461)[trim.SWEEP_HALF] == pytest.approx(0.46)
+    assert len(trim.sweep_duties(0.46)) == 2 * trim.SWEEP_HALF + 1
+    assert min(trim.sweep_duties(0.31)) >= 0.3
