@@ -1,4 +1,11 @@
 .subckt brodem_ota inp inn outp outn vref dump dump_b pd pdb ibp_ota ibn_ota vdd vss
+xcore inp inn outp outn outp outn vref dump dump_b pd pdb ibp_ota ibn_ota vdd vss brodem_ota_core
+.ends brodem_ota
+
+* The cascode drains (drvp, drvn) and the output nets (outp, outn) are separate
+* ports only so that the stability testbench can put its loop probes between
+* them. Every loop of the amplifier, the common-mode loop included, passes there.
+.subckt brodem_ota_core inp inn drvp drvn outp outn vref dump dump_b pd pdb ibp_ota ibn_ota vdd vss
 
 * BIAS DIODES
 * Each feed diode is a composite pair with a common gate. The wide upper device
@@ -60,8 +67,8 @@ xsinkp9 sinkp ibn_ota vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 p
 xsinknsw foldn pdb sinkn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsinkpsw foldp pdb sinkp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 3x the reference cascode at 60 nA
-xcasn outn ibn_ota foldn vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16
-xcasp outp ibn_ota foldp vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xcasn drvn ibn_ota foldn vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xcasp drvp ibn_ota foldp vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16
 
 * OUTPUT SOURCES
 * A fixed 20 nA from the feed plus 40 nA from the common-mode loop gives the
@@ -77,8 +84,8 @@ xtrimp2 topp cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd
 xtopnsw topsn pd topn vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtoppsw topsp pd topp vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 3x the reference cascode at 60 nA
-xcastn outn ibp_ota topsn vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=3 ad=9.28 as=9.28 pd=65.16 ps=65.16
-xcastp outp ibp_ota topsp vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=3 ad=9.28 as=9.28 pd=65.16 ps=65.16
+xcastn drvn ibp_ota topsn vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=3 ad=9.28 as=9.28 pd=65.16 ps=65.16
+xcastp drvp ibp_ota topsp vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=3 ad=9.28 as=9.28 pd=65.16 ps=65.16
 
 * COMMON-MODE FEEDBACK
 * Each output is compared with vref by two pairs whose widths are skewed 8:1 in
@@ -112,10 +119,17 @@ xcmdiode cmfb cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 p
 xcmload cmout cmout vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * DUMP SWITCHES
-* small for low charge injection
-xdumpn1 inp dump outn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdumpp1 inp dump_b outn vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdumpn2 inn dump outp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdumpp2 inn dump_b outp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* nfet only, because at ss_cold a pfet_01v8_lvt with 0.5 V of Vsg is off. L 0.35
+* gives the lowest R_on per channel area, and 14/0.35 is about 13 kOhm at ss_cold.
+xdumpn1 inp dump outn vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.35 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
+xdumpn2 inn dump outp vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.35 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
+* The outputs and the summing nodes are shorted pairwise too, so the differential
+* state is gone at the end of the pulse without waiting for the amplifier. Their
+* charge splits evenly and stays common mode.
+xdumpout outp dump outn vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.35 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
+xdumpsum inp dump inn vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.35 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
+* half-size dummies on the summing nodes take back the switch's half of the channel charge
+xdummy1 inp dump_b inp vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.35 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xdummy2 inn dump_b inn vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.35 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
-.ends brodem_ota
+.ends brodem_ota_core

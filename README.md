@@ -1,0 +1,49 @@
+# brodem
+
+brodem is the forward-link PWM demodulator of a passive UHF RFID tag, a SKY130 macro that runs on about a microwatt from one 1.1 to 1.35 V supply. Each symbol starts at a falling edge of the detector envelope, and a symbol is a one when its high time exceeds 50% of the period. The slow range decodes 16 us symbols and the fast range 4 us symbols.
+
+The envelope is sliced against vref, and the sliced level steers one differential current into a fully differential integrator: the same source and sink make the up ramp while env is high and the down ramp while it is low. The held value at the end of a symbol is therefore proportional to the difference of high and low time, and the decision threshold is 50% duty whatever the absolute current, capacitance or period. A static trim current raises one ramp and lowers the other to centre the threshold on each die.
+
+```
+          vref ──────────────┬──────────────────┬────────────────────────────────┐
+                             │                  │ output common mode             │
+env ──► SLICER ──envd──┬──► STEER ──sum± ──► OTA + CMFB ──out±──► SAMPLE ──► COMPARATOR ──► LATCH ──► data
+                       │     TRIM DAC ┘          ▲ dump              ▲ sample    ▲ sample      ▲ capture
+                       │     ▲ trim[3:0]         │                   │           │             │
+                       └──► PULSE GENERATOR ─────┴───────────────────┴───────────┴─────────────┴──► valid
+iref ──► BIAS ──► every block         range ──► BIAS (x1 / x4)         pd ──► BIAS, PULSE GENERATOR
+```
+
+![held value against duty](doc/held_vs_duty.png)
+
+The plot shows the held differential value against the envelope's duty at code 8, tt, in both ranges. Both ranges cross zero at the same duty because the threshold is set by the ratio of high to low time alone. It is written by `make plots` (benches/held_sweep.py), and the numbers are in doc/held_vs_duty.csv.
+
+## Results
+
+RESULTS_TABLE
+
+## Running it
+
+brodem needs `signoff`, the project's sign-off command, together with ngspice 45 and the SKY130 PDK under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means every failing item stands in signoff/pending with its reason.
+
+Two commands do all the set-up themselves:
+
+| Command | What it does |
+|---|---|
+| `make signoff` | the main job: installs the Python packages and runs the whole sign-off of every configuration in signoff/ |
+| `make test` | the tests: installs the Python packages, runs pytest, prints signoff/pending and runs the whole sign-off; .ci/run calls it |
+
+`signoff sim signoff/brodem.toml BENCH --corner tt` runs one bench at one corner while working. The Python packages are numpy, pytest and matplotlib (requirements.txt).
+
+CI_TIME
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| cells/ | one hand-written subcircuit per block, and cells/brodem.spice, the top level |
+| benches/ | ngspice decks and the command benches (threshold, pattern) |
+| brodem/ | trim procedure, threshold search and the measurements on waveforms |
+| signoff/ | configuration, the locked limits and the pending list |
+| tests/ | pytest tests, their inputs in tests/cases/ and the planted fault in tests/faults/ |
+| doc/ | design review table, design notes and plots |
