@@ -119,16 +119,26 @@ xcmdiode cmfb cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 p
 xcmload cmout cmout vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * DUMP SWITCHES
-* nfet only, because at ss_cold a pfet_01v8_lvt with 0.5 V of Vsg is off. L 0.35
-* gives the lowest R_on per channel area, and 14/0.35 is about 13 kOhm at ss_cold.
+* Transmission gates, because neither device alone is good enough at ss_cold.
+* The nfet is 11 kOhm with its source at 0.50 V but 50 kOhm at 0.55 V and
+* 270 kOhm at 0.60 V, and the common mode sits at 0.52 to 0.58 V in the pulse.
+* The pfet takes over above 0.5 V, so the pair stays under 15 kOhm from 0.3 to
+* 0.75 V there.
+* L 0.35 gives the lowest R_on per channel area
 xdumpn1 inp dump outn vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.35 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
+xdumpp1 inp dump_b outn vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 xdumpn2 inn dump outp vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.35 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
+xdumpp2 inn dump_b outp vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 * The outputs and the summing nodes are shorted pairwise too, so the differential
 * state is gone at the end of the pulse without waiting for the amplifier. Their
 * charge splits evenly and stays common mode.
 xdumpout outp dump outn vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.35 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
+xdumpoutp outp dump_b outn vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 xdumpsum inp dump inn vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.35 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
-* half-size dummies on the summing nodes take back the switch's half of the channel charge
+xdumpsump inp dump_b inn vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+* Half-size nfet dummies on the summing nodes take back the nfet's half of the
+* channel charge. The pfet's charge has the opposite sign and is left to offset
+* the rest, which keeps the load on dump small.
 xdummy1 inp dump_b inp vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.35 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xdummy2 inn dump_b inn vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.35 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
