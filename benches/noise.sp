@@ -25,6 +25,7 @@ vsample sample 0 {vdd}
 vsampleb sample_b 0 0
 vcapture capture 0 0
 vcaptureb capture_b 0 {vdd}
+vresolve resolve 0 0
 
 * RAMP AND TRIM ON, CODE 8
 * The steer holds the up ramp, so I_s flows into sump and I_k out of sumn.
@@ -36,7 +37,7 @@ xsteer envd ibp_ramp ibn_ramp sump sumn pd pdb vdd 0 brodem_steer
 xtrim trim0 trim1 trim2 trim3 ibp_trim ibn_trim sump sumn pd pdb vdd 0 brodem_trimdac
 xota sump sumn outp outn outp outn vref dump dump_b pd pdb ibp_ota ibn_ota vdd 0 brodem_ota_core
 xcap sump sumn outp outn 0 brodem_intcap
-xdecide outp outn sample sample_b capture capture_b pd pdb ibp_cmp data vdd 0 brodem_decide
+xdecide outp outn sample sample_b capture capture_b resolve pd pdb ibp_cmp data vdd 0 brodem_decide
 
 * OPERATING POINT SERVO
 * The ramp current has no DC path through C_f. Slow servos feed it through

@@ -25,6 +25,7 @@ vsample sample 0 {vdd}
 vsampleb sample_b 0 0
 vcapture capture 0 0
 vcaptureb capture_b 0 {vdd}
+vresolve resolve 0 0
 
 * The ramp and trim sources are powered down so that no net current flows into
 * the summing nodes at the operating point. Their switches stay on the nodes as load.
@@ -38,7 +39,7 @@ xsteer envd ibp_ramp ibn_ramp sump sumn loadpd loadpdb vdd 0 brodem_steer
 xtrim trim0 trim1 trim2 trim3 ibp_trim ibn_trim sump sumn loadpd loadpdb vdd 0 brodem_trimdac
 xota sump sumn drvp drvn outp outn vref dump dump_b pd pdb ibp_ota ibn_ota vdd 0 brodem_ota_core
 xcap sump sumn outp outn 0 brodem_intcap
-xdecide outp outn sample sample_b capture capture_b pd pdb ibp_cmp data vdd 0 brodem_decide
+xdecide outp outn sample sample_b capture capture_b resolve pd pdb ibp_cmp data vdd 0 brodem_decide
 
 * LOOP PROBES
 * Voltage injection in series, current injection into the amplifier side. The

@@ -13,7 +13,7 @@ xota sump sumn outp outn vref dump dump_b pd pdb ibp_ota ibn_ota vdd vss brodem_
 xcap sump sumn outp outn vss brodem_intcap
 
 * TIMING AND DECISION
-xpulse envd pd pdb ibp_pg ibn_pg sample sample_b dump dump_b capture capture_b valid vdd vss brodem_pulsegen
-xdecide outp outn sample sample_b capture capture_b pd pdb ibp_cmp data vdd vss brodem_decide
+xpulse envd pd pdb ibp_pg ibn_pg sample sample_b dump dump_b capture capture_b valid resolve vdd vss brodem_pulsegen
+xdecide outp outn sample sample_b capture capture_b resolve pd pdb ibp_cmp data vdd vss brodem_decide
 
 .ends brodem

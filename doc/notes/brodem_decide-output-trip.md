@@ -8,3 +8,5 @@ The reset level is 0.42 V at ff_hot and 0.53 V at ss_cold. In addition the reset
 
 ## Fix
 A small copy of each load current is compared in a pfet mirror. It flips after a few tens of mV of difference, is independent of the common-mode level, and is only enabled while the comparator is out of reset. The whole decision window draws about 35 fC from the supply at tt.
+
+The mirror was later replaced by a cross-coupled pfet pair fed by the same two copies (see the note on detector current).
