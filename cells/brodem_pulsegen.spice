@@ -10,11 +10,22 @@ xbiasn ibn_pg ibn_pg vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=
 xgo go_b envd pdb vdd vss brodem_pulsegen_nand2
 xgoinv go go_b vdd vss brodem_pulsegen_inv
 
+* ARMING LATCH
+* armed is set by go (envd high, pd low) and cleared by pd. While the supply
+* ramps envd sits low and the chain runs through its sequence once, so armed
+* must power up low. The two MIM capacitors hold armed at vss and pull
+* armed_b up with vdd, which sets that state for any supply ramp.
+xarmset armed_b go armed vdd vss brodem_pulsegen_nor2
+xarmclear armed pd armed_b vdd vss brodem_pulsegen_nor2
+xarmcap armed vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xarmcap_b armed_b vdd sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+
 * STROBE WINDOW
-* Every strobe is gated by envd low and pd low. envd rising reaches this gate
-* one stage before it starts to reset the chain, so the reset ripple, where a
-* stage output and the next stage's precharge overlap, can never form a pulse.
-xwindow window envd pd vdd vss brodem_pulsegen_nor2
+* Every strobe is gated by envd low, pd low and armed. envd rising reaches
+* this gate one stage before it starts to reset the chain, so the reset
+* ripple, where a stage output and the next stage's precharge overlap, can
+* never form a pulse.
+xwindow window envd pd armed_b vdd vss brodem_pulsegen_nor3
 
 * START DELAY
 xstage0 go go_b ramp0 mid0 fired0 fired0_b vdd vss brodem_pulsegen_stage
@@ -142,6 +153,16 @@ xpa mid a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.
 xpb out b mid vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xna out a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnb out b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends
+
+.subckt brodem_pulsegen_nor3 out a b c vdd vss
+* three series pfets, each 1.5 times the nor2's, so window rises as fast
+xpa mid1 a vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.3 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xpb mid2 b mid1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.3 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xpc out c mid2 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.3 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xna out a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnb out b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnc out c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends
 
 .subckt brodem_pulsegen_nand2 out a b vdd vss
