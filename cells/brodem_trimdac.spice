@@ -1,9 +1,11 @@
 .subckt brodem_trimdac trim0 trim1 trim2 trim3 ibp_trim ibn_trim sump sumn pd pdb vdd vss
 
 * LOCAL DIODES
-* 84 fingers of the unit width, so the unit is 1/84 of the feed and its narrow-width shift matches
-xdiodep ibp_trim ibp_trim vdd vdd sky130_fd_pr__pfet_01v8 w=37.8 l=4 nf=84 ad=5.61 as=5.74 pd=63.6 ps=65.1
-xdioden ibn_trim ibn_trim vss vss sky130_fd_pr__nfet_01v8 w=37.8 l=4 nf=84 ad=5.61 as=5.74 pd=63.6 ps=65.1
+* 76 fingers of the unit width, so the unit is 1/76 of the feed and its narrow-width shift matches.
+* u/I_r of 1.32% rather than 1.2%, because the dead time scales every step by 1 - t_eff/T
+* and left the fast range's span at 15.8% with 84 fingers.
+xdiodep ibp_trim ibp_trim vdd vdd sky130_fd_pr__pfet_01v8 w=34.2 l=4 nf=76 ad=5.08 as=5.19 pd=57.5 ps=58.9
+xdioden ibn_trim ibn_trim vss vss sky130_fd_pr__nfet_01v8 w=34.2 l=4 nf=76 ad=5.08 as=5.19 pd=57.5 ps=58.9
 
 * BIT INVERTERS
 xinvp0 trimb0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

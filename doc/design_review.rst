@@ -125,3 +125,23 @@ project covers it now. A cover marked pending has no run or test yet and stands 
      - serious
      - A static data latch that holds from one capture to the next; data changes once per decision, inside capture.
      - function and pattern benches (data_edge_errors counted in errors)
+
+Cases from a second reading of the plan
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - No.
+     - Failing case
+     - Result here
+     - Covered by
+   * - C1
+     - Releasing pd while env is low lets the unbiased slicer's envd fall, firing a strobe that env never had and shifting every later bit.
+     - Holds for the supply ramp, not for pd: envd is clamped low through pd and after release, and no strobe fired at release with env low at tt, ss_cold and ff_hot (fast range). The start-up bench found a strobe while the supply ramps instead, at about 0.6 V, which the pulse generator's arming now prevents.
+     - startup bench, which releases pd once with env low and counts every strobe with no falling edge in the 1.5 us before it (extra_strobes)
+   * - C2
+     - The calibration logic would be timed with Liberty views at 1.28 V or more, while the macro's supply reaches 1.1 V, and with a clock that is neither valid nor data's 20 ns lead.
+     - Not built yet. The rule stands in the pending list with the calibration logic.
+     - pending (calibration-logic)
