@@ -7,6 +7,6 @@ time of the fast range (about 300 ns at tt, 520 ns at ss_cold) takes 8 to 13% of
 
 Fix: the feed diodes of the trim DAC have 76 fingers of the unit width instead of 84, so each unit
 is 1/76 of the feed and u/I_r = 1.32%. The trim bench at tt then gave steps of 1.19 to 1.24%
-(slow) and 1.14 to 1.18% (fast), and spans of 18.5% and 17.4%. The largest step stays under 1.5%,
-where the dead time is smallest, and the upward reach from code 8 grows at ss_cold, where the
-untrimmed threshold sits lowest.
+(slow) and 1.14 to 1.18% (fast), and spans of 18.5% and 17.4%. The largest step, in the slow range
+where the dead time is smallest, stays under 1.5%, and the upward reach from code 8 grows at
+ss_cold, where the untrimmed threshold sits lowest.
