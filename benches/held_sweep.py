@@ -37,6 +37,7 @@ def sweep(range_):
 def main():
     rows = sweep(0) + sweep(1)
     with open(os.path.join(OUT, "held_vs_duty.csv"), "w", newline="") as handle:
+        handle.write("# written by benches/held_sweep.py (make plots), tt, code 8, schematic\n")
         writer = csv.writer(handle)
         writer.writerow(["range", "duty_pct", "held_mv", "decision"])
         for range_, duty, held, bit in rows:

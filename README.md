@@ -16,7 +16,7 @@ iref ──► BIAS ──► every block         range ──► BIAS (x1 / x4)
 
 ![held value against duty](doc/held_vs_duty.png)
 
-The plot shows the held differential value against the envelope's duty at code 8, tt, in both ranges. Both ranges cross zero at the same duty because the threshold is set by the ratio of high to low time alone. It is written by `make plots` (benches/held_sweep.py), and the numbers are in doc/held_vs_duty.csv.
+The plot shows the held differential value against the envelope's duty at code 8, tt, in both ranges, from the run of `make plots` (benches/held_sweep.py) on this commit's schematic; the numbers are in doc/held_vs_duty.csv. The ramp current scales with the range pin, so both ranges move by about 6.4 mV per 1% of duty (6.2 mV slow and 6.6 mV fast here) although their periods differ by four. Each line crosses zero below 50% by the dead time over twice the period (48.2% slow and 44.6% fast at code 8), which the trim removes.
 
 ## Results
 
