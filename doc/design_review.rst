@@ -139,7 +139,7 @@ Cases from a second reading of the plan
      - Covered by
    * - C1
      - Releasing pd while env is low lets the unbiased slicer's envd fall, firing a strobe that env never had and shifting every later bit.
-     - Holds for the supply ramp, not for pd: envd is clamped low through pd and after release, and no strobe fired at release with env low at tt, ss_cold and ff_hot (fast range). The start-up bench found a strobe while the supply ramps instead, at about 0.6 V, which the pulse generator's arming now prevents.
+     - Holds for the supply ramp, not for pd: envd is clamped low through pd and after release, and no strobe fired at release with env low at tt, ss_cold and ff_hot (fast range). The start-up bench found a strobe while the supply ramps instead, at about 0.6 V. The pulse generator now has an arming latch that powers up clear, is cleared by pd and is set only by envd high, so no strobe fires before the first falling edge.
      - startup bench, which releases pd once with env low and counts every strobe with no falling edge in the 1.5 us before it (extra_strobes)
    * - C2
      - The calibration logic would be timed with Liberty views at 1.28 V or more, while the macro's supply reaches 1.1 V, and with a clock that is neither valid nor data's 20 ns lead.

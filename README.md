@@ -22,6 +22,19 @@ The plot shows the held differential value against the envelope's duty at code 8
 
 RESULTS_TABLE
 
+## Simulation settings
+
+Every transient runs gear integration with reltol 1e-4 and a 10 ns maximum step, set in signoff/brodem.toml and in every deck. The function bench at tt was run once more outside CI at a 5 ns maximum step, from the same netlists as its 10 ns run on this commit. Both gave the same decisions in both ranges (1111010110011100010, the first three strobes unjudged) and no errors:
+
+| Range | Maximum step | errors | valid_delay_us | residue_one_mv | residue_zero_mv | regenerated_min_mv |
+|---|---|---|---|---|---|---|
+| slow | 10 ns | 0 | 0.598 | 8.67 | 9.02 | 856 |
+| slow | 5 ns | 0 | 0.595 | 8.67 | 9.02 | 856 |
+| fast | 10 ns | 0 | 0.591 | 8.77 | 8.85 | 812 |
+| fast | 5 ns | 0 | 0.588 | 8.73 | 8.81 | 813 |
+
+The residues are outp - outn 150 ns after the dump ends. About 9 mV is left after both a one and a zero, from the new symbol's first down ramp and the OTA's lag, so the memory of the previous symbol is the difference of the two columns, under 0.4 mV.
+
 ## Running it
 
 brodem needs `signoff`, the project's sign-off command, together with ngspice 45 and the SKY130 PDK under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means every failing item stands in signoff/pending with its reason.
