@@ -60,14 +60,20 @@ def average_power(waves, vdd, start, stop):
     return vdd * abs(current)
 
 
+def difference_after(waves, vdd, fall, window, vector, edge, plus, minus, settle):
+    """plus - minus, settle seconds after the first edge of vector that follows fall within window."""
+    need(waves, "time", vector, plus, minus)
+    edges = crossings(waves["time"], waves[vector], vdd / 2, edge)
+    after = edges[(edges > fall) & (edges <= fall + window)]
+    if len(after) == 0:
+        raise WaveformError(f"no {edge} of {vector} after the falling edge at {fall:.4g} s")
+    instant = float(after[0]) + settle
+    return value_at(waves["time"], waves[plus], instant) - value_at(waves["time"], waves[minus], instant)
+
+
 def held_difference(waves, vdd, fall, window, settle=2e-9):
     """outp - outn as held, read on the hold nodes just after sample falls following fall."""
-    drops = crossings(waves["time"], waves["sample"], vdd / 2, "fall")
-    after = drops[(drops > fall) & (drops <= fall + window)]
-    if len(after) == 0:
-        raise WaveformError(f"no sample pulse ends after the falling edge at {fall:.4g} s")
-    instant = float(after[0]) + settle
-    return value_at(waves["time"], waves["holdp"], instant) - value_at(waves["time"], waves["holdn"], instant)
+    return difference_after(waves, vdd, fall, window, "sample", "fall", "holdp", "holdn", settle)
 
 
 def threshold_from_trials(trials):
@@ -145,21 +151,9 @@ def extra_strobes(waves, falls, vdd, window):
 
 def residue_after_dump(waves, vdd, fall, window, settle=150e-9):
     """outp - outn settle seconds after the dump that follows fall ends."""
-    need(waves, "time", "dump", "outp", "outn")
-    ends = crossings(waves["time"], waves["dump"], vdd / 2, "fall")
-    after = ends[(ends > fall) & (ends <= fall + window)]
-    if len(after) == 0:
-        raise WaveformError(f"no dump ends after the falling edge at {fall:.4g} s")
-    instant = float(after[0]) + settle
-    return value_at(waves["time"], waves["outp"], instant) - value_at(waves["time"], waves["outn"], instant)
+    return difference_after(waves, vdd, fall, window, "dump", "fall", "outp", "outn", settle)
 
 
 def regenerated_at_capture(waves, vdd, fall, window):
     """cmpp - cmpn as capture rises after fall: how far the comparator has regenerated."""
-    need(waves, "time", "capture", "cmpp", "cmpn")
-    opens = crossings(waves["time"], waves["capture"], vdd / 2, "rise")
-    after = opens[(opens > fall) & (opens <= fall + window)]
-    if len(after) == 0:
-        raise WaveformError(f"no capture pulse after the falling edge at {fall:.4g} s")
-    instant = float(after[0])
-    return value_at(waves["time"], waves["cmpp"], instant) - value_at(waves["time"], waves["cmpn"], instant)
+    return difference_after(waves, vdd, fall, window, "capture", "rise", "cmpp", "cmpn", 0.0)

@@ -1,10 +1,10 @@
-# Trim bench: code 0 depended on the lead-in
+# Trim bench: code 0 depended on the run-in
 
 ## What failed
 
 The first runs of the trim bench at tt gave a first step (code 0 to 1) far larger than the rest, while codes 1 to 15 stepped evenly.
 
-| Lead-in before code 0 | Slow range, code 0 to 1 | Fast range, code 0 to 1 |
+| Run-in before code 0 | Slow range, code 0 to 1 | Fast range, code 0 to 1 |
 |---|---|---|
 | two symbols at 50% | 4.2% | 2.3% |
 | two symbols at 45% | 3.4% | not run |
@@ -15,12 +15,12 @@ A DC check of the DAC alone (bias, steer and trim DAC, summing nodes held at 0.5
 
 ## Cause
 
-The integrator starts with its outputs at the rails, and after two lead-in symbols its held values were still far from their steady level. The dump leaves about a fifth of each held value behind, so code 0's trials still carried the start-up transient.
+The integrator starts with its outputs at the rails, and after two run-in symbols its held values were still far from their steady level. The dump leaves about a fifth of each held value behind, so code 0's trials still carried the start-up transient.
 
 ## Fix
 
 - Each trial follows a symbol of its own duty and code (45%, 45%, 55%, 55% per code), so one symbol of memory shifts both trials alike.
-- Six lead-in symbols at 55% give code 0 the same history as every later code, which follows a 55% trial.
+- Six run-in symbols at 55% give code 0 the same history as every later code, which follows a 55% trial.
 
 ## Memory seen with the present dump
 
