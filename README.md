@@ -20,7 +20,30 @@ The plot shows the held differential value against the envelope's duty at code 8
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one run of `make test` on a clean clone of commit 071028b (the circuits and benches are unchanged since), with `signoff run signoff/brodem.toml` over tt, ss_cold and ff_hot in both ranges and eight fixed-seed mismatch samples where the row asks for them. Every block is simulated from its schematic: no layout exists yet. The verdict of that run was SIGNOFF FAIL, because the threshold row was not yet on the pending list. It stands there now with its reason, which leaves SIGNOFF OPEN.
+
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| threshold_trimmed | 47 to 53% | 40.1% and 60.1% (46 of 48 runs gave a value) | ff_hot slow, samples 4 and 2 | unmet, pending |
+| threshold_untrimmed (printed) | none | 39.5% to 57.5% | ss_cold fast sample 8, ff_hot slow sample 2 | printed |
+| trim_min_step | 0% or more | 1.135% | tt fast | met |
+| trim_max_step | 1.5% or less | 1.246% | tt slow | met |
+| trim_span | 16% or more | 17.43% | tt fast | met |
+| function_typical | 0 bits | 0 | tt, both ranges | met |
+| pattern_errors | 0 bits | 0 | every corner, both ranges | met |
+| valid_delay | 1.0 us or less | 0.746 us | ss_cold slow | met |
+| startup_errors | 0 bits | 0 | every corner, both ranges | met |
+| ota_phase_margin | 55 deg or more | 72.7 deg | tt fast | met |
+| cmfb_phase_margin | 45 deg or more | 58.4 deg | tt fast | met |
+| power_slow_range | 1.2 uW or less | 1.027 uW | tt | met |
+| power_fast_range | 3.5 uW or less | 3.223 uW | tt | met |
+| threshold_noise (stretch, a .noise estimate) | 0.5% rms or less | 0.187% | ff_hot fast | met |
+| model_agreement | 1% or less | no figure | | not built, pending |
+| cal_* rows | | no figure | | not built, pending |
+
+The planted fault (tests/faults/steer_swapped.patch, the steering cell wired to the summing nodes the wrong way round) was caught by function_typical in the same run.
+
+The threshold row misses for two reasons. At ff_hot in the slow range two samples moved far from their trimmed code, and at ss_cold in the fast range one sample needed more than code 15. In two fast-range samples the decision block's write window closed before its detector fired, so data never left zero and the trim procedure's offset sweep stopped (doc/notes/brodem_decide-write-window-race.md).
 
 ## Simulation settings
 
@@ -48,7 +71,7 @@ Two commands do all the set-up themselves:
 
 `signoff sim signoff/brodem.toml BENCH --corner tt` runs one bench at one corner while working. The Python packages are numpy, pytest and matplotlib (requirements.txt).
 
-CI_TIME
+The run of .ci/run named above took about 77 minutes on 8 cores (18:10 to 19:27 by the machine's clock), of which the specification check took 4,462 s and the fault 127 s. Most of it is the threshold bench, 48 runs of about 5 minutes (fast range) to 8 minutes (slow range) each. That is well over the aim of 30 minutes and stands in signoff/pending.
 
 ## Files
 
