@@ -20,7 +20,7 @@ The plot shows the held differential value against the envelope's duty at code 8
 
 ## Results
 
-Every figure below comes from one run of `make test` on a clean clone of commit 071028b (the circuits and benches are unchanged since), with `signoff run signoff/brodem.toml` over tt, ss_cold and ff_hot in both ranges and eight fixed-seed mismatch samples where the row asks for them. Every block is simulated from its schematic: no layout exists yet. The verdict of that run was SIGNOFF FAIL, because the threshold row was not yet on the pending list. It stands there now with its reason, which leaves SIGNOFF OPEN.
+Every figure below comes from one run of `make test` on a clean clone of commit 071028b (the circuits and benches are unchanged since), with `signoff run signoff/brodem.toml` over tt, ss_cold and ff_hot in both ranges and eight fixed-seed mismatch samples where the row asks for them. Every block is simulated from its schematic: no layout exists yet. The verdict of that run was SIGNOFF FAIL, because the threshold row was not yet on the pending list. That row now stands there with its reason; a second run of .ci/run on the commit that added it was started to confirm the verdict, and its result is in the closing record of this landing rather than here.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
