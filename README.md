@@ -18,6 +18,22 @@ iref ──► BIAS ──► every block         range ──► BIAS (x1 / x4)
 
 The plot shows the held differential value against the envelope's duty at code 8, tt, in both ranges, from the run of `make plots` (benches/held_sweep.py) on this commit's schematic; the numbers are in doc/held_vs_duty.csv. The ramp current scales with the range pin, so both ranges move by about 6.4 mV per 1% of duty (6.2 mV slow and 6.6 mV fast here) although their periods differ by four. Each line crosses zero below 50% by the dead time over twice the period (48.2% slow and 44.6% fast at code 8), which the trim removes.
 
+## Ports
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| vdd, vss | supply | 1.1 to 1.35 V | one supply, 0 to 70 C |
+| env | input | 0.2 V low, 0.8 V high | detector envelope, from 200 kOhm with 1 us edges |
+| vref | input | 0.5 V | slicing reference and integrator common mode |
+| iref | input | 20 nA into the pin | bias reference |
+| range | input | CMOS | 0 slow range (16 us), 1 fast range (4 us) |
+| trim3 to trim0 | input | CMOS | static trim code; a rising code raises the threshold, code 8 adds no trim current |
+| pd | input | CMOS | 1 cuts the block currents, holds the integrator dumped and drives data and valid low |
+| data | output | rail to rail | decision of the last symbol, written once per decision inside the capture slot |
+| valid | output | rail to rail | one pulse of about 150 ns after each falling edge of env |
+
+The strobe at the first falling edge after power-up, a pd release or a continuous carrier carries no symbol, and the tag logic drops it. No strobe fires before that edge.
+
 ## Results
 
 Every figure below comes from one run of `make test` on a clean clone of commit 071028b (the circuits and benches are unchanged since), with `signoff run signoff/brodem.toml` over tt, ss_cold and ff_hot in both ranges and eight fixed-seed mismatch samples where the row asks for them. Every block is simulated from its schematic: no layout exists yet. The verdict of that run was SIGNOFF FAIL, because the threshold row was not yet on the pending list. That row now stands there with its reason; a second run of .ci/run on the commit that added it was started to confirm the verdict, and its result is in the closing record of this landing rather than here.
