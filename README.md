@@ -30,7 +30,7 @@ The plot shows the held differential value against the envelope's duty at code 8
 | trim3 to trim0 | input | CMOS | static trim code; a rising code raises the threshold, code 8 adds no trim current |
 | pd | input | CMOS | 1 cuts the block currents, holds the integrator dumped and drives data and valid low |
 | data | output | rail to rail | decision of the last symbol, written once per decision inside the capture slot |
-| valid | output | rail to rail | one pulse of about 150 ns after each falling edge of env |
+| valid | output | rail to rail | one pulse after each falling edge of env, about 120 ns wide at tt (function bench of the CI run) |
 
 The strobe at the first falling edge after power-up, a pd release or a continuous carrier carries no symbol, and the tag logic drops it. No strobe fires before that edge.
 
