@@ -2,7 +2,7 @@
 
 brodem is the forward-link PWM demodulator of a passive UHF RFID tag, a SKY130 macro that runs on about a microwatt from one 1.1 to 1.35 V supply. Each symbol starts at a falling edge of the detector envelope, and a symbol is a one when its high time exceeds 50% of the period. The slow range decodes 16 us symbols and the fast range 4 us symbols.
 
-The envelope is sliced against vref, and the sliced level steers one differential current into a fully differential integrator: the same source and sink make the up ramp while env is high and the down ramp while it is low. The held value at the end of a symbol is therefore proportional to the difference of high and low time, and the decision threshold is 50% duty whatever the absolute current, capacitance or period. A static trim current raises one ramp and lowers the other to centre the threshold on each die.
+The envelope is sliced against vref, and the sliced level steers one differential current into a fully differential integrator: the same source and sink make the up ramp while env is high and the down ramp while it is low. The held value at the end of a symbol is therefore proportional to the difference of high and low time, and the decision threshold sits at 50% duty whatever the absolute current or capacitance, less a dead time of the strobes that shifts it by a few percent. A static trim current raises one ramp and lowers the other to centre the threshold on each die.
 
 ```
           vref ──────────────┬──────────────────┬────────────────────────────────┐
