@@ -36,7 +36,7 @@ The strobe at the first falling edge after power-up, a pd release or a continuou
 
 ## Results
 
-Every figure below comes from one run of `make test` on a clean clone of commit 071028b (the circuits and benches are unchanged since), with `signoff run signoff/brodem.toml` over tt, ss_cold and ff_hot in both ranges and eight fixed-seed mismatch samples where the row asks for them. Every block is simulated from its schematic: no layout exists yet. The verdict of that run was SIGNOFF FAIL, because the threshold row was not yet on the pending list. That row now stands there with its reason; a second run of .ci/run on the commit that added it was started to confirm the verdict, and its result is in the closing record of this landing rather than here.
+Every figure below comes from one run of `make test` on a clean clone of commit 071028b (the circuits and benches are unchanged since), with `signoff run signoff/brodem.toml` over tt, ss_cold and ff_hot in both ranges and eight fixed-seed mismatch samples where the row asks for them. Every block is simulated from its schematic: no layout exists yet. The verdict of that run was SIGNOFF FAIL, because the threshold row was not yet on the pending list. That row now stands there with its reason, and a second run of .ci/run on a clean clone of the commit that added it gave the same figures and SIGNOFF OPEN, exit 0, in 4,830 s.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
