@@ -21,7 +21,7 @@ def typical_header(vdd=1.2, temp=27):
     lines = [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
              ".param process_mc_factor=1", ".param mismatch_factor=1"]
     lines += [f".include {os.path.join(kit, part)}" for part in parts]
-    lines += [".option method=gear reltol=1e-4", f".temp {temp}", f".param vdd={vdd}"]
+    lines += [".option method=gear reltol=1e-4 klu", f".temp {temp}", f".param vdd={vdd}"]
     return "\n".join(lines)
 
 

@@ -4,8 +4,9 @@ from dataclasses import dataclass
 
 LOWEST = 0.30  # a 1 us edge still fits a 4 us symbol
 HIGHEST = 0.70
-WINDOW = 0.048  # width of the first window, about four trim steps
+WINDOW = 0.024  # width of the first window, about two trim steps; the trim predicts within about 1%
 FINEST = 0.003  # stop once the bracket is this narrow
+SLACK = 1e-9  # rounding of the duties, so that a bracket of exactly FINEST stops
 POINTS = 3  # interior trials a refining round adds
 
 
@@ -54,18 +55,24 @@ def _ends(centre, width):
     return [_clip(centre - width / 2), _clip(centre + width / 2)]
 
 
+def _first(ends):
+    """The first round's trials: both ends of the window and its middle."""
+    low, high = ends
+    return sorted({low, round((low + high) / 2, 6), high})
+
+
 def search(run_round, starts, window=WINDOW, finest=FINEST, points=POINTS, max_rounds=12):
     """Find each key's threshold from its starting guess.
 
     run_round takes {key: [duties]} and returns {key: [(duty, bit)]} for exactly those trials;
-    bit is 0 or 1. The first round tries both ends of every window. A window whose ends decide
+    bit is 0 or 1. The first round tries both ends and the middle of every window. A window whose ends decide
     alike moves outward by its own width, towards the side that would change the decision, until
     its ends differ or it reaches LOWEST or HIGHEST, where the threshold is reported as that limit.
     Closed brackets are then split by interior trials until they are narrower than finest.
     """
     brackets = {key: Bracket() for key in starts}
     windows = {key: _ends(start, window) for key, start in starts.items()}
-    asked = {key: list(ends) for key, ends in windows.items()}
+    asked = {key: _first(ends) for key, ends in windows.items()}
 
     for _ in range(max_rounds):
         asked = {key: duties for key, duties in asked.items() if duties}
@@ -100,7 +107,7 @@ def search(run_round, starts, window=WINDOW, finest=FINEST, points=POINTS, max_r
                 asked[key] = [windows[key][0]] if bracket.high is not None else [windows[key][1]]
                 continue
             width = bracket.high - bracket.low
-            if width > finest:
+            if width > finest + SLACK:
                 step = width / (points + 1)
                 asked[key] = [round(bracket.low + step * (index + 1), 6) for index in range(points)]
     else:

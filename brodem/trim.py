@@ -1,7 +1,9 @@
 """Trim procedure: two short transients at 1.2 V and 27 C, then the code whose predicted threshold is nearest 50%.
 
-The first transient gives the differential ramp slopes of every code and the effective dead time
-t_eff from the held value of a 50% symbol at code 8. The second gives the comparator offset from
+The first transient gives the differential ramp slopes of codes 0, 1, 2, 4 and 8, and the effective
+dead time t_eff from the held value of a 50% symbol at code 8. The trim bits switch currents into
+the virtual grounds of the integrator, so every other code's slope is code 0's plus the step of
+each of its bits. The second gives the comparator offset from
 the decisions of a sweep of symbols around the code-8 threshold that the first predicts. For code
 c, with slopes S_up(c) > 0 and S_down(c) < 0 of outp - outn, a symbol of period T and high time
 t_h is held at
@@ -26,6 +28,8 @@ from .wave import WaveformError, crossings, slope
 TRIM_VDD = 1.2
 TRIM_TEMP = 27
 CENTRE_CODE = 8
+MEASURED_CODES = (0, 1, 2, 4, 8)  # code 0 and each bit alone
+FIRST_MEASURED = 1  # the first symbol after the start has not settled, so it is not measured
 SWEEP_STEP = 0.005  # duty between offset symbols, about 3 mV of held value
 SWEEP_HALF = 6  # symbols on each side of the predicted threshold, about 18 mV of offset
 START = 4e-6
@@ -60,17 +64,23 @@ class Plan:
 
 
 def make_plan(range_):
-    """Sixteen 50% symbols, one per code, then two more at code 8 for the dead time."""
+    """A 50% symbol to settle, one for each measured code, then one more at code 8 for the dead time."""
     period = period_of(range_)
-    symbols = [stimulus.Symbol(period, 0.5) for _ in range(18)]
+    symbols = [stimulus.Symbol(period, 0.5) for _ in range(len(MEASURED_CODES) + 2)]
     points, falls = stimulus.envelope_points(symbols, start=START)
 
     # a code changes 100 ns after the falling edge that opens its symbol, before the dump
-    schedule = [(0.0, 0)]
-    for code in range(1, 16):
-        schedule.append((falls[code] + 100e-9, code))
-    schedule.append((falls[16] + 100e-9, CENTRE_CODE))
+    schedule = [(0.0, MEASURED_CODES[0])]
+    for index, code in enumerate(MEASURED_CODES[1:], start=FIRST_MEASURED + 1):
+        schedule.append((falls[index] + 100e-9, code))
     return Plan(range_, period, symbols, points, falls, schedule)
+
+
+def every_code(measured):
+    """Slopes of all sixteen codes from those of MEASURED_CODES, by adding each bit's step."""
+    base = measured[0]
+    steps = [measured[index] - base for index in range(1, 5)]
+    return [base + sum(step for bit, step in enumerate(steps) if code >> bit & 1) for code in range(16)]
 
 
 def sweep_duties(centre):
@@ -144,19 +154,21 @@ def analyse_slopes(waves, plan, vdd=TRIM_VDD):
     time = waves["time"]
     diff = waves["outp"] - waves["outn"]
 
-    slope_up, slope_down = [], []
-    for code in range(16):
-        slope_down.append(slope(time, diff, falls[code] + DOWN_START, rises[code]))
-        slope_up.append(slope(time, diff, rises[code] + UP_START, falls[code + 1]))
-    if min(slope_up) <= 0 or max(slope_down) >= 0:
+    measured_up, measured_down = [], []
+    for index in range(FIRST_MEASURED, FIRST_MEASURED + len(MEASURED_CODES)):
+        measured_down.append(slope(time, diff, falls[index] + DOWN_START, rises[index]))
+        measured_up.append(slope(time, diff, rises[index] + UP_START, falls[index + 1]))
+    if min(measured_up) <= 0 or max(measured_down) >= 0:
         raise WaveformError("a ramp runs the wrong way: up slopes must be positive and down slopes negative")
+    slope_up, slope_down = every_code(measured_up), every_code(measured_down)
 
     # dead time from the last 50% symbol at code 8, referred to the measured crossings
     last = len(plan.symbols) - 1
     held = decode.held_difference(waves, vdd, falls[last + 1], STROBE_WINDOW)
     high = falls[last + 1] - rises[last]
     period = falls[last + 1] - falls[last]
-    up, down = slope_up[CENTRE_CODE], slope_down[CENTRE_CODE]
+    centre = MEASURED_CODES.index(CENTRE_CODE)
+    up, down = measured_up[centre], measured_down[centre]
     dead_time = period - high - (held - up * high) / down
     return slope_up, slope_down, dead_time
 

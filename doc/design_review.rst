@@ -93,7 +93,7 @@ project covers it now. A cover marked pending has no run or test yet and stands 
    * - R16
      - A search that only halves a window around the prediction could never report a threshold outside it, so the row could not fail.
      - fatal
-     - Both ends of the window are tried first, the window moves outward until its ends differ, then it is split; beyond reach the search limit is printed.
+     - Both ends and the middle of the window are tried first, the window moves outward until its ends differ, then it is split; beyond reach the search limit is printed.
      - tests/test_search.py (threshold outside the window on each side, beyond reach); threshold bench
    * - R17
      - The comparator offset was taken from an initial condition that the sample pulse overwrites.

@@ -20,7 +20,7 @@ def test_threshold_inside_the_first_window():
 
 
 def test_threshold_above_the_start_window_is_found():
-    # prediction 50.3%, real threshold 54.0%: the first window ends at 52.7% and decides zero at both ends
+    # prediction 50.3%, real threshold 54.0%: the first window ends at 51.5% and decides zero throughout
     brackets = search.search(oracle({"a": 0.540}), {"a": 0.503})
     assert brackets["a"].limit is None
     assert brackets["a"].value == pytest.approx(0.540, abs=search.FINEST)
@@ -47,10 +47,19 @@ def test_keys_are_searched_together_and_kept_apart():
     assert len(log) < 8
 
 
-def test_a_window_always_tries_both_ends_first():
+def test_a_window_tries_both_ends_and_its_middle_first():
     log = []
     search.search(oracle({"a": 0.5}, log), {"a": 0.5})
-    assert log[0]["a"] == [pytest.approx(0.5 - search.WINDOW / 2), pytest.approx(0.5 + search.WINDOW / 2)]
+    assert log[0]["a"] == [pytest.approx(0.5 - search.WINDOW / 2), pytest.approx(0.5), pytest.approx(0.5 + search.WINDOW / 2)]
+
+
+def test_a_threshold_near_the_prediction_takes_two_rounds():
+    # 0.55% off a 2.4% window: the middle and one end bracket it, three more trials split 1.2% into 0.3%
+    log = []
+    brackets = search.search(oracle({"a": 0.5055}, log), {"a": 0.50})
+    assert len(log) == 2
+    assert brackets["a"].high - brackets["a"].low <= search.FINEST + search.SLACK
+    assert brackets["a"].value == pytest.approx(0.5055, abs=search.FINEST / 2)
 
 
 def test_inverted_decisions_give_an_overlap_band_not_a_clean_threshold():

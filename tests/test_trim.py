@@ -12,10 +12,11 @@ UNIT = 0.012  # trim unit over I_r
 GAP = synthetic.DUMP[1] - synthetic.SAMPLE[1]  # dead time the strobes leave, 170 ns
 
 
-def plan_slopes(up_scale=1.0, down_scale=1.0):
+def plan_slopes(up_scale=1.0, down_scale=1.0, weights=(1, 2, 4, 8)):
     up, down = [], []
     for code in range(16):
-        trim_current = UNIT * (16 - 2 * code)
+        steered = sum(weight for bit, weight in enumerate(weights) if code >> bit & 1)
+        trim_current = UNIT * (16 - 2 * steered)
         up.append(up_scale * SLOPE * (1 + trim_current))
         down.append(-down_scale * SLOPE * (1 - trim_current))
     return up, down
@@ -63,6 +64,17 @@ def test_unequal_ramps_move_the_threshold_opposite_ways_in_both_orders():
     assert up_strong.predicted_pct[8] < base.predicted_pct[8] - 1.5
     assert down_strong.predicted_pct[8] > base.predicted_pct[8] + 1.5
     assert up_strong.code > base.code > down_strong.code or up_strong.code > down_strong.code
+
+
+@pytest.mark.parametrize("weights", [(1, 2, 6, 8), (1, 2, 4, 12), (1.5, 2, 4, 8)])
+def test_every_code_follows_from_the_bits_even_with_a_wrong_weight(weights):
+    # a bit drawn 1.5 times too wide moves the codes that hold it and no others
+    up, down = plan_slopes(weights=weights)
+    predicted = np.array(analyse(up, down).predicted_pct)
+    expected = truth(up, down, 0.0, 0.0) * 100
+    assert np.allclose(predicted - predicted[0], expected - expected[0], atol=0.05)
+    assert np.allclose(predicted, expected, atol=0.3)
+    assert not np.allclose(expected, truth(*plan_slopes(), 0.0, 0.0) * 100, atol=0.3)
 
 
 def test_swapped_slopes_fail():
