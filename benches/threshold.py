@@ -9,6 +9,7 @@ from brodem import bench, deck, search, stimulus, trim  # noqa: E402
 from brodem.wave import WaveformError  # noqa: E402
 
 HISTORIES = (0.4, 0.6)
+UNTRIMMED_FINEST = 0.012  # code 8 has no bound of its own, so its search stops after the first round
 
 
 def round_symbols(period, asked):
@@ -64,7 +65,8 @@ def main():
     codes = sorted({result.code, trim.CENTRE_CODE})
     starts = {(code, history): result.predicted_pct[code] / 100 for code in codes for history in HISTORIES}
     rounds = Rounds(context, period)
-    brackets = search.search(rounds, starts)
+    finest = {key: search.FINEST if key[0] == result.code else UNTRIMMED_FINEST for key in starts}
+    brackets = search.search(rounds, starts, finest=finest)
     print(f"search_rounds = {rounds.count}")
 
     for code in codes:

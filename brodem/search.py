@@ -62,7 +62,7 @@ def _first(ends):
 
 
 def search(run_round, starts, window=WINDOW, finest=FINEST, points=POINTS, max_rounds=12):
-    """Find each key's threshold from its starting guess.
+    """Find each key's threshold from its starting guess; finest may also be a width for each key.
 
     run_round takes {key: [duties]} and returns {key: [(duty, bit)]} for exactly those trials;
     bit is 0 or 1. The first round tries both ends and the middle of every window. A window whose ends decide
@@ -70,6 +70,9 @@ def search(run_round, starts, window=WINDOW, finest=FINEST, points=POINTS, max_r
     its ends differ or it reaches LOWEST or HIGHEST, where the threshold is reported as that limit.
     Closed brackets are then split by interior trials until they are narrower than finest.
     """
+    widths = finest if isinstance(finest, dict) else {key: finest for key in starts}
+    if set(widths) != set(starts):
+        raise SearchError("finest names other keys than the starts")
     brackets = {key: Bracket() for key in starts}
     windows = {key: _ends(start, window) for key, start in starts.items()}
     asked = {key: _first(ends) for key, ends in windows.items()}
@@ -107,7 +110,7 @@ def search(run_round, starts, window=WINDOW, finest=FINEST, points=POINTS, max_r
                 asked[key] = [windows[key][0]] if bracket.high is not None else [windows[key][1]]
                 continue
             width = bracket.high - bracket.low
-            if width > finest + SLACK:
+            if width > widths[key] + SLACK:
                 step = width / (points + 1)
                 asked[key] = [round(bracket.low + step * (index + 1), 6) for index in range(points)]
     else:

@@ -78,3 +78,17 @@ def test_missing_or_undecided_trials_fail():
         search.search(lambda asked: {key: [(duty, None) for duty in duties] for key, duties in asked.items()}, {"a": 0.5})
     with pytest.raises(search.SearchError):
         search.search(lambda asked: {key: [(0.1, 1)] for key in asked}, {"a": 0.5})
+
+
+def test_a_coarser_key_stops_sooner_and_the_finer_one_is_unchanged():
+    log = []
+    brackets = search.search(oracle({"fine": 0.5055, "coarse": 0.5055}, log), {"fine": 0.50, "coarse": 0.50},
+                             finest={"fine": search.FINEST, "coarse": 2 * search.WINDOW / 4})
+    assert "coarse" not in log[1]
+    assert brackets["coarse"].high - brackets["coarse"].low == pytest.approx(search.WINDOW / 2)
+    assert brackets["fine"].value == pytest.approx(0.5055, abs=search.FINEST / 2)
+
+
+def test_widths_for_other_keys_fail():
+    with pytest.raises(search.SearchError):
+        search.search(oracle({"a": 0.5}), {"a": 0.5}, finest={"b": 0.003})

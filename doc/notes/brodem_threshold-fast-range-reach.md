@@ -1,0 +1,28 @@
+# Threshold: trim reach in the fast range at ss_cold
+
+The threshold at code 8 sits lowest in the fast range, because the effective dead time t_eff
+(the gap from the end of sample to the end of the dump, the slicer's delay difference and the
+OTA's lag) is a larger part of a 4 us symbol. Over the last whole sign-off on the schematic the
+code-8 threshold ran from 39.5% to 49.9% in the fast range and from 45.7% to 51.1% in the slow
+range. From code 8 the trim reaches about 8.2% upwards (seven steps) and 9.4% downwards, so at
+ss_cold, fast range, sample 8 (39.5% at code 8) code 15 gave 46.0%, under the 47% limit.
+
+## Attempts
+
+1. Trim unit raised from 1.20% to 1.32% of I_r (the trim DAC's span note). The fast range's span
+   grew from 15.8% to 17.4% at tt and the step stayed under 1.5%. Sample 8 at ss_cold fast still
+   ended at code 15 with 46.0%.
+2. A fixed leg of seven units steered like a set bit, in place of the one unit steered like a
+   clear bit, which moves every threshold up by about four codes (threshold bench run directly on
+   the last sign-off's headers with the new trim transient). At ff_hot, slow range, sample 5 the
+   code-8 threshold moved from 51.1% to 55.0% as intended. At ss_cold, fast range, sample 8 the
+   trim procedure's offset sweep read every symbol as a one, from -16 mV to +14 mV of held value,
+   and stopped. The constant differential current also changed what the procedure fits as dead
+   time and offset (ff_hot slow sample 5: 74 ns and +6.4 mV before, 415 ns and -5.6 mV after), so
+   its prediction no longer centres the sweep. Not kept: the trim procedure's model would need a
+   term for a trim current that flows through the dead time, and the core's trim array would
+   need six more units.
+
+The candidate for a third attempt is to cancel the structural part of t_eff where it arises, by
+delaying envd's rising edge at the steering cells by a current-starved stage of the pulse
+generator's own kind, so that the gap and its compensation track over process.
