@@ -15,7 +15,8 @@ ss_cold, fast range, sample 8 (39.5% at code 8) code 15 gave 46.0%, under the 47
 2. A fixed leg of seven units steered like a set bit, in place of the one unit steered like a
    clear bit, which moves every threshold up by about four codes (threshold bench run directly on
    the last sign-off's headers with the new trim transient). At ff_hot, slow range, sample 5 the
-   code-8 threshold moved from 51.1% to 55.0% as intended. At ss_cold, fast range, sample 8 the
+   code-8 threshold moved from 51.1% to 56.3% (the procedure had predicted 55.0%), and the chosen
+   code 5 gave 51.0% against a prediction of 49.6%. At ss_cold, fast range, sample 8 the
    trim procedure's offset sweep read every symbol as a one, from -16 mV to +14 mV of held value,
    and stopped. The constant differential current also changed what the procedure fits as dead
    time and offset (ff_hot slow sample 5: 74 ns and +6.4 mV before, 415 ns and -5.6 mV after), so
