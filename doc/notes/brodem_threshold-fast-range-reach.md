@@ -24,6 +24,15 @@ ss_cold, fast range, sample 8 (39.5% at code 8) code 15 gave 46.0%, under the 47
    term for a trim current that flows through the dead time, and the core's trim array would
    need six more units.
 
-The candidate for a third attempt is to cancel the structural part of t_eff where it arises, by
-delaying envd's rising edge at the steering cells by a current-starved stage of the pulse
-generator's own kind, so that the gap and its compensation track over process.
+3. The trim feeds of the bias block get 0.8 of a unit more behind the range switch, so the fast
+   range's trim current is 4.8 times the slow range's while its ramp current stays at four times.
+   The trim bench at tt, fast range, then gave steps of 1.368% to 1.414% (limit 1.5%) and a span
+   of 20.97%, against 1.135% to 1.18% and 17.4% before; the slow range is unchanged. At ss_cold,
+   fast range, sample 2 (code 15 and 48.3% before) the procedure chose code 12 and the search
+   found 50.9%. At sample 8 the offset sweep again read every symbol as a one.
+
+Note that adding devices to a netlist changes every later device's mismatch draw, so a sample
+number after attempts 2 and 3 is a new die rather than the same one. Sample 8's sweep failure in
+both is the decision path's (its note on a low hold common mode), not the trim's. Attempt 3 is
+kept. A fourth would cancel the structural part of t_eff where it arises, by delaying envd's
+rising edge at the steering cells by a current-starved stage of the pulse generator's kind.
