@@ -21,7 +21,7 @@ controlling, and the common mode runs until a cascode leaves saturation.
 
 The bias block's OTA legs and the pfet feed (xota0 to xota3, xfeedp, xdiodep, xotan0 to xotan3)
 were drawn 16 times larger (w=4, l=16). With the same seeds the common mode stayed within +29 to
--48 mV at tt slow and +0 to -98 mV at tt fast, and the lower cascode kept 23 to 230 mV. It was
+-48 mV at tt slow and -3 to -98 mV at tt fast, and the lower cascode kept 23 to 230 mV. It was
 not kept: iref must charge the extra 2.7 pF on each bias line from 20 nA, and the start-up bench
 gave 2 errors at tt fast, 1 at ss_cold slow and 5 at ss_cold fast.
 
