@@ -108,8 +108,8 @@ project covers it now. A cover marked pending has no run or test yet and stands 
    * - R19
      - The CPU estimate of the threshold run was low by half.
      - serious
-     - Short trim transients, a search of a few rounds per sample, faults aimed at short benches.
-     - CI time in the README
+     - Trim slopes from a settling symbol, code 0 and each bit alone (seven symbols), the other codes by adding bit steps; a first search round at both ends and the middle of a 2.4% window, so two rounds when the prediction holds; code 8 searched to 1.2%, the trimmed code to 0.3%; KLU solver; faults aimed at short benches.
+     - tests/test_trim.py (a bit drawn at 1.5 times its weight), tests/test_search.py (two rounds near the prediction); CI time in the README
    * - R20
      - Counting every strobe after a pd release fails a macro that does what its ports say.
      - serious
