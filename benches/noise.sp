@@ -1,5 +1,5 @@
 * brodem threshold noise, an estimate from .noise of the integrator (not a periodic noise analysis)
-.include cells/brodem_ota.spice
+.include cells/brodem_core.spice
 
 * SUPPLY AND REFERENCES
 vdd vdd 0 {vdd}
@@ -33,10 +33,7 @@ venvd envd 0 {vdd}
 
 * INTEGRATOR
 xbias iref range pd pdb ibp_ota ibn_ota ibp_ramp ibn_ramp ibp_trim ibn_trim ibp_sl ibp_cmp ibp_pg ibn_pg vdd 0 brodem_bias
-xsteer envd ibp_ramp ibn_ramp sump sumn pd pdb vdd 0 brodem_steer
-xtrim trim0 trim1 trim2 trim3 ibp_trim ibn_trim sump sumn pd pdb vdd 0 brodem_trimdac
-xota sump sumn outp outn outp outn vref dump dump_b pd pdb ibp_ota ibn_ota vdd 0 brodem_ota_core
-xcap sump sumn outp outn 0 brodem_intcap
+xcore envd trim0 trim1 trim2 trim3 sump sumn outp outn outp outn vref dump dump_b pd pdb pd pdb ibp_ramp ibn_ramp ibp_trim ibn_trim ibp_ota ibn_ota vdd 0 brodem_core
 xdecide outp outn sample sample_b capture capture_b resolve pd pdb ibp_cmp data vdd 0 brodem_decide
 
 * OPERATING POINT SERVO

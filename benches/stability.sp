@@ -1,5 +1,5 @@
 * brodem integrator OTA: differential and common-mode loop gain by Tian probes, at rest and at peak swing
-.include cells/brodem_ota.spice
+.include cells/brodem_core.spice
 
 * SUPPLY AND REFERENCES
 vdd vdd 0 {vdd}
@@ -35,10 +35,7 @@ venvd envd 0 {vdd}
 
 * INTEGRATOR
 xbias iref range pd pdb ibp_ota ibn_ota ibp_ramp ibn_ramp ibp_trim ibn_trim ibp_sl ibp_cmp ibp_pg ibn_pg vdd 0 brodem_bias
-xsteer envd ibp_ramp ibn_ramp sump sumn loadpd loadpdb vdd 0 brodem_steer
-xtrim trim0 trim1 trim2 trim3 ibp_trim ibn_trim sump sumn loadpd loadpdb vdd 0 brodem_trimdac
-xota sump sumn drvp drvn outp outn vref dump dump_b pd pdb ibp_ota ibn_ota vdd 0 brodem_ota_core
-xcap sump sumn outp outn 0 brodem_intcap
+xcore envd trim0 trim1 trim2 trim3 sump sumn drvp drvn outp outn vref dump dump_b pd pdb loadpd loadpdb ibp_ramp ibn_ramp ibp_trim ibn_trim ibp_ota ibn_ota vdd 0 brodem_core
 xdecide outp outn sample sample_b capture capture_b resolve pd pdb ibp_cmp data vdd 0 brodem_decide
 
 * LOOP PROBES
@@ -89,22 +86,22 @@ set out_peak = "$&out_peak_mv"
 * Each Vds is the lower of two points, with the summing nodes 40 mV above and
 * 40 mV below vref (ramp source and sink mismatch, trim common mode).
 dc vsumcm -0.04 0.04 0.08
-let vds_tail_mv = vecmin(1000*(v(xota.tailsrc) - v(xota.cs)))
-let vds_tailsw_mv = vecmin(1000*(v(vdd) - v(xota.tailsrc)))
-let vds_inp_mv = vecmin(1000*(v(xota.cs) - v(xota.foldn)))
-let vds_inn_mv = vecmin(1000*(v(xota.cs) - v(xota.foldp)))
-let vds_sinkn_mv = vecmin(1000*v(xota.sinkn))
-let vds_sinkp_mv = vecmin(1000*v(xota.sinkp))
-let vds_casn_mv = vecmin(1000*(v(drvn) - v(xota.foldn)))
-let vds_casp_mv = vecmin(1000*(v(drvp) - v(xota.foldp)))
-let vds_topn_mv = vecmin(1000*(v(vdd) - v(xota.topn)))
-let vds_topp_mv = vecmin(1000*(v(vdd) - v(xota.topp)))
-let vds_castn_mv = vecmin(1000*(v(xota.topsn) - v(drvn)))
-let vds_castp_mv = vecmin(1000*(v(xota.topsp) - v(drvp)))
-let vds_cmtaila_mv = vecmin(1000*v(xota.cmtaila))
-let vds_cmtailb_mv = vecmin(1000*v(xota.cmtailb))
-let vds_cmtailc_mv = vecmin(1000*v(xota.cmtailc))
-let vds_cmtaild_mv = vecmin(1000*v(xota.cmtaild))
+let vds_tail_mv = vecmin(1000*(v(xcore.xota.tailsrc) - v(xcore.xota.cs)))
+let vds_tailsw_mv = vecmin(1000*(v(vdd) - v(xcore.xota.tailsrc)))
+let vds_inp_mv = vecmin(1000*(v(xcore.xota.cs) - v(xcore.xota.foldn)))
+let vds_inn_mv = vecmin(1000*(v(xcore.xota.cs) - v(xcore.xota.foldp)))
+let vds_sinkn_mv = vecmin(1000*v(xcore.xota.sinkn))
+let vds_sinkp_mv = vecmin(1000*v(xcore.xota.sinkp))
+let vds_casn_mv = vecmin(1000*(v(drvn) - v(xcore.xota.foldn)))
+let vds_casp_mv = vecmin(1000*(v(drvp) - v(xcore.xota.foldp)))
+let vds_topn_mv = vecmin(1000*(v(vdd) - v(xcore.xota.topn)))
+let vds_topp_mv = vecmin(1000*(v(vdd) - v(xcore.xota.topp)))
+let vds_castn_mv = vecmin(1000*(v(xcore.xota.topsn) - v(drvn)))
+let vds_castp_mv = vecmin(1000*(v(xcore.xota.topsp) - v(drvp)))
+let vds_cmtaila_mv = vecmin(1000*v(xcore.xota.cmtaila))
+let vds_cmtailb_mv = vecmin(1000*v(xcore.xota.cmtailb))
+let vds_cmtailc_mv = vecmin(1000*v(xcore.xota.cmtailc))
+let vds_cmtaild_mv = vecmin(1000*v(xcore.xota.cmtaild))
 print vds_tail_mv vds_tailsw_mv vds_inp_mv vds_inn_mv vds_sinkn_mv vds_sinkp_mv
 print vds_casn_mv vds_casp_mv vds_topn_mv vds_topp_mv vds_castn_mv vds_castp_mv
 print vds_cmtaila_mv vds_cmtailb_mv vds_cmtailc_mv vds_cmtaild_mv

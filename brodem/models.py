@@ -5,7 +5,7 @@ import os
 
 from .deck import ROOT
 
-CELLS = ["bias", "slicer", "steer", "trimdac", "ota", "intcap", "pulsegen", "decide"]
+CELLS = ["bias", "slicer", "steer", "trimdac", "ota", "intcap", "core", "pulsegen", "decide"]
 
 
 def typical_header(vdd=1.2, temp=27):

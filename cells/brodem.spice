@@ -7,10 +7,7 @@ xbias iref range pd pdb ibp_ota ibn_ota ibp_ramp ibn_ramp ibp_trim ibn_trim ibp_
 xslicer env vref envd ibp_sl pd pdb vdd vss brodem_slicer
 
 * INTEGRATOR
-xsteer envd ibp_ramp ibn_ramp sump sumn pd pdb vdd vss brodem_steer
-xtrim trim0 trim1 trim2 trim3 ibp_trim ibn_trim sump sumn pd pdb vdd vss brodem_trimdac
-xota sump sumn outp outn vref dump dump_b pd pdb ibp_ota ibn_ota vdd vss brodem_ota
-xcap sump sumn outp outn vss brodem_intcap
+xcore envd trim0 trim1 trim2 trim3 sump sumn outp outn outp outn vref dump dump_b pd pdb pd pdb ibp_ramp ibn_ramp ibp_trim ibn_trim ibp_ota ibn_ota vdd vss brodem_core
 
 * TIMING AND DECISION
 xpulse envd pd pdb ibp_pg ibn_pg sample sample_b dump dump_b capture capture_b valid resolve vdd vss brodem_pulsegen
