@@ -25,6 +25,12 @@ were drawn 16 times larger (w=4, l=16). With the same seeds the common mode stay
 not kept: iref must charge the extra 2.7 pF on each bias line from 20 nA, and the start-up bench
 gave 2 errors at tt fast, 1 at ss_cold slow and 5 at ss_cold fast.
 
-The mend belongs to the OTA in the drawn core: the common-mode loop should supply the whole top
-current (three or four diode copies and no fixed unit), which doubles its range, and the sinks
-and tops should take their feeds through one path. It stands in the pending list.
+A second attempt let the common-mode loop supply the whole top current (three diode copies in
+place of two and the fixed unit, a range of 0 to 120 nA). On the schematic without mismatch the
+common-mode phase margin fell to 41 to 49 deg (limit 45), and with the same eight seeds the
+common mode still sat at -134 mV (tt slow, seed 8) and -350 mV (tt fast, seed 8), with the
+margin down to 22 deg in seed 6. It was not kept either.
+
+The mend belongs to the OTA in the drawn core: the sinks and the tops should take their feeds
+through one path of the bias block, so that their currents track, and the common-mode loop needs
+a range that does not rest on the loop's gain. It stands in the pending list.
