@@ -31,6 +31,18 @@ common-mode phase margin fell to 41 to 49 deg (limit 45), and with the same eigh
 common mode still sat at -134 mV (tt slow, seed 8) and -350 mV (tt fast, seed 8), with the
 margin down to 22 deg in seed 6. It was not kept either.
 
-The mend belongs to the OTA in the drawn core: the sinks and the tops should take their feeds
-through one path of the bias block, so that their currents track, and the common-mode loop needs
-a range that does not rest on the loop's gain. It stands in the pending list.
+A third attempt fed the OTA's nfet diode from a pfet unit of its own pfet diode (xnfeed, w=4,
+l=8) and removed the bias block's four nfet-feed legs for the OTA, so that the sinks and the tail
+share one mirror path. The drawn core took the unit beside xpref (area 48,534 to 49,828 um2) and
+passed DRC and LVS. With the extracted core and the same eight seeds at tt the output common mode
+stayed within +43 to -54 mV (slow) and +24 to -74 mV (fast), the lower cascode kept 52 to
+270 mV, the gain from rest to peak stayed at 54.5 dB or more, and the loop margins at 67 deg
+(differential) and 70 deg (common mode) or more. Without mismatch the margins were 69.5 to
+71.2 deg and 75.9 to 84.6 deg at tt, ss_cold and ff_hot, and the function bench at tt gave no
+errors. The start-up bench, though, gave 1 error at tt, 2 at ss_cold and 1 at ff_hot in the slow
+range: the first symbol after the carrier was decided wrong, because the output common mode rose
+to 1.09 V and took until about 60 us to return. The nfet lines now charge only as fast as the
+pfet diode's line lets xnfeed conduct, where the bias block's pfet legs used to pull them up at
+once while their own gate line settled. Two units of xnfeed at 40 nA still left one error at tt
+and at ss_cold. Not kept: the single path needs a start-up aid that charges the nfet lines and
+then turns off, and the pending list carries it.
