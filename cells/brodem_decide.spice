@@ -41,27 +41,13 @@ xrbip resetb reset vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.1
 xrbin resetb reset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * WRITE ENABLE
-* capture and resolve, and only early in capture
+* capture and resolve, so the write window is the pulse generator's capture slot
 xwep1 writeb capture vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xwep2 writeb resolve vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xwep3 writeb early vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xwen1 writeb capture wen1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xwen2 wen1 resolve wen2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xwen3 wen2 early vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xwip write writeb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xwen2 wen1 resolve vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xwip write writeb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ drives the sense foot and both latch stacks
 xwin write writeb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* WRITE CUTOFF
-* The write closes a fixed delay after capture rises, well before valid, so a
-* decision that comes late in the slot is dropped and data keeps its last
-* value instead of moving just before valid.
-xctp lateb capture vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xctn lateb capture vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long L sets the delay
-xctc lateb vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF, delay
-xcip late lateb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xcin late lateb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xcep early late vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xcen early late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * TAIL
 xfeed ibp_cmp ibp_cmp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 nA feed diode
@@ -73,8 +59,8 @@ xinp cmpn holdp tail tail sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=2 ad=1.16 as=2.
 xinn cmpp holdn tail tail sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16 $ area for offset, own well
 
 * REGENERATIVE LOAD
-xldp cmpp cmpn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small gate for regeneration speed
-xldn cmpn cmpp vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small gate for regeneration speed
+xldp cmpp cmpn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt and wide, so the reset level stays below the pair's tail at a 0.15 V hold common mode
+xldn cmpn cmpp vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt and wide, so the reset level stays below the pair's tail at a 0.15 V hold common mode
 * A single transmission gate across the nodes splits its channel charge evenly
 * at release, so threshold mismatch of the switch does not become offset.
 xrsn cmpp reset cmpn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ lvt at L 0.5, lowest vth at ss 1.1 V
@@ -82,31 +68,46 @@ xrsp cmpp resetb cmpn vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29
 xpdp cmpp pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xpdn cmpn pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* DECISION DETECTOR
-* Two small copies of the load currents pull down a cross-coupled pfet pair.
-* It reads the sign after a few tens of mV of regeneration whatever the
-* common-mode level, and once the comparator sits at the rails one copy is
-* off, so neither decision draws current. Both outputs are precharged high and
-* the foot is open during reset.
-xdtn1 decn cmpp dfoot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ small gate load on the comparator
-xdtn2 decp cmpn dfoot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ small gate load on the comparator
-xdtp1 decn decp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak, so a late sign from the comparator still overturns it
-xdtp2 decp decn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak, so a late sign from the comparator still overturns it
-xdtf dfoot resetb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xdtr1 decn resetb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xdtr2 decp resetb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* DECISION SENSE
+* A clocked sense latch reads the regenerated comparator when write rises and
+* resolves once to the rails. It reads the low side, which the nfet load pulls
+* to vss at every corner, through pfets. The high side stops one source-gate
+* drop above the holds (0.4 V to 1 V over corners and common mode), too low
+* and too variable for a fixed trip point, so only the difference is read.
+* Before capture it is held discharged and draws nothing, so an early tip
+* during regeneration cannot reach data.
+xsah shead writeb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L 0.3 against ff_hot leakage when idle
+xsai1 sap cmpn shead vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ standard vt, nearly off at the high side
+xsai2 san cmpp shead vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ standard vt, nearly off at the high side
+xsap1 sone szero sap vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, the sense outputs carry about 8 fF
+xsap2 szero sone san vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, the sense outputs carry about 8 fF
+xsan1 sone szero vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, the sense outputs carry about 8 fF
+xsan2 szero sone vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, the sense outputs carry about 8 fF
+* The capacitors keep the simulator from flipping the held sense latch across
+* a 10 ns time step, which rewrote data late in the capture slot at ff_hot.
+xcsone sone vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ 5 fF
+xcszero szero vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ 5 fF
+xsrn1 sone writeb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, a whole symbol to discharge
+xsrn2 szero writeb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, a whole symbol to discharge
+xsrn3 sap writeb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, a whole symbol to discharge
+xsrn4 san writeb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, a whole symbol to discharge
 
 * DECISIONS
-* One output each way, high only once its detector side is well below the
-* common droop of both sides, so an undecided detector gives neither.
-xonp one decn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak, trip point near 0.4 V
-xonn one decn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xzrp zero decp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak, trip point near 0.4 V
-xzrn zero decp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Two inverters each way square up the sense outputs, so set and reset never
+* conduct together while both sides rise before the latch splits them.
+xonip decn sone vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, light gate loads
+xonin decn sone vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, light gate loads
+xonp one decn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, light gate loads
+xonn one decn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, light gate loads
+xzrip decp szero vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, light gate loads
+xzrin decp szero vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, light gate loads
+xzrp zero decp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, light gate loads
+xzrn zero decp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, light gate loads
 
 * DATA LATCH
-* Static, set by one and reset by zero, and only while write is high. With
-* neither decision it keeps the last one. The capacitors keep the simulator
+* Static, set by one and reset by zero, and only while write is high. Both
+* sides are driven, so a zero reaches data as fast as a one. With neither
+* decision it keeps the last one. The capacitors keep the simulator
 * from flipping it across a 10 ns time step with no write. storeb's capacitor
 * goes to vdd, so the supply ramp leaves data low.
 xlsn1 storeb write lsn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ overpowers the latch pfet
@@ -117,6 +118,10 @@ xlip storeb store vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122
 xlin storeb store vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xlfp store storeb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak, set and reset win
 xlfn store storeb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xlsp1 lsp writeb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ drives store up with the set
+xlsp2 store decn lsp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ drives store up with the set
+xlrp1 lrp writeb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ drives storeb up with the reset
+xlrp2 storeb decp lrp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ drives storeb up with the reset
 xcstore store vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF
 xcstoreb storeb vdd sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF
 
