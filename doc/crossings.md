@@ -179,3 +179,17 @@ The bench divides by 6.4 mV per percent. With res/cap high the function bench gi
 - Power was not judged. The power rows are set at tt only.
 - The noise bench was not run at the two res/cap low crossings.
 - No bench was rerun at tt, ss_cold or ff_hot on this commit, except the two operating-point decks of the trim DAC. Comparisons with those corners use the figures in the README and the block notes.
+
+## After the mends
+
+The trim DAC's diodes are now 76 separate unit devices in the schematic as in the drawn core, the core is extracted in every macro bench, the fast range's trim feed has 0.42 of a unit more, and the decision block has its new sense latch. The trim bench was run again on that netlist at three points:
+
+| Point | Range | min_step_pct | max_step_pct | span_pct |
+|---|---|---|---|---|
+| ss_hv_cold_rc_high | slow | 1.037 | 1.353 | 17.40 |
+| ss_hv_cold_rc_low | slow | 1.069 | 1.357 | 17.70 |
+| ss_hv_cold_rc_high | fast | 1.109 | 1.398 | 17.91 |
+| ff_lv_hot_rc_low | fast | 1.226 | 1.460 | 20.30 |
+| tt (the row's corner) | fast | 1.176 | 1.385 | 18.95 |
+
+The slow-range runs at ss carried 0.8 of a unit of extra fast-range feed, which does not act in the slow range. The span is met at both ss crossings, and the largest step stays under 1.5%. The slow range at the ff crossings, the fast range at ss with res/cap low, and the other benches were not run again after the mends.

@@ -24,15 +24,23 @@ ss_cold, fast range, sample 8 (39.5% at code 8) code 15 gave 46.0%, under the 47
    term for a trim current that flows through the dead time, and the core's trim array would
    need six more units.
 
-3. The trim feeds of the bias block get 0.8 of a unit more behind the range switch, so the fast
-   range's trim current is 4.8 times the slow range's while its ramp current stays at four times.
-   The trim bench at tt, fast range, then gave steps of 1.368% to 1.414% (limit 1.5%) and a span
-   of 20.97%, against 1.135% to 1.18% and 17.4% before; the slow range is unchanged. At ss_cold,
-   fast range, sample 2 (code 15 and 48.3% before) the procedure chose code 12 and the search
-   found 50.9%. At sample 8 the offset sweep again read every symbol as a one.
+3. The trim feeds of the bias block get more current behind the range switch, so the fast
+   range's trim current grows faster than its ramp current. With 0.8 of a unit (4.8 against 4)
+   the trim bench at tt, fast range, gave steps of 1.368% to 1.414% (limit 1.5%) and a span of
+   20.97%, against 1.135% to 1.18% and 17.4% before, and at ss_cold, fast range, sample 2 (code 15
+   and 48.3% before) the procedure chose code 12 and the search found 50.9%. At sample 8 the
+   offset sweep read every symbol as a one, a decision-path failure since mended.
+
+The crossings run then found the larger cause of the lost reach: the trim DAC's local diodes were
+single 76-finger devices, which the models shift with process unlike the separate unit devices,
+so u/I_r fell from 1.32% at tt to 1.13% at ss (its note). The drawn core has 76 separate units in
+each diode, and the schematic now does too. With that, the fast range's largest step at ss,
+1.35 V, 0 C, res/cap high reached 1.531% with 0.8 of a unit, so the extra feed was cut to 0.42 of
+a unit (the narrowest device), about 1.1 times the slow range's ratio.
 
 Note that adding devices to a netlist changes every later device's mismatch draw, so a sample
 number after attempts 2 and 3 is a new die rather than the same one. Sample 8's sweep failure in
-both is the decision path's (its note on a low hold common mode), not the trim's. Attempt 3 is
-kept. A fourth would cancel the structural part of t_eff where it arises, by delaying envd's
-rising edge at the steering cells by a current-starved stage of the pulse generator's kind.
+both is the decision path's (its note on a low hold common mode), not the trim's. Attempt 3, at
+0.42 of a unit, is kept with the diode fix. A fourth would cancel the structural part of t_eff
+where it arises, by delaying envd's rising edge at the steering cells by a current-starved stage
+of the pulse generator's kind.

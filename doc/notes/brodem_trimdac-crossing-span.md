@@ -39,3 +39,9 @@ Their mean, 0.854 at ss and 1.156 at ff, accounts for the whole change of u / I_
 - Build each local diode from repeated instances of the unit device (W 0.45, L 4, nf 1), so that diode and units are the same device in every corner. Repeat the instance rather than using m, as for the units.
 - The 152 extra instances add CPU time to every whole-macro run, which should be measured on the function bench.
 - After the mend, rerun the trim bench at tt, at both ss crossings and at ff, 1.1 V, 70 C, res/cap low, where the largest step must stay under 1.5%.
+
+## Fix
+The drawn core already draws each diode as 76 separate unit devices, and the extracted netlist
+carries them so. The schematic now has 76 repeated unit instances in each diode as well, and LVS
+still matches. With the extracted core, the trim bench at ss, 1.35 V, 0 C gave a slow-range span
+of 17.40% (res/cap high) and 17.70% (res/cap low), against 15.57% and 15.87% before.
