@@ -123,7 +123,7 @@ project covers it now. A cover marked pending has no run or test yet and stands 
    * - R22
      - data fell back to zero with no new decision at ff_hot, fast range, and toggled around capture.
      - serious
-     - A static data latch that holds from one capture to the next; data changes once per decision, inside capture.
+     - A clocked sense latch resolves once in the capture slot (capture and resolve, no delay cell) and writes a static data latch that holds to the next capture; data changes once per decision.
      - function and pattern benches (data_edge_errors counted in errors)
 
 Cases from a second reading of the plan
