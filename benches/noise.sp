@@ -57,6 +57,9 @@ vperiod period 0 {16u - 12u*range}
 vnoisein noisein 0 dc 0 ac 1
 rnoisein noisein 0 1k noisy=0
 
+* ngspice's KLU solver has no noise analysis, so this deck takes Sparse 1.3 back
+.option sparse
+
 .control
 set num_threads=1
 op
