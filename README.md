@@ -16,7 +16,7 @@ iref ──► BIAS ──► every block         range ──► BIAS (x1 / x4)
 
 ![held value against duty](doc/held_vs_duty.png)
 
-The plot shows the held differential value against the envelope's duty at code 8, tt, in both ranges, from the run of `make plots` (benches/held_sweep.py) on this commit's schematic; the numbers are in doc/held_vs_duty.csv. The ramp current scales with the range pin, so both ranges move by about 6.4 mV per 1% of duty (6.2 mV slow and 6.6 mV fast here) although their periods differ by four. Each line crosses zero below 50% by the dead time over twice the period (48.2% slow and 44.6% fast at code 8), which the trim removes.
+The plot shows the held differential value against the envelope's duty at code 8, tt, in both ranges, from a run of `make plots` (benches/held_sweep.py) on the schematic of commit 18d98e8; the numbers are in doc/held_vs_duty.csv. The ramp current scales with the range pin, so both ranges move by about 6.4 mV per 1% of duty (6.2 mV slow and 6.7 mV fast here) although their periods differ by four. Each line crosses zero below 50% by the dead time over twice the period (48.0% slow and 44.6% fast at code 8), which the trim removes.
 
 ## Ports
 
@@ -36,45 +36,59 @@ The strobe at the first falling edge after power-up, a pd release or a continuou
 
 ## Results
 
-Every figure below comes from one run of `make test` on a clean clone of commit 071028b (the circuits and benches are unchanged since), with `signoff run signoff/brodem.toml` over tt, ss_cold and ff_hot in both ranges and eight fixed-seed mismatch samples where the row asks for them. Every block is simulated from its schematic: no layout exists yet. The verdict of that run was SIGNOFF FAIL, because the threshold row was not yet on the pending list. That row now stands there with its reason, and a second run of .ci/run on a clean clone of the commit that added it gave the same figures and SIGNOFF OPEN, exit 0, in 4,830 s.
+Every figure below comes from one run of .ci/run (`make test`) on a clean clone of commit dcece5d, with `signoff run` on signoff/brodem.toml over tt, ss_cold and ff_hot in both ranges and eight fixed-seed mismatch samples where the row asks for them, and on signoff/brodem_core.toml. The integrator core (OTA with CMFB, steering, trim array and capacitors) is simulated from its drawn and extracted layout (C only) in every macro bench; the bias, slicer, pulse generator and decision blocks are still schematics. The run ended SIGNOFF OPEN for brodem and SIGNOFF PASS for brodem_core, exit 0. Later commits change documents, the pending list and the noise deck only.
 
-| Row | Limit | Worst figure | Where | Status |
-|---|---|---|---|---|
-| threshold_trimmed | 47 to 53% | 40.1% and 60.1% (46 of 48 runs gave a value) | ff_hot slow, samples 4 and 2 | unmet, pending |
-| threshold_untrimmed (printed) | none | 39.5% to 57.5% | ss_cold fast sample 8, ff_hot slow sample 2 | printed |
-| trim_min_step | 0% or more | 1.135% | tt fast | met |
-| trim_max_step | 1.5% or less | 1.246% | tt slow | met |
-| trim_span | 16% or more | 17.43% | tt fast | met |
-| function_typical | 0 bits | 0 | tt, both ranges | met |
-| pattern_errors | 0 bits | 0 | every corner, both ranges | met |
-| valid_delay | 1.0 us or less | 0.746 us | ss_cold slow | met |
-| startup_errors | 0 bits | 0 | every corner, both ranges | met |
-| ota_phase_margin | 55 deg or more | 72.7 deg | tt fast | met |
-| cmfb_phase_margin | 45 deg or more | 58.4 deg | tt fast | met |
-| power_slow_range | 1.2 uW or less | 1.027 uW | tt | met |
-| power_fast_range | 3.5 uW or less | 3.223 uW | tt | met |
-| threshold_noise (stretch, a .noise estimate) | 0.5% rms or less | 0.187% | ff_hot fast | met |
-| model_agreement | 1% or less | no figure | | not built, pending |
-| cal_* rows | | no figure | | not built, pending |
+| Row | Limit | Worst figure | Corner, range | Core | Status |
+|---|---|---|---|---|---|
+| threshold_trimmed | 47 to 53% | 42.9% (46.1%, 46.6%); the other 45 runs 47.8% to 51.6% | ss_cold fast sample 5 (ss_cold fast sample 6, tt fast sample 5) | extracted | unmet, pending |
+| threshold_untrimmed (printed) | none | 35.0% to 52.6% | ss_cold fast sample 5, ff_hot slow sample 7 | extracted | printed |
+| threshold_trimmed_tight (stretch) | 48.5 to 51.5% | 42.9%, 8 of 48 runs outside | ss_cold fast sample 5 | extracted | missed, stretch |
+| trim_min_step | 0% or more | 1.139% | tt slow | extracted | met |
+| trim_max_step | 1.5% or less | 1.385% | tt fast | extracted | met |
+| trim_span | 16% or more | 18.01% | tt slow | extracted | met |
+| function_typical | 0 bits | 0 | tt, both ranges | extracted | met |
+| pattern_errors | 0 bits | 0 | every corner, both ranges | extracted | met |
+| valid_delay | 1.0 us or less | 0.746 us | ss_cold slow | extracted | met |
+| startup_errors | 0 bits | 0 | every corner, both ranges | extracted | met |
+| ota_phase_margin | 55 deg or more | 69.0 deg | ss_cold fast | extracted | met |
+| cmfb_phase_margin | 45 deg or more | 76.1 deg | ff_hot fast | extracted | met |
+| power_slow_range | 1.2 uW or less | 1.042 uW | tt | extracted | met |
+| power_fast_range | 3.5 uW or less | 3.308 uW | tt | extracted | met |
+| threshold_noise (stretch, a .noise estimate) | 0.5% rms or less | 0.170% | ff_hot fast | extracted | met in a later run (see below) |
+| core_ota_phase_margin (brodem_core alone) | 55 deg or more | 69.0 deg | ss_cold fast | extracted | met |
+| model_agreement | 1% or less | no figure | | | not built, pending |
+| cal_* rows | | no figure | | | not built, pending |
 
-The planted fault (tests/faults/steer_swapped.patch, the steering cell wired to the summing nodes the wrong way round) was caught by function_typical in the same run.
+In that run the noise bench gave no value, because ngspice's KLU solver, newly chosen in the [spice] options, has no noise analysis. The row is a stretch row and did not move the verdict. The deck now sets Sparse 1.3 for itself, and `signoff sim signoff/brodem.toml noise` at all three corners on commit 18d98e8 gave 0.096% to 0.170% (doc/notes/brodem_noise-klu.md).
 
-The threshold row misses for two reasons. At ff_hot in the slow range two samples moved far from their trimmed code, and at ss_cold in the fast range one sample needed more than code 15. In two fast-range samples the decision block's write window closed before its detector fired, so data never left zero and the trim procedure's offset sweep stopped (doc/notes/brodem_decide-write-window-race.md).
+The macro's planted fault (tests/faults/decide_swapped.patch, the decision block wired to the integrator outputs the wrong way round) was caught by function_typical, and the core's (tests/faults/core_cap_pattern.patch, one unit capacitor typed onto the other side's plate) by LVS, in the same run.
+
+The threshold row misses only where the trim runs out of reach. In the fast range the dead time of the strobes and the OTA's lag are a large part of a 4 us symbol, so code 8 sits at 35% to 47.5% there against 45.9% to 52.6% in the slow range, and three samples needed more than code 15. The decision path no longer limits it: the history dependence at ff_hot in the slow range and the fast-range samples whose data never left zero are gone (doc/notes/brodem_decide-low-common-mode.md, brodem_decide-write-window-race.md). The attempts on the reach are in doc/notes/brodem_threshold-fast-range-reach.md.
+
+## Layout
+
+![drawn core](doc/brodem_core_layout.png)
+
+brodem_core is drawn by layout/brodem_core.py, a klayout.db script that writes build/gds/brodem_core.gds; doc/brodem_core_layout.png is made from it by layout/plot_core.py (`make layout-plot`). The OTA's input pair is interdigitated in three AABBBBAA groups in a well of its own, each CMFB pair has its narrow device between the halves of its wide one, the steering and trim units share one common-centroid array a polarity with the steering diode and source in the middle rows, and the two 2 pF capacitors are 16 units of 125 fF each in a 4 x 8 checkerboard. Every array ends in shorted dummies, and every port is labelled on metal 3. In the CI run above the core had zero DRC errors in Magic and in the kit's KLayout deck and matched its schematic in netgen. It measures 48,534 um2 and carries 3,587 fF of extracted wiring, 262 to 304 fF of it on each summing node and output.
+
+## Crossings
+
+Each block's shortest bench was run once outside CI at the crossings the specification allows (ss at 1.35 V and 0 C, ff at 1.1 V and 70 C, each with the passives at both corners). Every block worked. The trim span was short at ss, because the trim DAC's diodes were single 76-finger devices that the models shift unlike the separate units. They are now 76 separate units, as drawn, and the span at ss is 17.4% to 17.9% on the extracted core. doc/crossings.md has the runs and what was not run again after the mends.
 
 ## Simulation settings
 
-Every transient runs gear integration with reltol 1e-4 and a 10 ns maximum step, set in signoff/brodem.toml and in every deck. The function bench at tt was run once more outside CI at a 5 ns maximum step, from the same netlists as its 10 ns run on this commit. Both gave the same decisions in both ranges (1111010110011100010, the first three strobes unjudged) and no errors:
+Every transient runs gear integration with reltol 1e-4 and a 10 ns maximum step, set in signoff/brodem.toml and in every deck. The function bench at tt was run once more outside CI at a 5 ns maximum step, from the same netlists (extracted core, commit 18d98e8) as a 10 ns `signoff sim` run. Both gave no errors in both ranges:
 
 | Range | Maximum step | errors | valid_delay_us | residue_one_mv | residue_zero_mv | regenerated_min_mv |
 |---|---|---|---|---|---|---|
-| slow | 10 ns | 0 | 0.598 | 8.67 | 9.02 | 856 |
-| slow | 5 ns | 0 | 0.595 | 8.67 | 9.02 | 856 |
-| fast | 10 ns | 0 | 0.591 | 8.77 | 8.85 | 812 |
-| fast | 5 ns | 0 | 0.588 | 8.73 | 8.81 | 813 |
+| slow | 10 ns | 0 | 0.600 | 10.80 | 10.70 | 841 |
+| slow | 5 ns | 0 | 0.597 | 10.82 | 10.68 | 842 |
+| fast | 10 ns | 0 | 0.588 | 11.96 | 12.31 | 734 |
+| fast | 5 ns | 0 | 0.589 | 11.94 | 12.29 | 735 |
 
 The [spice] options also select ngspice's KLU matrix solver, which ran the fast-range function bench at tt in 69 s against 80 s for the default Sparse 1.3, run side by side outside CI on the same deck. Both gave no errors, valid_delay_us 0.591, residue_zero_mv 8.847 and regenerated_min_mv 812.39, and residue_one_mv 8.770 (KLU) against 8.767 (Sparse).
 
-The residues are outp - outn 150 ns after the dump ends. About 9 mV is left after both a one and a zero, from the new symbol's first down ramp and the OTA's lag, so the memory of the previous symbol is the difference of the two columns, under 0.4 mV.
+The residues are outp - outn 150 ns after the dump ends. About 11 to 12 mV is left after both a one and a zero, from the new symbol's first down ramp and the OTA's lag, so the memory of the previous symbol is the difference of the two columns, under 0.4 mV.
 
 ## Running it
 
@@ -84,20 +98,21 @@ Two commands do all the set-up themselves:
 
 | Command | What it does |
 |---|---|
-| `make signoff` | the main job: installs the Python packages and runs the whole sign-off of every configuration in signoff/ |
-| `make test` | the tests: installs the Python packages, runs pytest, prints signoff/pending and runs the whole sign-off; .ci/run calls it |
+| `make signoff` | the main job: installs the Python packages, draws the core and runs the whole sign-off of every configuration in signoff/ |
+| `make test` | the tests: installs the Python packages, draws the core, runs pytest, prints signoff/pending and runs the whole sign-off; .ci/run calls it |
 
-`signoff sim signoff/brodem.toml BENCH --corner tt` runs one bench at one corner while working. The Python packages are numpy, pytest and matplotlib (requirements.txt).
+`signoff sim signoff/brodem.toml BENCH --corner tt` runs one bench at one corner while working. The Python packages are numpy, pytest, matplotlib and klayout (requirements.txt).
 
-The run of .ci/run named above took about 77 minutes on 8 cores (18:10 to 19:27 by the machine's clock), of which the specification check took 4,462 s and the fault 127 s. Most of it is the threshold bench, 48 runs of about 5 minutes (fast range) to 8 minutes (slow range) each. That is well over the aim of 30 minutes and stands in signoff/pending.
+The run of .ci/run named above took 4,930 s on 8 cores (82 minutes), of which the macro's specification check took 4,694 s and its fault 218 s; brodem_core's checks took under a minute. Most of it is the threshold bench, 48 runs of 9 minutes (fast range) to 13 minutes (slow range) each on the extracted core, whose 451 transistors and 1,334 wiring capacitors simulate more slowly than the schematic's 200 devices. The bench was cut from 135 to about 70 symbols a run (the trim slopes from seven symbols, two search rounds where the prediction holds) and the solver changed to KLU, which halved a run on the schematic, but the drawn core took most of that back. CI time stands in signoff/pending against the aim of 30 minutes.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
-| cells/ | one hand-written subcircuit per block, and cells/brodem.spice, the top level |
+| cells/ | one hand-written subcircuit per block, cells/brodem_core.spice (the drawn core) and cells/brodem.spice, the top level |
 | benches/ | ngspice decks and the command benches (threshold, pattern) |
 | brodem/ | trim procedure, threshold search and the measurements on waveforms |
 | signoff/ | configuration, the locked limits and the pending list |
-| tests/ | pytest tests, their inputs in tests/cases/ and the planted fault in tests/faults/ |
-| doc/ | design review table, design notes and plots |
+| layout/ | the core's layout script and its plot |
+| tests/ | pytest tests, their inputs in tests/cases/ and the planted faults in tests/faults/ |
+| doc/ | design review table, crossings run, design notes and plots |
