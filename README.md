@@ -86,7 +86,7 @@ Every transient runs gear integration with reltol 1e-4 and a 10 ns maximum step,
 | fast | 10 ns | 0 | 0.588 | 11.96 | 12.31 | 734 |
 | fast | 5 ns | 0 | 0.589 | 11.94 | 12.29 | 735 |
 
-The [spice] options also select ngspice's KLU matrix solver, which ran the fast-range function bench at tt in 69 s against 80 s for the default Sparse 1.3, run side by side outside CI on the same deck. Both gave no errors, valid_delay_us 0.591, residue_zero_mv 8.847 and regenerated_min_mv 812.39, and residue_one_mv 8.770 (KLU) against 8.767 (Sparse).
+The [spice] options also select ngspice's KLU matrix solver, which ran the fast-range function bench at tt in 69 s against 80 s for the default Sparse 1.3, run side by side outside CI on the same deck (the schematic core, before it was drawn). The noise deck sets Sparse 1.3 for itself, because KLU has no noise analysis. Both gave no errors, valid_delay_us 0.591, residue_zero_mv 8.847 and regenerated_min_mv 812.39, and residue_one_mv 8.770 (KLU) against 8.767 (Sparse).
 
 The residues are outp - outn 150 ns after the dump ends. About 11 to 12 mV is left after both a one and a zero, from the new symbol's first down ramp and the OTA's lag, so the memory of the previous symbol is the difference of the two columns, under 0.4 mV.
 
