@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: setup decks layout layout-plot test signoff pending plots
+.PHONY: setup decks layout layout-plot test signoff pending plots sweep trim-table
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -34,3 +34,13 @@ pending:
 # held value against duty at tt, both ranges (writes doc/held_vs_duty.csv and .png)
 plots: setup
 	$(PYTHON) benches/held_sweep.py
+
+# threshold against trim code from the model at every corner and range, with transistor
+# searches at codes 0, 8 and 15 (writes doc/threshold_sweep.csv, .md and two plots)
+sweep: decks layout
+	$(PYTHON) benches/sweep.py
+
+# trim code, untrimmed and trimmed threshold of every corner, range and mismatch sample (writes
+# doc/trim_table.csv, .md and .png); RUNS=build/signoff/brodem reads a finished signoff run
+trim-table: decks layout
+	$(PYTHON) benches/trim_table.py $(if $(RUNS),--runs $(RUNS) --source "the threshold runs under $(RUNS)")

@@ -1,0 +1,126 @@
+"""Model bench: block benches at this corner, the model's threshold, and the transistors' at code 8."""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from benches.threshold import HISTORIES, Rounds  # noqa: E402
+from brodem import bench, blocks, deck, model, search  # noqa: E402
+from brodem.wave import WaveformError  # noqa: E402
+
+COARSE = [level * 4e-3 for level in range(-5, 6)]  # comparator levels, V
+FINE_STEP = 0.4e-3
+
+
+def run(context, name, text):
+    folder = os.path.join(context.folder, name)
+    return folder, deck.run(text, folder, name)
+
+
+def comparator_level(context, common, ramp, sample_delay, name):
+    """Decision level of the comparator: a coarse sweep, then a fine one around its result."""
+    level = None
+    for sweep, levels in (("coarse", COARSE), ("fine", None)):
+        if levels is None:
+            levels = [level + FINE_STEP * (step - 5) for step in range(11)]
+        tag = f"{name}_{sweep}"
+        folder, _ = run(context, tag, blocks.decide_deck(context.header, context.netlist, context.vdd, levels, ramp,
+                                                         common, sample_delay, tag))
+        waves = blocks.read(folder, f"{tag}.txt", blocks.DECIDE_PROBES)
+        level, band = blocks.analyse_decide(waves, levels, context.vdd)
+    return level, band
+
+
+def measure(context):
+    """Parameters of the model at this corner and range, each from its block bench."""
+    range_ = context.range_
+    period = blocks.period_of(range_)
+
+    _, points, falls, rises = blocks.timing_plan(range_)
+    folder, _ = run(context, "timing", blocks.timing_deck(context.header, context.netlist, range_, context.vdd))
+    timing = blocks.analyse_timing(blocks.read(folder, "timing.txt", blocks.TIMING_PROBES), falls, rises, context.vdd)
+
+    delay = timing["sample_fall_s"] - timing["slicer_fall_s"]
+    folder, _ = run(context, "core", blocks.core_deck(context.header, context.netlist, range_, context.vdd))
+    core = blocks.analyse_core(blocks.read(folder, "core.txt", blocks.CORE_PROBES), range_, context.vdd)
+
+    ramp = core["sample_slope"]
+    common = 0.5 + timing["output_cm_error_v"]
+    comparator, band = comparator_level(context, common, ramp, delay, "decide_cm")
+    comparator_vref, _ = comparator_level(context, 0.5, ramp, delay, "decide_vref")
+    print(f"comparator_band_mv = {band * 1e3:.3f}")
+
+    folder, log = run(context, "noise", blocks.noise_deck(context.header, context.netlist))
+    sigma = blocks.analyse_noise(log)
+
+    return model.Parameters(
+        period_s=period,
+        slope_up=model.every_code(core["slope_up"]),
+        slope_down=model.every_code(core["slope_down"]),
+        slicer_fall_s=timing["slicer_fall_s"],
+        slicer_rise_s=timing["slicer_rise_s"],
+        sample_fall_s=timing["sample_fall_s"],
+        dump_end_s=timing["dump_end_s"],
+        lag_s=core["lag_s"],
+        residue_v=core["residue_v"],
+        settling_v=core["settling_v"],
+        comparator_v=comparator,
+        comparator_vref_v=comparator_vref,
+        output_cm_error_v=timing["output_cm_error_v"],
+        noise_sigma_v=sigma,
+    )
+
+
+def report(params):
+    print(f"slicer_skew_ns = {params.slicer_skew_s * 1e9:.2f}")
+    print(f"dead_time_ns = {params.dead_time_s * 1e9:.2f}")
+    print(f"lag_ns = {params.lag_s * 1e9:.2f}")
+    print(f"residue_mv = {params.residue_v * 1e3:.3f}")
+    print(f"settling_mv = {params.settling_v * 1e3:.3f}")
+    print(f"comparator_mv = {params.comparator_v * 1e3:.3f}")
+    print(f"output_cm_error_mv = {params.output_cm_error_v * 1e3:.2f}")
+    print(f"noise_sigma_mv = {params.noise_sigma_v * 1e3:.4f}")
+    for name, value in model.threshold_terms(params, blocks.CENTRE_CODE).items():
+        print(f"term_{name}_pct = {value * 100:.4f}")
+    for code in range(16):
+        print(f"model_code{code}_pct = {model.threshold(params, code) * 100:.4f}")
+    print(f"model_noise_pct = {model.sigma_duty(params, blocks.CENTRE_CODE) * 100:.4f}")
+
+
+def transistor_thresholds(context, params, codes):
+    """Bracketing search on the whole macro at each code, after a 40% and a 60% symbol."""
+    period = blocks.period_of(context.range_)
+    starts = {(code, history): model.threshold(params, code) for code in codes for history in HISTORIES}
+    rounds = Rounds(context, period)
+    brackets = search.search(rounds, starts)
+    print(f"search_rounds = {rounds.count}")
+    return {key: bracket.value for key, bracket in brackets.items()}
+
+
+def main():
+    context = bench.Context()
+    params = measure(context)
+    with open(os.path.join(context.folder, "model_params.txt"), "w") as handle:
+        handle.write(model.dumps(params))
+    report(params)
+
+    codes = sorted({blocks.CENTRE_CODE} | {int(code) for code in os.environ.get("MODEL_CODES", "8").split(",")})
+    values = transistor_thresholds(context, params, codes)
+    with open(os.path.join(context.folder, "transistor.txt"), "w") as handle:
+        for (code, history), value in sorted(values.items()):
+            print(f"transistor_code{code}_after{int(history * 100)}_pct = {value * 100:.3f}")
+            handle.write(f"{code} {history} {value:.6f}\n")
+
+    predicted = model.threshold(params, blocks.CENTRE_CODE)
+    error = max(abs(predicted - values[(blocks.CENTRE_CODE, history)]) for history in HISTORIES)
+    print(f"threshold_error_pct = {error * 100:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (WaveformError, deck.SimulationError, search.SearchError, model.ParameterError, OSError, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,182 @@
+"""Threshold against trim code from the model at every corner and range, with transistor spot checks.
+
+Runs the model bench through `signoff sim` with the spot codes, then writes doc/threshold_sweep.csv,
+doc/threshold_vs_code.png, doc/error_probability.png and doc/threshold_sweep.md (the run's record).
+"""
+
+import argparse
+import glob
+import os
+import re
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from brodem import model  # noqa: E402
+
+CORNERS = ("tt", "ss_cold", "ff_hot")
+SPOT_CODES = (0, 8, 15)
+HEADER = "corner,range,code,model_pct,noise_rms_pct,transistor_pct"
+
+
+def simulate(out, corners, jobs):
+    """One signoff sim of the model bench for each corner, run side by side; returns their exit codes."""
+    env = dict(os.environ, MODEL_CODES=",".join(str(code) for code in SPOT_CODES))
+    running = {}
+    for corner in corners:
+        folder = os.path.join(out, corner)
+        log = open(os.path.join(out, f"{corner}.log"), "w")
+        running[corner] = (subprocess.Popen(["signoff", "sim", "signoff/brodem.toml", "model", "--corner", corner,
+                                             "-j", str(jobs), "--out", folder], stdout=log, stderr=subprocess.STDOUT,
+                                            env=env), log)
+    codes = {}
+    for corner, (process, log) in running.items():
+        codes[corner] = process.wait()
+        log.close()
+    return codes
+
+
+def run_folder(out, corner, range_):
+    found = sorted(glob.glob(os.path.join(out, corner, "spec", "model", f"{corner}_range_{range_}*")))
+    if len(found) != 1:
+        raise FileNotFoundError(f"no single model run of {corner}, range {range_} under {out}")
+    return found[0]
+
+
+def read_transistor(path):
+    """{(code, history): duty} from the bench's transistor.txt."""
+    values = {}
+    with open(path) as handle:
+        for line in handle:
+            fields = line.split()
+            if len(fields) != 3:
+                raise ValueError(f"{path}: garbled line {line!r}")
+            values[(int(fields[0]), float(fields[1]))] = float(fields[2])
+    if not values:
+        raise ValueError(f"{path} is empty")
+    return values
+
+
+def collect(out, corners):
+    """Rows of the sweep and the parameters of each corner and range."""
+    rows, runs = [], {}
+    for corner in corners:
+        for range_ in (0, 1):
+            folder = run_folder(out, corner, range_)
+            params = model.load(os.path.join(folder, "model_params.txt"))
+            transistor = read_transistor(os.path.join(folder, "transistor.txt"))
+            runs[(corner, range_)] = (params, transistor)
+            for code in range(16):
+                spots = [value for (spot, _), value in transistor.items() if spot == code]
+                measured = f"{100 * sum(spots) / len(spots):.3f}" if spots else ""
+                rows.append(f"{corner},{range_},{code},{100 * model.threshold(params, code):.3f},"
+                            f"{100 * model.sigma_duty(params, code):.4f},{measured}")
+    return rows, runs
+
+
+def plot(runs, folder):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    import numpy as np
+
+    colours = {"tt": "tab:blue", "ss_cold": "tab:orange", "ff_hot": "tab:red"}
+    figure, axis = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    for (corner, range_), (params, transistor) in sorted(runs.items()):
+        style = "-" if range_ == 0 else "--"
+        codes = np.arange(16)
+        axis.plot(codes, [100 * model.threshold(params, code) for code in codes], style, color=colours[corner],
+                  label=f"{corner}, {'slow' if range_ == 0 else 'fast'} range")
+        spot_codes = sorted({code for code, _ in transistor})
+        for code in spot_codes:
+            for (spot, _), value in transistor.items():
+                if spot == code:
+                    axis.plot(code, 100 * value, "o", color=colours[corner], markersize=4, fillstyle="none")
+    axis.axhline(50, color="grey", linewidth=0.8)
+    axis.set_xlabel("trim code")
+    axis.set_ylabel("threshold (% duty)")
+    axis.set_title("Model (lines) and transistors (circles), nominal die")
+    axis.legend(fontsize=7)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(os.path.join(folder, "threshold_vs_code.png"))
+    plt.close(figure)
+
+    figure, axis = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    for (corner, range_), (params, _) in sorted(runs.items()):
+        code = min(range(16), key=lambda c: abs(model.threshold(params, c) - 0.5))
+        centre = model.threshold(params, code)
+        duty = np.linspace(centre - 0.01, centre + 0.01, 201)
+        probability = [max(model.error_probability(params, code, value), 1e-12) for value in duty]
+        axis.semilogy(100 * duty, probability, "-" if range_ == 0 else "--", color=colours[corner],
+                      label=f"{corner}, {'slow' if range_ == 0 else 'fast'} range, code {code}")
+    axis.set_ylim(1e-9, 1)
+    axis.set_xlabel("duty (%)")
+    axis.set_ylabel("probability of a wrong decision")
+    axis.set_title("Model, nominal die, at the code nearest 50%")
+    axis.legend(fontsize=7)
+    axis.grid(alpha=0.3, which="both")
+    figure.tight_layout()
+    figure.savefig(os.path.join(folder, "error_probability.png"))
+    plt.close(figure)
+
+
+def record(out, corners, codes, runs, commit):
+    lines = ["# Threshold sweep", "",
+             f"Made by `make sweep` (benches/sweep.py) on commit {commit}: `signoff sim signoff/brodem.toml model`",
+             f"at {', '.join(corners)} in both ranges, nominal die, with transistor searches at codes "
+             f"{', '.join(str(code) for code in SPOT_CODES)}.", "",
+             "| corner | range | signoff sim | code 0 model / transistors (%) | code 8 | code 15 |",
+             "|---|---|---|---|---|---|"]
+    for corner in corners:
+        for range_ in (0, 1):
+            if (corner, range_) not in runs:
+                lines.append(f"| {corner} | {range_} | exit {codes.get(corner)}, no result | | | |")
+                continue
+            params, transistor = runs[(corner, range_)]
+            cells = []
+            for code in SPOT_CODES:
+                spots = "/".join(f"{100 * value:.2f}" for (spot, _), value in sorted(transistor.items()) if spot == code)
+                cells.append(f"{100 * model.threshold(params, code):.2f} / {spots or 'none'}")
+            lines.append(f"| {corner} | {range_} | exit {codes.get(corner)} | " + " | ".join(cells) + " |")
+    lines += ["", "Transistor figures are given after a 40% and after a 60% symbol."]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--out", default="build/sweep")
+    parser.add_argument("--doc", default="doc")
+    parser.add_argument("--jobs", type=int, default=2, help="signoff sim jobs for each corner")
+    parser.add_argument("--reuse", action="store_true", help="collect the runs already under --out")
+    args = parser.parse_args(argv)
+    os.makedirs(args.out, exist_ok=True)
+    codes = {corner: "reused" for corner in CORNERS} if args.reuse else simulate(args.out, CORNERS, args.jobs)
+
+    rows, runs, failed = [], {}, []
+    for corner in CORNERS:
+        try:
+            corner_rows, corner_runs = collect(args.out, [corner])
+        except (OSError, ValueError) as error:
+            failed.append(f"{corner}: {error}")
+            continue
+        rows += corner_rows
+        runs.update(corner_runs)
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+    with open(os.path.join(args.doc, "threshold_sweep.csv"), "w") as handle:
+        handle.write(HEADER + "\n" + "\n".join(rows) + "\n")
+    with open(os.path.join(args.doc, "threshold_sweep.md"), "w") as handle:
+        handle.write(record(args.out, CORNERS, codes, runs, commit or "unknown"))
+        for line in failed:
+            handle.write(f"\nFailed: {line}\n")
+    if runs:
+        plot(runs, args.doc)
+    for line in failed:
+        print(f"sweep: {line}", file=sys.stderr)
+    bad = [corner for corner, code in codes.items() if code not in (0, "reused")]
+    return 1 if failed or bad else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,205 @@
+import numpy as np
+import pytest
+
+from brodem import blocks
+from brodem.wave import WaveformError
+
+VDD = 1.2
+STEP = 2e-9
+
+
+def logic(time, edges, start):
+    """0/VDD levels from a start level and the times at which it toggles."""
+    level = np.full_like(time, start * VDD)
+    for instant in edges:
+        level[time >= instant] = VDD - level[time >= instant]
+    return level
+
+
+# TIMING
+
+def timing_waves(fall_delay, rise_delay, sample_delay, dump_delay, common, range_=1):
+    _, points, falls, rises = blocks.timing_plan(range_)
+    time = np.arange(0.0, falls[-1] + 2e-6, STEP)
+    envd_edges = sorted([fall + fall_delay for fall in falls] + [rise + rise_delay for rise in rises])
+    sample = np.zeros_like(time)
+    dump = np.zeros_like(time)
+    for fall in falls:
+        sample[(time > fall + sample_delay - 200e-9) & (time < fall + sample_delay)] = VDD
+        dump[(time > fall + dump_delay - 150e-9) & (time < fall + dump_delay)] = VDD
+    waves = {"time": time, "env": np.interp(time, *zip(*points)), "envd": logic(time, envd_edges, 1),
+             "sample": sample, "dump": dump, "outp": np.full_like(time, 0.5 + common + 0.01),
+             "outn": np.full_like(time, 0.5 + common - 0.01), "vref": np.full_like(time, 0.5),
+             "data": np.zeros_like(time), "valid": np.zeros_like(time)}
+    return waves, falls, rises
+
+
+def test_timing_gives_known_delays():
+    waves, falls, rises = timing_waves(180e-9, 120e-9, 380e-9, 580e-9, -3e-3)
+    found = blocks.analyse_timing(waves, falls, rises, VDD)
+    assert found["slicer_fall_s"] == pytest.approx(180e-9, abs=3e-9)
+    assert found["slicer_rise_s"] == pytest.approx(120e-9, abs=3e-9)
+    assert found["sample_fall_s"] == pytest.approx(380e-9, abs=3e-9)
+    assert found["dump_end_s"] == pytest.approx(580e-9, abs=3e-9)
+    assert found["output_cm_error_v"] == pytest.approx(-3e-3, abs=1e-6)
+
+
+def test_timing_swapped_slicer_edges_swap_the_delays():
+    waves, falls, rises = timing_waves(120e-9, 180e-9, 380e-9, 580e-9, 0.0)
+    found = blocks.analyse_timing(waves, falls, rises, VDD)
+    assert found["slicer_fall_s"] - found["slicer_rise_s"] == pytest.approx(-60e-9, abs=4e-9)
+
+
+def test_timing_without_a_probe_fails():
+    waves, falls, rises = timing_waves(180e-9, 120e-9, 380e-9, 580e-9, 0.0)
+    del waves["dump"]
+    with pytest.raises(WaveformError):
+        blocks.analyse_timing(waves, falls, rises, VDD)
+
+
+def test_timing_without_a_strobe_fails():
+    waves, falls, rises = timing_waves(180e-9, 120e-9, 380e-9, 580e-9, 0.0)
+    waves["sample"][:] = 0.0
+    with pytest.raises(WaveformError):
+        blocks.analyse_timing(waves, falls, rises, VDD)
+
+
+# CORE
+
+SAMPLE_AFTER = 190e-9
+DUMP_AFTER = (400e-9, 580e-9)
+
+
+def core_waves(range_, slopes, lag, residue, settle=40e-9):
+    """A linear integrator whose ramp response trails by lag and settles with time constant settle."""
+    period, falls, codes = blocks.core_plan(range_)
+    time = np.arange(0.0, falls[-1] + blocks.STROBE_WINDOW, STEP)
+    diff = np.zeros_like(time)
+    dump = np.zeros_like(time)
+    sample = np.zeros_like(time)
+    envd_edges = []
+    for index, fall in enumerate(falls):
+        envd_edges += [fall - period / 2, fall] if index else [fall]
+        dump[(time >= fall + DUMP_AFTER[0]) & (time < fall + DUMP_AFTER[1])] = VDD
+        sample[(time >= fall + SAMPLE_AFTER - 200e-9) & (time < fall + SAMPLE_AFTER)] = VDD
+        if index + 1 == len(falls):
+            break
+        release, rise, closed = fall + DUMP_AFTER[1], falls[index + 1] - period / 2, falls[index + 1]
+        stop = closed + DUMP_AFTER[0]
+        window = (time >= release) & (time < stop)
+        x = time[window]
+        value = np.full_like(x, residue)
+        previous = 0.0
+        for start, gradient in ((release, slopes[0][codes[index]]), (rise, slopes[1][codes[index]]),
+                                (closed, slopes[0][codes[index]])):
+            elapsed = np.clip(x - start, 0.0, None)
+            value += (gradient - previous) * (elapsed - lag * (1 - np.exp(-elapsed / settle)))
+            previous = gradient
+        diff[window] = value
+    envd = logic(time, sorted(envd_edges), 1)
+    return {"time": time, "envd": envd, "dump": dump, "sample": sample, "outp": 0.5 + diff / 2,
+            "outn": 0.5 - diff / 2}
+
+
+def slope_table(up, down):
+    return {1: {code: up * (1 + 0.01 * (8 - code)) for code in range(16)},
+            0: {code: down * (1 - 0.01 * (8 - code)) for code in range(16)}}
+
+
+def test_core_gives_slopes_lag_residue_and_settling():
+    slopes = slope_table(80e3, -76e3)
+    found = blocks.analyse_core(core_waves(1, slopes, 300e-9, 1.5e-3), 1, VDD)
+    assert found["slope_up"] == pytest.approx([slopes[1][code] for code in blocks.MEASURED_CODES], rel=1e-3)
+    assert found["slope_down"] == pytest.approx([slopes[0][code] for code in blocks.MEASURED_CODES], rel=1e-3)
+    assert found["lag_s"] == pytest.approx(300e-9, rel=0.02)
+    assert found["residue_v"] == pytest.approx(1.5e-3, abs=0.1e-3)
+    turn = slopes[0][8] - slopes[1][8]
+    assert found["settling_v"] == pytest.approx(turn * 300e-9 * np.exp(-SAMPLE_AFTER / 40e-9), abs=0.2e-3)
+
+
+def test_core_lag_and_residue_keep_their_signs():
+    slopes = slope_table(80e3, -76e3)
+    found = blocks.analyse_core(core_waves(1, slopes, 100e-9, -2e-3), 1, VDD)
+    assert found["lag_s"] == pytest.approx(100e-9, rel=0.05)
+    assert found["residue_v"] == pytest.approx(-2e-3, abs=0.1e-3)
+
+
+def test_core_settling_follows_a_slow_loop():
+    slopes = slope_table(80e3, -76e3)
+    found = blocks.analyse_core(core_waves(1, slopes, 300e-9, 0.0, settle=120e-9), 1, VDD)
+    turn = slopes[0][8] - slopes[1][8]
+    assert found["settling_v"] == pytest.approx(turn * 300e-9 * np.exp(-SAMPLE_AFTER / 120e-9), rel=0.05)
+
+
+def test_core_with_ramps_the_wrong_way_fails():
+    slopes = slope_table(-80e3, 76e3)
+    with pytest.raises(WaveformError):
+        blocks.analyse_core(core_waves(1, slopes, 100e-9, 0.0), 1, VDD)
+
+
+def test_core_cut_short_fails():
+    slopes = slope_table(80e3, -76e3)
+    waves = core_waves(1, slopes, 100e-9, 0.0)
+    keep = waves["time"] < waves["time"][-1] * 0.7
+    with pytest.raises(WaveformError):
+        blocks.analyse_core({name: value[keep] for name, value in waves.items()}, 1, VDD)
+
+
+# DECIDE
+
+def decide_waves(levels, threshold, sample_delay=190e-9):
+    falls = blocks.decide_plan(levels)
+    time = np.arange(0.0, falls[-1] + 2e-6, STEP)
+    sample = np.zeros_like(time)
+    valid = np.zeros_like(time)
+    data = np.zeros_like(time)
+    diff = np.zeros_like(time)
+    for index, fall in enumerate(falls):
+        sample[(time > fall + sample_delay - 200e-9) & (time < fall + sample_delay)] = VDD
+        valid[(time > fall + 600e-9) & (time < fall + 750e-9)] = VDD
+        if index:
+            level = levels[index - 1]
+            diff[(time > fall - 1e-6) & (time < fall + 1e-6)] = level
+            data[time > fall + 550e-9] = VDD if level > threshold else 0.0
+    return {"time": time, "envd": np.zeros_like(time), "sample": sample, "valid": valid, "data": data,
+            "outp": 0.5 + diff / 2, "outn": 0.5 - diff / 2}
+
+
+def test_decide_finds_the_level():
+    levels = [step * 0.5e-3 for step in range(-6, 7)]
+    level, band = blocks.analyse_decide(decide_waves(levels, 1.1e-3), levels, VDD)
+    assert level == pytest.approx(1.25e-3, abs=1e-9)
+    assert band == pytest.approx(0.5e-3, abs=1e-9)
+
+
+def test_decide_finds_a_negative_level_in_a_falling_sweep():
+    levels = [step * -0.5e-3 for step in range(-6, 7)]
+    level, _ = blocks.analyse_decide(decide_waves(levels, -2.2e-3), levels, VDD)
+    assert level == pytest.approx(-2.25e-3, abs=1e-9)
+
+
+def test_decide_without_a_strobe_fails():
+    levels = [step * 0.5e-3 for step in range(-6, 7)]
+    waves = decide_waves(levels, 0.0)
+    waves["valid"][:] = 0.0
+    with pytest.raises(WaveformError):
+        blocks.analyse_decide(waves, levels, VDD)
+
+
+def test_decide_not_bracketed_fails():
+    levels = [step * 0.5e-3 for step in range(-6, 7)]
+    with pytest.raises(WaveformError):
+        blocks.analyse_decide(decide_waves(levels, 10e-3), levels, VDD)
+
+
+# NOISE
+
+def test_noise_reads_sigma():
+    assert blocks.analyse_noise("sigma_mv = 9.154e-01\nthreshold_rms_pct = 1.43e-01\n") == pytest.approx(0.9154e-3)
+
+
+@pytest.mark.parametrize("log", ["", "sigma_mv = nan\n", "sigma_mv = -1\n", "sigma_mv = 1\nsigma_mv = 2\n",
+                                 "sigma_mv = one\n"])
+def test_noise_without_a_good_sigma_fails(log):
+    with pytest.raises((WaveformError, ValueError)):
+        blocks.analyse_noise(log)
