@@ -140,7 +140,19 @@ def record(out, corners, codes, runs, commit):
                 spots = "/".join(f"{100 * value:.2f}" for (spot, _), value in sorted(transistor.items()) if spot == code)
                 cells.append(f"{100 * model.threshold(params, code):.2f} / {spots or 'none'}")
             lines.append(f"| {corner} | {range_} | exit {codes.get(corner)} | " + " | ".join(cells) + " |")
-    lines += ["", "Transistor figures are given after a 40% and after a 60% symbol."]
+    lines += ["", "Transistor figures are given after a 40% and after a 60% symbol.", "",
+              "Terms of the model's threshold at code 8, in % duty:", ""]
+    names = None
+    for corner in corners:
+        for range_ in (0, 1):
+            if (corner, range_) not in runs:
+                continue
+            terms = model.threshold_terms(runs[(corner, range_)][0], 8)
+            if names is None:
+                names = list(terms)
+                lines += ["| corner | range | " + " | ".join(names) + " | sum |", "|---|---|" + "---|" * (len(names) + 1)]
+            lines.append(f"| {corner} | {range_} | " + " | ".join(f"{100 * terms[name]:.2f}" for name in names)
+                         + f" | {100 * sum(terms.values()):.2f} |")
     return "\n".join(lines) + "\n"
 
 
@@ -152,7 +164,8 @@ def main(argv=None):
     parser.add_argument("--reuse", action="store_true", help="collect the runs already under --out")
     args = parser.parse_args(argv)
     os.makedirs(args.out, exist_ok=True)
-    codes = {corner: "reused" for corner in CORNERS} if args.reuse else simulate(args.out, CORNERS, args.jobs)
+    codes = {corner: "reused (collected again from the runs under --out)" for corner in CORNERS} if args.reuse \
+        else simulate(args.out, CORNERS, args.jobs)
 
     rows, runs, failed = [], {}, []
     for corner in CORNERS:
@@ -174,7 +187,7 @@ def main(argv=None):
         plot(runs, args.doc)
     for line in failed:
         print(f"sweep: {line}", file=sys.stderr)
-    bad = [corner for corner, code in codes.items() if code not in (0, "reused")]
+    bad = [corner for corner, code in codes.items() if code != 0 and not args.reuse]
     return 1 if failed or bad else 0
 
 

@@ -33,8 +33,8 @@ project covers it now. A cover marked pending has no run or test yet and stands 
    * - R4
      - The OTA's lag (C_f + C_L)/g_m and its offset were missing from the prediction, about 3% at tt.
      - serious
-     - Both are inside the measured dead time; OTA tail doubled to 240 nA; the model takes them from the OTA bench.
-     - threshold_trimmed at every corner; model_agreement pending
+     - Both are inside the measured dead time; OTA tail doubled to 240 nA. The model takes the lag from the settled ramps either side of a turn in its core bench, and the offset as the residue after a real dump.
+     - threshold_trimmed at every corner; model bench (model_agreement at every corner and range)
    * - R5
      - At ss, 1.1 V, 0 C, strong-inversion CMFB pairs need more than the supply.
      - fatal
@@ -89,7 +89,7 @@ project covers it now. A cover marked pending has no run or test yet and stands 
      - The calibration logic's flow was timed at Liberty voltages far above the 1.1 V supply.
      - serious
      - Data registered on valid's falling edge; real clock and lead in the constraints; derate measured in ngspice.
-     - pending (calibration logic not built)
+     - calflow bench (cal_setup_slack, cal_hold_slack, cal_route_violations); the derate's record in flow/derate/record.md
    * - R16
      - A search that only halves a window around the prediction could never report a threshold outside it, so the row could not fail.
      - fatal
@@ -143,5 +143,5 @@ Cases from a second reading of the plan
      - startup bench, which releases pd once with env low and counts every strobe with no falling edge in the 1.5 us before it (extra_strobes)
    * - C2
      - The calibration logic would be timed with Liberty views at 1.28 V or more, while the macro's supply reaches 1.1 V, and with a clock that is neither valid nor data's 20 ns lead.
-     - Not built yet. The rule stands in the pending list with the calibration logic.
-     - pending (calibration-logic)
+     - Holds as fixed. The logic reads data on valid's falling edge, the constraints clock it with valid at 4 us and give data 170 ns of lead, and the slow corner's late cell delays carry 1.05 times 1.92, the delay of the netlist's slowest cell (or4_1) at ss, 0 C and 1.1 V in ngspice over its slow-view delay. The delay cells that the flow inserts slow down more (3.59 for clkdlybuf4s50_1, and the kit's ss model of dlygate4sd3_1 does not run in ngspice); with 3.59 on every cell the setup slack of the same routed block was 119 ns.
+     - calflow bench (cal_setup_slack, cal_hold_slack); flow/derate/record.md

@@ -75,6 +75,38 @@ brodem_core is drawn by layout/brodem_core.py, a klayout.db script that writes b
 
 Each block's shortest bench was run once outside CI at the crossings the specification allows (ss at 1.35 V and 0 C, ff at 1.1 V and 70 C, each with the passives at both corners). Every block worked. The trim span was short at ss, because the trim DAC's diodes were single 76-finger devices that the models shift unlike the separate units. They are now 76 separate units, as drawn, and the span at ss is 17.4% to 17.9% on the extracted core. doc/crossings.md has the runs and what was not run again after the mends.
 
+## Model
+
+brodem/model.py builds the decision threshold from its parts. A symbol's held value is the up ramp over its high time plus the down ramp over the rest, less the dead time between sample's fall and the dump's end, the slicer's fall-minus-rise delay and the OTA's lag, plus the dump's residue and the output's distance from its settled line when sample falls. The threshold is where that value meets the comparator's decision level, and noise held with the .noise estimate's sigma gives the error probability against duty. The model bench (benches/model.py) measures each part at the corner on the macro's own netlist: the slicer and strobe timing from a run of the whole macro, ramp slopes of codes 0, 1, 2, 4 and 8 with the lag, residue and settling from the core with its bias, pulse generator and decision block driven only by envd, the comparator's level from the decision block behind the pulse generator at the output common mode the CMFB holds and at vref, and sigma from the noise deck. It then searches the transistors' threshold at code 8 after a 40% and a 60% symbol, starting from the model's value, and prints the larger difference as threshold_error_pct.
+
+| Corner | Range | Model, code 8 | Transistors, code 8 | Difference |
+|---|---|---|---|---|
+| tt | slow | 49.96% | 49.81% | 0.15% |
+| tt | fast | 44.65% | 44.50% | 0.15% |
+| ss_cold | slow | 49.38% | 49.24% | 0.15% |
+| ss_cold | fast | 42.66% | 42.51% | 0.15% |
+| ff_hot | slow | 50.73% | 50.58% | 0.15% |
+| ff_hot | fast | 46.45% | 46.30% | 0.15% |
+
+These come from `signoff sim signoff/brodem.toml model` at the three corners on the tree of commit eeb9ef5, nominal die, extracted core. The transistor figure is the middle of a 0.3% bracket, and in every run the model sat at its upper end, so the difference is at most 0.3%. The largest terms are the OTA's lag (-3.5% to -4.3%) and, in the slow range, the settling at sample (+3.1% to +4.8%), which nearly cancel there because the OTA has not caught up with the turn when sample falls. The first core bench, with ideal 500 ns dumps, put the residue 4 mV off (doc/notes/brodem_model-core-bench-strobes.md).
+
+`make sweep` runs the same bench with transistor searches at codes 0, 8 and 15 and writes doc/threshold_sweep.csv, doc/threshold_sweep.md (its run), doc/threshold_vs_code.png and doc/error_probability.png. `make trim-table` collects the trim code, the code-8 threshold and the trimmed threshold of every corner, range and sample from the threshold bench into doc/trim_table.csv, .md and .png; with RUNS=build/signoff/brodem it reads a finished sign-off run instead of simulating.
+
+## Calibration logic
+
+rtl/brodem_cal.sv finds the trim code at start-up by successive approximation. While cal is high the envelope carries 50% symbols. From the MSB down it sets the bit under trial, drops the first decision after each code change, counts eight decisions and keeps the bit when five or more are ones, so done rises after 36 strobes and trim then holds. It reads data on valid's falling edge.
+
+| Port | Direction | Function |
+|---|---|---|
+| valid | input | the macro's strobe, the clock |
+| rst_n | input | asynchronous reset, active low |
+| cal | input | run the search while high |
+| data | input | the macro's decision |
+| trim[3:0] | output | code under trial, then the result |
+| done | output | high once the four bits are decided |
+
+The calbench bench (benches/calbench.py) runs tb/brodem_cal_tb.sv in Icarus and in Verilator around a behavioural demodulator whose threshold at each code and noise come from doc/threshold_sweep.csv, ten offsets on each of the six curves, including offsets where code 0 or code 15 is the answer and beyond each end, and prints failures. tb/brodem_cal_reset_tb.sv in Icarus counts unknown outputs after reset. The calflow bench (benches/calflow.py) runs the stock OpenROAD flow on sky130hd (flow/config.mk, flow/brodem_cal.sdc) with the slow (ss, -40 C, 1.28 V) and fast (ff, -40 C, 1.95 V) views, times the routed block one corner at a time and counts router, antenna and unrouted faults. The constraints clock it with valid at the fast range's 4 us period, give data 170 ns of lead on valid's falling edge, and scale the slow corner's late cell delays by 1.05 times 1.92, the delay of the netlist's slowest cell (or4_1) at ss, 0 C and 1.1 V in ngspice over its slow-view delay (flow/derate/record.md).
+
 ## Simulation settings
 
 Every transient runs gear integration with reltol 1e-4 and a 10 ns maximum step, set in signoff/brodem.toml and in every deck. The function bench at tt was run once more outside CI at a 5 ns maximum step, from the same netlists (extracted core, commit 18d98e8) as a 10 ns `signoff sim` run. Both gave no errors in both ranges:
@@ -110,8 +142,10 @@ The run of .ci/run named above took 4,930 s on 8 cores (82 minutes), of which th
 | Folder | Contents |
 |---|---|
 | cells/ | one hand-written subcircuit per block, cells/brodem_core.spice (the drawn core) and cells/brodem.spice, the top level |
-| benches/ | ngspice decks and the command benches (threshold, pattern) |
-| brodem/ | trim procedure, threshold search and the measurements on waveforms |
+| benches/ | ngspice decks and the command benches (threshold, pattern, model, calbench, calflow), and the sweep and trim-table scripts |
+| brodem/ | trim procedure, threshold search, the model and its block benches, and the measurements on waveforms |
+| rtl/, tb/ | the calibration logic and its testbenches |
+| flow/ | the stock-flow configuration, constraints and the supply derate's measurement |
 | signoff/ | configuration, the locked limits and the pending list |
 | layout/ | the core's layout script and its plot |
 | tests/ | pytest tests, their inputs in tests/cases/ and the planted faults in tests/faults/ |

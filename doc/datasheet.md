@@ -11,7 +11,7 @@ Unless another run is named beside it, every figure below whose source is "extra
 | extracted core | the whole macro, with the integrator core (OTA with CMFB, steering, trim DAC and capacitors) from its drawn and extracted layout (capacitance only), and the bias, slicer, pulse generator and decision blocks as schematics |
 | core alone | the configuration of brodem_core, the extracted core loaded as in the macro, without mismatch |
 | schematic | the whole macro from cells/, with the run named where it is used |
-| model | the error-and-noise model, which is not in this release |
+| model | the error-and-noise model (brodem/model.py), with its parts measured at the corner by the model bench on the macro's netlist (nominal die, extracted core) |
 
 signoff's own table writes "on the schematic" for every row of brodem, because the macro's top level is a schematic netlist. The core inside it is the extracted one in every bench.
 
@@ -87,13 +87,15 @@ The table holds every row of the specification's locked limits for brodem and br
 | | | ff_hot | 81.8 deg | 76.1 deg | met | extracted core |
 | power_slow_range | 1.2 uW or less | tt | 1.042 uW | | met | extracted core |
 | power_fast_range | 3.5 uW or less | tt | | 3.308 uW | met | extracted core |
-| model_agreement | 1% or less | every corner | not run in this release | not run in this release | not run in this release | |
+| model_agreement | 1% or less | tt | 0.15% | 0.15% | met | model and extracted core |
+| | | ss_cold | 0.15% | 0.15% | met | model and extracted core |
+| | | ff_hot | 0.15% | 0.15% | met | model and extracted core |
 | threshold_noise (stretch, a .noise estimate) | 0.5% rms or less | every corner | not measured in the CI run | not measured in the CI run | met in a later run, see below | extracted core |
-| cal_bench_failures | 0 cases | | not run in this release | | not run in this release | |
-| cal_reset_unknowns | 0 bits | | not run in this release | | not run in this release | |
-| cal_setup_slack | 0 ns or more | | not run in this release | | not run in this release | |
-| cal_hold_slack | 0 ns or more | | not run in this release | | not run in this release | |
-| cal_route_violations | 0 | | not run in this release | | not run in this release | |
+| cal_bench_failures | 0 cases | tt (no corners) | 0 of 120 | | met | logic, Icarus and Verilator |
+| cal_reset_unknowns | 0 bits | tt (no corners) | 0 | | met | logic, Icarus |
+| cal_setup_slack | 0 ns or more | slow view, derated | 143.17 ns | | met | routed logic |
+| cal_hold_slack | 0 ns or more | fast view | 0.140 ns | | met | routed logic |
+| cal_route_violations | 0 | | 0 | | met | routed logic |
 | core_ota_phase_margin (brodem_core) | 55 deg or more | every corner | 69.0 deg worst (ss_cold, fast range), 69.0 to 74.4 deg over the six runs | | met | core alone |
 
 Power is the supply power averaged over the pattern bench at tt. valid_delay runs from the 50% falling crossing of env that ends a symbol to the rising edge of valid. signoff's table for brodem_core gives only the worst figure and the spread of its row.
@@ -151,8 +153,6 @@ The probability of a wrong decision against the envelope's duty, from the model.
 ## Not done yet
 
 - The trimmed threshold misses 47% on three fast-range samples, where the trim runs out of reach at code 15.
-- The macro has no start-up calibration in this release. The trim code is set on its pins from outside.
-- The error-and-noise model is not in this release, so no figure above comes from it and its agreement with the transistors is not shown.
 - Only the integrator core is drawn. A drawn pulse generator is planned, and the bias, slicer and decision blocks are also schematics.
 - The slicer has 3.4 mV of hysteresis at tt (1.7 mV at ff_hot) against the plan's 30 to 50 mV.
 - The input offset of the slicer has a sigma of about 20 mV (eight samples at tt) against the plan's 4 mV.
