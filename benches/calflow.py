@@ -92,6 +92,9 @@ def main():
     for folder in ("logs", "objects", "reports", "results"):
         shutil.rmtree(run_dir / folder, ignore_errors=True)
     env = dict(os.environ)
+    # Yosys's abc can hang under a long TMPDIR when TERM is unset or dumb, as it is in CI.
+    if len(env.get("TMPDIR", "")) > 30:
+        env["TMPDIR"] = "/tmp"
 
     # STOCK FLOW
     run(["make", "-f", f"{env['FLOW_HOME']}/Makefile", f"DESIGN_CONFIG={FLOW / 'config.mk'}",
