@@ -124,10 +124,10 @@ def plot(runs, folder):
 
 def record(out, corners, codes, runs, commit):
     lines = ["# Threshold sweep", "",
-             f"Made by `make sweep` (benches/sweep.py) on commit {commit}: `signoff sim signoff/brodem.toml model`",
+             f"Made by `make sweep` (benches/sweep.py), simulated on commit {commit}: `signoff sim signoff/brodem.toml model`",
              f"at {', '.join(corners)} in both ranges, nominal die, with transistor searches at codes "
              f"{', '.join(str(code) for code in SPOT_CODES)}.", "",
-             "| corner | range | signoff sim | code 0 model / transistors (%) | code 8 | code 15 |",
+             "| corner | range | signoff sim exit | code 0 model / transistors (%) | code 8 | code 15 |",
              "|---|---|---|---|---|---|"]
     for corner in corners:
         for range_ in (0, 1):
@@ -139,7 +139,7 @@ def record(out, corners, codes, runs, commit):
             for code in SPOT_CODES:
                 spots = "/".join(f"{100 * value:.2f}" for (spot, _), value in sorted(transistor.items()) if spot == code)
                 cells.append(f"{100 * model.threshold(params, code):.2f} / {spots or 'none'}")
-            lines.append(f"| {corner} | {range_} | exit {codes.get(corner)} | " + " | ".join(cells) + " |")
+            lines.append(f"| {corner} | {range_} | {codes.get(corner)} | " + " | ".join(cells) + " |")
     lines += ["", "Transistor figures are given after a 40% and after a 60% symbol.", "",
               "Terms of the model's threshold at code 8, in % duty:", ""]
     names = None
@@ -164,8 +164,16 @@ def main(argv=None):
     parser.add_argument("--reuse", action="store_true", help="collect the runs already under --out")
     args = parser.parse_args(argv)
     os.makedirs(args.out, exist_ok=True)
-    codes = {corner: "reused (collected again from the runs under --out)" for corner in CORNERS} if args.reuse \
-        else simulate(args.out, CORNERS, args.jobs)
+    stamp = os.path.join(args.out, "commit.txt")
+    if args.reuse:
+        codes = {corner: "not rerun, collected again" for corner in CORNERS}
+        with open(stamp) as handle:
+            commit = handle.read().strip()
+    else:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+        with open(stamp, "w") as handle:
+            handle.write(commit + "\n")
+        codes = simulate(args.out, CORNERS, args.jobs)
 
     rows, runs, failed = [], {}, []
     for corner in CORNERS:
@@ -176,7 +184,6 @@ def main(argv=None):
             continue
         rows += corner_rows
         runs.update(corner_runs)
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
     with open(os.path.join(args.doc, "threshold_sweep.csv"), "w") as handle:
         handle.write(HEADER + "\n" + "\n".join(rows) + "\n")
     with open(os.path.join(args.doc, "threshold_sweep.md"), "w") as handle:
