@@ -119,6 +119,36 @@ The untrimmed threshold is the one at code 8. The offset is the threshold less 5
 
 Over all 48 runs the offset is -15.03 to +2.60 before trim and -7.07 to +1.63 after it. The 45 runs that the trim can reach end within -2.16 to +1.63. The fast range starts lower because the dead time of the strobes and the OTA's lag are a larger part of a 4 us symbol.
 
+## Model
+
+The error-and-noise model (brodem/model.py) puts the threshold at 50% plus one term for each part of the held value, each measured at the corner on the macro's netlist by the model bench. The terms at code 8 on a nominal die, in % duty, from the runs of `make sweep` recorded in doc/threshold_sweep.md:
+
+| Corner | Range | Ramp ratio | Dead time | OTA lag | Slicer | Comparator | CMFB | Residue | Settling | Threshold |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | slow | -0.00 | -0.62 | -3.59 | +0.15 | +0.05 | +0.00 | -0.10 | +4.08 | 49.96 |
+| tt | fast | +0.10 | -2.48 | -4.01 | +0.45 | +0.05 | -0.00 | -0.06 | +0.60 | 44.65 |
+| ss_cold | slow | +0.29 | -0.89 | -3.67 | +0.25 | +0.25 | +0.08 | -0.04 | +3.12 | 49.38 |
+| ss_cold | fast | +0.19 | -3.52 | -4.37 | +0.82 | -0.13 | -0.01 | +0.26 | -0.59 | 42.66 |
+| ff_hot | slow | -0.01 | -0.39 | -3.49 | -0.03 | +0.04 | -0.00 | -0.21 | +4.83 | 50.73 |
+| ff_hot | fast | -0.05 | -1.56 | -3.97 | -0.10 | +0.02 | -0.00 | -0.20 | +2.31 | 46.45 |
+
+The OTA's lag is the largest term in both ranges. In the slow range the output has not yet turned when sample falls, so the settling term gives most of it back, while in the fast range the dead time of the strobes adds to it. The transistors' threshold at code 8 came within 0.15% of the model in the model_agreement runs, and within 0.75% at codes 0 and 15 in the sweep. The model's noise, from the .noise estimate, is 0.10% to 0.15% rms, so a symbol 0.6% from the threshold is decided wrongly with a probability under 5e-5 at every corner and code (doc/error_probability.png).
+
+## Calibration logic
+
+rtl/brodem_cal.sv sets the trim code at start-up. While cal is high, the envelope must carry 50% symbols. From the MSB down, it sets the bit under trial, drops the first decision after each code change, counts eight decisions and keeps the bit when five or more are ones. done rises on the 36th strobe, and trim then holds. It is clocked by valid and reads data on valid's falling edge.
+
+| Port | Direction | Function |
+|---|---|---|
+| valid | input | the macro's strobe, used as the clock |
+| rst_n | input | asynchronous reset, active low |
+| cal | input | runs the search while high |
+| data | input | the macro's decision |
+| trim[3:0] | output | the code under trial, then the result, to the macro's trim pins |
+| done | output | high once all four bits are decided |
+
+The search ends on the largest code whose threshold lies below 50%, so the trimmed threshold lies up to one step below 50%. The routed block was timed with valid at the fast range's 4 us period and data's 170 ns lead, with the slow corner's late cell delays scaled by 1.05 times 1.92 for the macro's 1.1 V supply (flow/derate/record.md).
+
 ## Area
 
 The integrator core is drawn and measures 48,534 um2 (the area figure of brodem_core in the CI run). In that run it had zero DRC errors and matched its schematic in LVS. The other blocks are still schematics, so their area is an estimate. doc/area_estimate.py made every number in the table below, from cells/ and the drawn area of the core. It sums the gate area (W x L, with W the total over the fingers) and the MIM capacitor area of every device under each block, and multiplies the sum by a layout factor.
