@@ -124,7 +124,7 @@ def plot(runs, folder):
 
 def record(out, corners, codes, runs, commit):
     lines = ["# Threshold sweep", "",
-             f"Made by `make sweep` (benches/sweep.py), simulated on commit {commit}: `signoff sim signoff/brodem.toml model`",
+             f"Made by benches/sweep.py (run by `make sweep`), simulated on commit {commit}: `signoff sim signoff/brodem.toml model`",
              f"at {', '.join(corners)} in both ranges, nominal die, with transistor searches at codes "
              f"{', '.join(str(code) for code in SPOT_CODES)}.", "",
              "| corner | range | signoff sim exit | code 0 model / transistors (%) | code 8 | code 15 |",

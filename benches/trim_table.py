@@ -122,7 +122,7 @@ def main(argv=None):
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
     measured = [values for *_, values in rows if values]
     lines = ["# Trim table", "",
-             f"Made by `make trim-table` (benches/trim_table.py) on commit {commit or 'unknown'} from "
+             f"Made by benches/trim_table.py (run by `make trim-table`) on commit {commit or 'unknown'} from "
              + (args.source or ("the threshold runs of `signoff sim` at " + ", ".join(CORNERS) + f", {SAMPLES} samples")) + ".",
              "", f"{len(measured)} runs read, {len(missing)} missing or unreadable."]
     if measured:

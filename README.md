@@ -36,7 +36,7 @@ The strobe at the first falling edge after power-up, a pd release or a continuou
 
 ## Results
 
-Every figure below comes from one run of .ci/run (`make test`) on a clean clone of commit dcece5d, with `signoff run` on signoff/brodem.toml over tt, ss_cold and ff_hot in both ranges and eight fixed-seed mismatch samples where the row asks for them, and on signoff/brodem_core.toml. The integrator core (OTA with CMFB, steering, trim array and capacitors) is simulated from its drawn and extracted layout (C only) in every macro bench; the bias, slicer, pulse generator and decision blocks are still schematics. The run ended SIGNOFF OPEN for brodem and SIGNOFF PASS for brodem_core, exit 0. Later commits change documents, the pending list and the noise deck only.
+Every figure below comes from one run of .ci/run (`make test`) on a clean clone of commit dc9508f, with `signoff run` on signoff/brodem.toml over tt, ss_cold and ff_hot in both ranges and eight fixed-seed mismatch samples where the row asks for them, and on signoff/brodem_core.toml. The integrator core (OTA with CMFB, steering, trim array and capacitors) is simulated from its drawn and extracted layout (C only) in every macro bench; the bias, slicer, pulse generator and decision blocks are still schematics. The model rows compare the model with the same netlists, and the calibration rows come from the logic's own benches and the routed block. The run ended SIGNOFF OPEN for brodem and SIGNOFF PASS for brodem_core, exit 0. Later commits change documents, the pending list and the record lines of the sweep and trim-table scripts only.
 
 | Row | Limit | Worst figure | Corner, range | Core | Status |
 |---|---|---|---|---|---|
@@ -54,14 +54,18 @@ Every figure below comes from one run of .ci/run (`make test`) on a clean clone 
 | cmfb_phase_margin | 45 deg or more | 76.1 deg | ff_hot fast | extracted | met |
 | power_slow_range | 1.2 uW or less | 1.042 uW | tt | extracted | met |
 | power_fast_range | 3.5 uW or less | 3.308 uW | tt | extracted | met |
-| threshold_noise (stretch, a .noise estimate) | 0.5% rms or less | 0.170% | ff_hot fast | extracted | met in a later run (see below) |
+| threshold_noise (stretch, a .noise estimate) | 0.5% rms or less | 0.170% | ff_hot fast | extracted | met |
 | core_ota_phase_margin (brodem_core alone) | 55 deg or more | 69.0 deg | ss_cold fast | extracted | met |
-| model_agreement | 1% or less | no figure | | | not built, pending |
-| cal_* rows | | no figure | | | not built, pending |
+| model_agreement | 1% or less | 0.15% (at most 0.3%, the search's bracket) | every corner, both ranges | model and extracted | met |
+| cal_bench_failures | 0 cases | 0 of 120 (60 in Icarus, 60 in Verilator) | no corners | logic | met |
+| cal_reset_unknowns | 0 bits | 0 | no corners | logic, Icarus | met |
+| cal_setup_slack | 0 ns or more | 143.172 ns | slow view, derated 1.05 x 1.92 | routed logic | met |
+| cal_hold_slack | 0 ns or more | 0.140 ns | fast view | routed logic | met |
+| cal_route_violations | 0 | 0 | | routed logic | met |
 
-In that run the noise bench gave no value, because ngspice's KLU solver, newly chosen in the [spice] options, has no noise analysis. The row is a stretch row and did not move the verdict. The deck now sets Sparse 1.3 for itself, and `signoff sim signoff/brodem.toml noise` at all three corners on commit 18d98e8 gave 0.096% to 0.170% (doc/notes/brodem_noise-klu.md).
+The noise row, which gave no value in the run before, when KLU was first chosen, now runs its deck on Sparse 1.3 (doc/notes/brodem_noise-klu.md).
 
-The macro's planted fault (tests/faults/decide_swapped.patch, the decision block wired to the integrator outputs the wrong way round) was caught by function_typical, and the core's (tests/faults/core_cap_pattern.patch, one unit capacitor typed onto the other side's plate) by LVS, in the same run.
+The macro's planted faults were all caught in the same run: the decision block wired to the integrator outputs the wrong way round (tests/faults/decide_swapped.patch) by function_typical with 16 wrong bits, the slow range's trim leg of the bias block drawn at twice its width (tests/faults/bias_trim_leg_width.patch, which moves the model's trim slopes) by trim_max_step at 2.04%, and the calibration search keeping a bit on a minority of ones (tests/faults/cal_minority.patch) by cal_bench_failures with 120 failed cases. The core's fault (tests/faults/core_cap_pattern.patch, one unit capacitor typed onto the other side's plate) was caught by LVS.
 
 The threshold row misses only where the trim runs out of reach. In the fast range the dead time of the strobes and the OTA's lag are a large part of a 4 us symbol, so code 8 sits at 35% to 47.5% there against 45.9% to 52.6% in the slow range, and three samples needed more than code 15. The decision path no longer limits it: the history dependence at ff_hot in the slow range and the fast-range samples whose data never left zero are gone (doc/notes/brodem_decide-low-common-mode.md, brodem_decide-write-window-race.md). The attempts on the reach are in doc/notes/brodem_threshold-fast-range-reach.md.
 
@@ -88,11 +92,11 @@ brodem/model.py builds the decision threshold from its parts. A symbol's held va
 | ff_hot | slow | 50.73% | 50.58% | 0.15% |
 | ff_hot | fast | 46.45% | 46.30% | 0.15% |
 
-These come from `signoff sim signoff/brodem.toml model` at the three corners on the tree of commit eeb9ef5, nominal die, extracted core. The transistor figure is the middle of a 0.3% bracket, and in every run the model sat at its upper end, so the difference is at most 0.3%. The largest terms are the OTA's lag (-3.5% to -4.3%) and, in the slow range, the settling at sample (+3.1% to +4.8%), which nearly cancel there because the OTA has not caught up with the turn when sample falls. The first core bench, with ideal 500 ns dumps, put the residue 4 mV off (doc/notes/brodem_model-core-bench-strobes.md).
+These come from `signoff sim signoff/brodem.toml model` at the three corners on the tree of commit eeb9ef5, nominal die, extracted core, and the CI run named above gave the same six figures. The transistor figure is the middle of a 0.3% bracket, and in every run the model sat at its upper end, so the difference is at most 0.3%. The largest terms are the OTA's lag (-3.5% to -4.3%) and, in the slow range, the settling at sample (+3.1% to +4.8%), which nearly cancel there because the OTA has not caught up with the turn when sample falls. The first core bench, with ideal 500 ns dumps, put the residue 4 mV off (doc/notes/brodem_model-core-bench-strobes.md).
 
-`make sweep` runs the same bench with transistor searches at codes 0, 8 and 15 and writes doc/threshold_sweep.csv, doc/threshold_sweep.md (its run), doc/threshold_vs_code.png and doc/error_probability.png. In its run (simulated on commit 4b3b2b1, every corner exited 0) the model stayed within 0.75% of the transistors at codes 0 and 15 (tt fast range at code 15 and ff_hot fast range at code 0 were the farthest), and in the slow range the code-8 search after a 60% symbol came 0.3% lower than in the code-8-only run, because its trials follow other symbols, which put the difference there at 0.45%.
+`make sweep` runs the same bench with transistor searches at codes 0, 8 and 15 and writes doc/threshold_sweep.csv, doc/threshold_sweep.md (its run), doc/threshold_vs_code.png and doc/error_probability.png. In its run (simulated in the working copy at commit 4b3b2b1, where every corner exited 0) the model stayed within 0.75% of the transistors at codes 0 and 15 (tt fast range at code 15 and ff_hot fast range at code 0 were the farthest), and in the slow range the code-8 search after a 60% symbol came 0.3% lower than in the code-8-only run, because its trials follow other symbols, which put the difference there at 0.45%.
 
-![threshold against code](doc/threshold_vs_code.png) `make trim-table` collects the trim code, the code-8 threshold and the trimmed threshold of every corner, range and sample from the threshold bench into doc/trim_table.csv, .md and .png; with RUNS=build/signoff/brodem it reads a finished sign-off run instead of simulating.
+![threshold against code](doc/threshold_vs_code.png) `make trim-table` collects the trim code, the code-8 threshold and the trimmed threshold of every corner, range and sample from the threshold bench into doc/trim_table.csv, .md and .png; with RUNS=build/signoff/brodem it reads a finished sign-off run instead of simulating. The committed table was made by benches/trim_table.py from the threshold runs of the CI run named above (45 of 48 runs trimmed within 47% to 53%, the three others being the samples beyond code 15).
 
 ## Calibration logic
 
@@ -137,7 +141,7 @@ Two commands do all the set-up themselves:
 
 `signoff sim signoff/brodem.toml BENCH --corner tt` runs one bench at one corner while working. The Python packages are numpy, pytest, matplotlib and klayout (requirements.txt).
 
-The run of .ci/run named above took 4,930 s on 8 cores (82 minutes), of which the macro's specification check took 4,694 s and its fault 218 s; brodem_core's checks took under a minute. Most of it is the threshold bench, 48 runs of 9 minutes (fast range) to 13 minutes (slow range) each on the extracted core, whose 451 transistors and 1,334 wiring capacitors simulate more slowly than the schematic's 200 devices. The bench was cut from 135 to about 70 symbols a run (the trim slopes from seven symbols, two search rounds where the prediction holds) and the solver changed to KLU, which halved a run on the schematic, but the drawn core took most of that back. CI time stands in signoff/pending against the aim of 30 minutes.
+The run of .ci/run named above took 7,575 s on 8 cores (126 minutes), of which the macro's specification check took 6,712 s and its three faults 843 s; brodem_core's checks took under a minute. Most of it is the threshold bench, 48 runs of 9 minutes (fast range) to 13 minutes (slow range) each on the extracted core, whose 451 transistors and 1,334 wiring capacitors simulate more slowly than the schematic's 200 devices. The model bench adds six runs of up to 14 minutes and the trim-leg fault a slow-range trim run of 13 minutes; the run before the model and the logic took 4,930 s. The threshold bench was cut from 135 to about 70 symbols a run (the trim slopes from seven symbols, two search rounds where the prediction holds) and the solver changed to KLU, which halved a run on the schematic, but the drawn core took most of that back. CI time stands in signoff/pending against the aim of 30 minutes.
 
 ## Files
 

@@ -4,7 +4,7 @@ brodem is the forward-link PWM demodulator of a passive UHF RFID tag, a SKY130 m
 
 ## Sources of the figures
 
-Unless another run is named beside it, every figure below whose source is "extracted core" or "core alone" comes from one run of .ci/run (`make test`) on a clean clone of commit dcece5d (the CI run), with `signoff run` on signoff/brodem.toml and signoff/brodem_core.toml. The run ended SIGNOFF OPEN for brodem and SIGNOFF PASS for brodem_core. cells/ and layout/ are unchanged since that commit.
+Unless another run is named beside it, every figure below whose source is "extracted core", "core alone", "model", "logic" or "routed logic" comes from one run of .ci/run (`make test`) on a clean clone of commit dc9508f (the CI run), with `signoff run` on signoff/brodem.toml and signoff/brodem_core.toml. The run ended SIGNOFF OPEN for brodem and SIGNOFF PASS for brodem_core. Every transistor figure of that run is the same as in the run before it (commit dcece5d), as cells/ and layout/ did not change between them.
 
 | Source | What was simulated |
 |---|---|
@@ -12,6 +12,8 @@ Unless another run is named beside it, every figure below whose source is "extra
 | core alone | the configuration of brodem_core, the extracted core loaded as in the macro, without mismatch |
 | schematic | the whole macro from cells/, with the run named where it is used |
 | model | the error-and-noise model (brodem/model.py), with its parts measured at the corner by the model bench on the macro's netlist (nominal die, extracted core) |
+| logic | rtl/brodem_cal.sv in its testbenches (Icarus and Verilator, reset test in Icarus) |
+| routed logic | the calibration logic after the stock OpenROAD flow on sky130hd, timed at the slow and fast views |
 
 signoff's own table writes "on the schematic" for every row of brodem, because the macro's top level is a schematic netlist. The core inside it is the extracted one in every bench.
 
@@ -87,12 +89,14 @@ The table holds every row of the specification's locked limits for brodem and br
 | | | ff_hot | 81.8 deg | 76.1 deg | met | extracted core |
 | power_slow_range | 1.2 uW or less | tt | 1.042 uW | | met | extracted core |
 | power_fast_range | 3.5 uW or less | tt | | 3.308 uW | met | extracted core |
-| model_agreement | 1% or less | tt | 0.15% | 0.15% | met | model and extracted core |
-| | | ss_cold | 0.15% | 0.15% | met | model and extracted core |
-| | | ff_hot | 0.15% | 0.15% | met | model and extracted core |
-| threshold_noise (stretch, a .noise estimate) | 0.5% rms or less | every corner | not measured in the CI run | not measured in the CI run | met in a later run, see below | extracted core |
-| cal_bench_failures | 0 cases | tt (no corners) | 0 of 120 | | met | logic, Icarus and Verilator |
-| cal_reset_unknowns | 0 bits | tt (no corners) | 0 | | met | logic, Icarus |
+| model_agreement | 1% or less | tt | 0.15% | 0.15% | met | model |
+| | | ss_cold | 0.15% | 0.15% | met | model |
+| | | ff_hot | 0.15% | 0.15% | met | model |
+| threshold_noise (stretch, a .noise estimate) | 0.5% rms or less | tt | 0.112% | 0.143% | met | extracted core |
+| | | ss_cold | 0.096% | 0.121% | met | extracted core |
+| | | ff_hot | 0.134% | 0.170% | met | extracted core |
+| cal_bench_failures | 0 cases | no corners | 0 of 120 | | met | logic |
+| cal_reset_unknowns | 0 bits | no corners | 0 | | met | logic |
 | cal_setup_slack | 0 ns or more | slow view, derated | 143.17 ns | | met | routed logic |
 | cal_hold_slack | 0 ns or more | fast view | 0.140 ns | | met | routed logic |
 | cal_route_violations | 0 | | 0 | | met | routed logic |
@@ -102,11 +106,11 @@ Power is the supply power averaged over the pattern bench at tt. valid_delay run
 
 threshold_trimmed is unmet. Three fast-range samples ran out of trim reach at code 15, at 42.93% (ss_cold, sample 5), 46.11% (ss_cold, sample 6) and 46.56% (tt, sample 5), where the code-8 threshold sat at 34.97% to 38.28%. The dead time of the fast range pulls the code-8 threshold low, and the extracted wiring lowered it further. Three attempts are recorded in the note "Threshold: trim reach in the fast range at ss_cold", and the next is a delay of envd's rising edge at the steering cells.
 
-The noise bench gave no value in the CI run, because ngspice's KLU solver, chosen in the [spice] options, has no noise analysis. The deck now sets Sparse 1.3 for itself, and `signoff sim signoff/brodem.toml noise` at tt, ss_cold and ff_hot on commit 18d98e8 gave 0.096% to 0.170% rms (worst at ff_hot, fast range) with the extracted core.
+The noise figure is an estimate from .noise of the integrator, weighted by the reset integrator's window, not a periodic noise analysis.
 
 ## Threshold before and after trim
 
-The untrimmed threshold is the one at code 8. The offset is the threshold less 50%, in % duty, as the least to the greatest of the eight samples. All figures are from the extracted core in the CI run.
+The untrimmed threshold is the one at code 8. The offset is the threshold less 50%, in % duty, as the least to the greatest of the eight samples. All figures are from the extracted core in the CI run. doc/trim_table.csv lists the code, the prediction and both thresholds of each of the 48 runs, made by `benches/trim_table.py` from the threshold runs of the CI run (doc/trim_table.md).
 
 | Corner | Range | Code 8 | Offset at code 8 | Trimmed | Offset after trim |
 |---|---|---|---|---|---|
@@ -132,7 +136,7 @@ The error-and-noise model (brodem/model.py) puts the threshold at 50% plus one t
 | ff_hot | slow | -0.01 | -0.39 | -3.49 | -0.03 | +0.04 | -0.00 | -0.21 | +4.83 | 50.73 |
 | ff_hot | fast | -0.05 | -1.56 | -3.97 | -0.10 | +0.02 | -0.00 | -0.20 | +2.31 | 46.45 |
 
-The OTA's lag is the largest term in both ranges. In the slow range the output has not yet turned when sample falls, so the settling term gives most of it back, while in the fast range the dead time of the strobes adds to it. The transistors' threshold at code 8 came within 0.15% of the model in the model_agreement runs, and within 0.75% at codes 0 and 15 in the sweep. The model's noise, from the .noise estimate, is 0.10% to 0.15% rms, so a symbol 0.6% from the threshold is decided wrongly with a probability under 5e-5 at every corner and code (doc/error_probability.png).
+The OTA's lag is the largest term in both ranges. In the slow range the output has not yet turned when sample falls, so the settling term gives most of it back, while in the fast range the dead time of the strobes adds to it. The transistors' threshold at code 8 came within 0.15% of the model at every corner and range in the CI run (within 0.3%, the width of the search's last bracket), and within 0.75% at codes 0 and 15 in the sweep. The model's noise, from the .noise estimate, is 0.10% to 0.15% rms, so a symbol 0.6% from the threshold is decided wrongly with a probability under 5e-5 at every corner and code (doc/error_probability.png).
 
 ## Calibration logic
 

@@ -1,6 +1,6 @@
 # Threshold sweep
 
-Made by `make sweep` (benches/sweep.py), simulated on commit 4b3b2b1: `signoff sim signoff/brodem.toml model`
+Made by benches/sweep.py (run by `make sweep`), simulated on commit 4b3b2b1: `signoff sim signoff/brodem.toml model`
 at tt, ss_cold, ff_hot in both ranges, nominal die, with transistor searches at codes 0, 8, 15.
 
 | corner | range | signoff sim exit | code 0 model / transistors (%) | code 8 | code 15 |
