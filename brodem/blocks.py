@@ -49,13 +49,7 @@ def logic_points(changes, vdd, start_level, edge=EDGE):
 def references(vdd):
     """Supply, vref and iref as the fixture gives them to the macro."""
     return f"""vdd vdd 0 {vdd}
-vrefsrc vrefs 0 0.5
-rref vrefs vref 50k
-cref vref 0 1p
-irefsrc refd 0 20n
-xrefd refd refd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrefo iref refd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-vpd pd 0 0
+{deck.REFERENCES}vpd pd 0 0
 vpdb pdb 0 {vdd}
 """
 

@@ -26,6 +26,15 @@ PROBES = {
     "imacro": "i(vmeas)",
 }
 
+# vref through a real source impedance, and iref from a pfet mirror of the bench
+REFERENCES = """vrefsrc vrefs 0 0.5
+rref vrefs vref 50k
+cref vref 0 1p
+irefsrc refd 0 20n
+xrefd refd refd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrefo iref refd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+"""
+
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 
@@ -44,13 +53,7 @@ def fixture(vdd="{vdd}", supply=None):
 * SUPPLY AND REFERENCES
 {supply}
 vmeas vdd vddmacro 0
-vrefsrc vrefs 0 0.5
-rref vrefs vref 50k
-cref vref 0 1p
-irefsrc refd 0 20n
-xrefd refd refd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrefo iref refd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
+{REFERENCES}
 * ENVELOPE FROM 200 KOHM
 renv envs env 200k
 

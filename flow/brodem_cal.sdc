@@ -15,7 +15,7 @@ if {[info exists ::cal_corner] && $::cal_corner eq "fast"} {
 # CLOCK
 set period 4000.0          ;# fast range symbol, ns
 set valid_width 150.0
-set data_lead 20.0         ;# data settled before valid rises
+set data_ahead 20.0        ;# data settled before valid rises
 set valid_fall_latest 1150.0   ;# env falling edge to valid falling edge, 1 us rise allowed plus the pulse
 
 create_clock -name valid -period $period -waveform [list 0 $valid_width] [get_ports valid]
@@ -31,10 +31,10 @@ set_load 0.05 [get_ports {trim[*]}]   ;# steering switch gates of the trim DAC a
 set_load 0.01 [get_ports done]        ;# one gate of the tag logic
 
 # DATA
-# Launched on valid's falling edge one period earlier, data is settled the lead plus the pulse ahead of
+# Launched on valid's falling edge one period earlier, data is settled 20 ns plus the pulse ahead of
 # the capturing edge. It changes next after the following falling edge of env, which comes a period after
 # the one behind this strobe, so at least a period less the slowest env-to-valid delay after the edge.
-set_input_delay -clock valid -clock_fall -max [expr {$period - $data_lead - $valid_width}] [get_ports data]
+set_input_delay -clock valid -clock_fall -max [expr {$period - $data_ahead - $valid_width}] [get_ports data]
 set_input_delay -clock valid -clock_fall -min [expr {$period - $valid_fall_latest}] [get_ports data]
 
 # QUASI-STATIC INPUTS
