@@ -36,7 +36,7 @@ The strobe at the first falling edge after power-up, a pd release or a continuou
 
 ## Results
 
-Every figure below comes from one run of .ci/run (`make test`) on a clean clone of commit dc9508f, with `signoff run` on signoff/brodem.toml over tt, ss_cold and ff_hot in both ranges and eight fixed-seed mismatch samples where the row asks for them, and on signoff/brodem_core.toml. The integrator core (OTA with CMFB, steering, trim array and capacitors) is simulated from its drawn and extracted layout (C only) in every macro bench; the bias, slicer, pulse generator and decision blocks are still schematics. The model rows compare the model with the same netlists, and the calibration rows come from the logic's own benches and the routed block. The run ended SIGNOFF OPEN for brodem and SIGNOFF PASS for brodem_core, exit 0. Later commits change documents, the pending list and the record lines of the sweep and trim-table scripts only.
+Every figure below comes from one run of .ci/run (`make test`) on a clean clone of commit dc9508f, with `signoff run` on signoff/brodem.toml over tt, ss_cold and ff_hot in both ranges and eight fixed-seed mismatch samples where the row asks for them, and on signoff/brodem_core.toml. The integrator core (OTA with CMFB, steering, trim array and capacitors) is simulated from its drawn and extracted layout (C only) in every macro bench; the bias, slicer, pulse generator and decision blocks are still schematics. The model rows compare the model with the same netlists, and the calibration rows come from the logic's own benches and the routed block. The run ended SIGNOFF OPEN for brodem and SIGNOFF PASS for brodem_core, exit 0. Later commits change documents, the pending list and the record lines of the sweep and trim-table scripts, and tidy two sources whose decks and flow figures were checked to come out the same.
 
 | Row | Limit | Worst figure | Corner, range | Core | Status |
 |---|---|---|---|---|---|
@@ -92,7 +92,7 @@ brodem/model.py builds the decision threshold from its parts. A symbol's held va
 | ff_hot | slow | 50.73% | 50.58% | 0.15% |
 | ff_hot | fast | 46.45% | 46.30% | 0.15% |
 
-These come from `signoff sim signoff/brodem.toml model` at the three corners on the tree of commit eeb9ef5, nominal die, extracted core, and the CI run named above gave the same six figures. The transistor figure is the middle of a 0.3% bracket, and in every run the model sat at its upper end, so the difference is at most 0.3%. The largest terms are the OTA's lag (-3.5% to -4.3%) and, in the slow range, the settling at sample (+3.1% to +4.8%), which nearly cancel there because the OTA has not caught up with the turn when sample falls. The first core bench, with ideal 500 ns dumps, put the residue 4 mV off (doc/notes/brodem_model-core-bench-strobes.md).
+These come from `signoff sim signoff/brodem.toml model` at the three corners on the tree of commit eeb9ef5, nominal die, extracted core, and the CI run named above gave the same six figures. The transistor figure is the middle of a 0.3% bracket, and in every run the model sat at its upper end, so the difference is at most 0.3%. The largest terms are the OTA's lag (-3.5% to -4.4%) and, in the slow range, the settling at sample (+3.1% to +4.8%), which nearly cancel there because the OTA has not caught up with the turn when sample falls. The first core bench, with ideal 500 ns dumps, put the residue 4 mV off (doc/notes/brodem_model-core-bench-strobes.md).
 
 `make sweep` runs the same bench with transistor searches at codes 0, 8 and 15 and writes doc/threshold_sweep.csv, doc/threshold_sweep.md (its run), doc/threshold_vs_code.png and doc/error_probability.png. In its run (simulated in the working copy at commit 4b3b2b1, where every corner exited 0) the model stayed within 0.75% of the transistors at codes 0 and 15 (tt fast range at code 15 and ff_hot fast range at code 0 were the farthest), and in the slow range the code-8 search after a 60% symbol came 0.3% lower than in the code-8-only run, because its trials follow other symbols, which put the difference there at 0.45%.
 

@@ -136,7 +136,7 @@ The error-and-noise model (brodem/model.py) puts the threshold at 50% plus one t
 | ff_hot | slow | -0.01 | -0.39 | -3.49 | -0.03 | +0.04 | -0.00 | -0.21 | +4.83 | 50.73 |
 | ff_hot | fast | -0.05 | -1.56 | -3.97 | -0.10 | +0.02 | -0.00 | -0.20 | +2.31 | 46.45 |
 
-The OTA's lag is the largest term in both ranges. In the slow range the output has not yet turned when sample falls, so the settling term gives most of it back, while in the fast range the dead time of the strobes adds to it. The transistors' threshold at code 8 came within 0.15% of the model at every corner and range in the CI run (within 0.3%, the width of the search's last bracket), and within 0.75% at codes 0 and 15 in the sweep. The model's noise, from the .noise estimate, is 0.10% to 0.15% rms, so a symbol 0.6% from the threshold is decided wrongly with a probability under 5e-5 at every corner and code (doc/error_probability.png).
+The OTA's lag is the largest term that lowers the threshold, in both ranges. In the slow range the output has not yet turned when sample falls, so the settling term gives all of it back or more, while in the fast range the dead time of the strobes adds to it. The transistors' threshold at code 8 came within 0.15% of the model at every corner and range in the CI run (within 0.3%, the width of the search's last bracket), and within 0.75% at codes 0 and 15 in the sweep. The model's noise, from the .noise estimate, is 0.10% to 0.15% rms, so a symbol 0.6% from the threshold is decided wrongly with a probability under 5e-5 at every corner and code (doc/error_probability.png).
 
 ## Calibration logic
 
