@@ -194,5 +194,6 @@ The probability of a wrong decision against the envelope's duty, from the model.
 - The DC gain of the OTA is 59.5 dB (slow range) and 58.0 dB (fast range) at ff_hot, against the plan's 60 dB.
 - With mismatch, the output common mode of the OTA sits up to 150 mV below vref at tt in the slow range and up to 400 mV below it at tt in the fast range and at ff_hot in the slow range. The range of the common-mode loop is smaller than the mismatch between the bias block's two feed paths, and this design fault is still open.
 - The off-state leakage of the steering and trim switches at ff_hot has not been measured.
+- The calibration logic is timed with one supply derate, from its slowest synthesised cell (1.92). The delay cells that the flow inserts slow down more at 1.1 V (3.59 for clkdlybuf4s50_1), and the kit's ss model of the hold buffer dlygate4sd3_1 does not run in ngspice. With 3.59 on every cell the setup slack was still 119 ns.
 - The sampler, comparator and latch draw 79.7 nA (slow range) and 92.3 nA (fast range) at tt against the plan's 60 nA. The pulse generator drew 36.5 nA and 81 nA against 20 and 60 nA, measured before its arming latch was added.
 - The crossings of supply, temperature and process that the specification allows were only partly run again on the drawn core. The slow range at the ff crossings, the fast range at ss with low MIM and resistors, and the function, startup, stability and noise benches were not.
