@@ -6,7 +6,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from benches.threshold import HISTORIES, Rounds  # noqa: E402
-from brodem import bench, blocks, deck, model, search  # noqa: E402
+from brodem import bench, blocks, confirm, deck, model, search  # noqa: E402
 from brodem.wave import WaveformError  # noqa: E402
 
 COARSE = [level * 4e-3 for level in range(-5, 6)]  # comparator levels, V
@@ -89,13 +89,14 @@ def report(params):
 
 
 def transistor_thresholds(context, params, codes):
-    """Bracketing search on the whole macro at each code, after a 40% and a 60% symbol."""
+    """Threshold of the whole macro at each code after a 40% and a 60% symbol, interpolated from
+    held values to the comparator's level and confirmed by a decision either side."""
     period = blocks.period_of(context.range_)
-    starts = {(code, history): model.threshold(params, code) for code in codes for history in HISTORIES}
+    predictions = {(code, history): model.threshold(params, code) for code in codes for history in HISTORIES}
     rounds = Rounds(context, period)
-    brackets = search.search(rounds, starts)
-    print(f"search_rounds = {rounds.count}")
-    return {key: bracket.value for key, bracket in brackets.items()}
+    found = confirm.measure(rounds, predictions, params.comparator_v)
+    print(f"rounds = {rounds.count}")
+    return found
 
 
 def main():
@@ -106,14 +107,21 @@ def main():
     report(params)
 
     codes = sorted({blocks.CENTRE_CODE} | {int(code) for code in os.environ.get("MODEL_CODES", "8").split(",")})
-    values = transistor_thresholds(context, params, codes)
+    found = transistor_thresholds(context, params, codes)
     with open(os.path.join(context.folder, "transistor.txt"), "w") as handle:
-        for (code, history), value in sorted(values.items()):
-            print(f"transistor_code{code}_after{int(history * 100)}_pct = {value * 100:.3f}")
-            handle.write(f"{code} {history} {value:.6f}\n")
+        for (code, history), threshold in sorted(found.items()):
+            tag = f"transistor_code{code}_after{int(history * 100)}"
+            print(f"{tag}_pct = {threshold.interpolated * 100:.3f}")
+            print(f"{tag}_bracket_pct = {threshold.low * 100:.3f} {threshold.high * 100:.3f}"
+                  if threshold.limit is None else f"{tag}_limit_pct = {threshold.limit * 100:.3f}")
+            handle.write(f"{code} {history} {threshold.interpolated:.6f}\n")
 
+    # the bracket's edge farther from the model, so that the figure holds for every threshold inside it
     predicted = model.threshold(params, blocks.CENTRE_CODE)
-    error = max(abs(predicted - values[(blocks.CENTRE_CODE, history)]) for history in HISTORIES)
+    keys = [(blocks.CENTRE_CODE, history) for history in HISTORIES]
+    interpolated = max(abs(predicted - found[key].interpolated) for key in keys)
+    error = max(abs(predicted - found[key].far_edge(predicted)) for key in keys)
+    print(f"interpolated_error_pct = {interpolated * 100:.3f}")
     print(f"threshold_error_pct = {error * 100:.3f}")
     return 0
 

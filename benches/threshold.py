@@ -5,23 +5,24 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from brodem import bench, deck, search, stimulus, trim  # noqa: E402
+from brodem import bench, confirm, decode, deck, search, stimulus, trim  # noqa: E402
 from brodem.wave import WaveformError  # noqa: E402
 
 HISTORIES = (0.4, 0.6)
-UNTRIMMED_FINEST = 0.012  # code 8 has no bound of its own, so its search stops after the first round
+UNTRIMMED_HISTORY = 0.4  # code 8 is printed only, so one history serves
 
 
 def round_symbols(period, asked):
-    """Symbols of one round: per code a 50% symbol to settle its trim current, then every
-    trial after a 40% and after a 60% symbol. Returns symbols, what each decides, and the
-    trim schedule as indices of the symbols that open a code."""
-    symbols, kinds, switches = [], [], []
+    """Symbols of one round: a 50% symbol to settle, then every trial after a 40% or a 60% symbol.
+
+    A later code opens 100 ns after the falling edge that starts its first history symbol, so that
+    symbol settles its trim current. Returns symbols, what each decides, and the trim schedule as
+    indices of the symbols that open a code.
+    """
+    symbols, kinds, switches = [stimulus.Symbol(period, 0.5)], [None], []
     codes = sorted({code for code, _ in asked})
     for code in codes:
-        switches.append((len(symbols), code))
-        symbols.append(stimulus.Symbol(period, 0.5))
-        kinds.append(None)
+        switches.append((0 if not switches else len(symbols), code))
         for history in HISTORIES:
             for duty in asked.get((code, history), []):
                 symbols += [stimulus.Symbol(period, history), stimulus.Symbol(period, duty)]
@@ -30,7 +31,7 @@ def round_symbols(period, asked):
 
 
 class Rounds:
-    """Runs each round of the search as one transient of the whole macro."""
+    """Runs each round of trials as one transient of the whole macro; each trial gives (duty, bit, held)."""
 
     def __init__(self, context, period):
         self.context = context
@@ -41,7 +42,7 @@ class Rounds:
         self.count += 1
         symbols, kinds, switches = round_symbols(self.period, asked)
         _, falls = stimulus.envelope_points(symbols, start=bench.START)
-        # a code changes 100 ns after the falling edge that opens its settling symbol
+        # a code changes 100 ns after the falling edge that opens its first symbol
         schedule = [(0.0, switches[0][1])] + [(falls[index] + 100e-9, code) for index, code in switches[1:]]
         waves, falls = bench.sequence_run(self.context, f"round{self.count}", symbols, schedule)
         found = bench.decisions(waves, falls[1:], self.context.vdd)
@@ -52,7 +53,8 @@ class Rounds:
             code, history, duty = kind
             if instant is None:
                 raise WaveformError(f"no decision for the {duty:.4f} trial at code {code} ending at {fall:.4g} s")
-            answers[(code, history)].append((duty, bit))
+            held = decode.held_difference(waves, self.context.vdd, fall, bench.STROBE_WINDOW)
+            answers[(code, history)].append((duty, bit, held))
         return answers
 
 
@@ -62,24 +64,23 @@ def main():
     result = trim.run_trim(context.header, context.netlist, context.range_, os.path.join(context.folder, "trim"))
     print(result.report())
 
-    codes = sorted({result.code, trim.CENTRE_CODE})
-    starts = {(code, history): result.predicted_pct[code] / 100 for code in codes for history in HISTORIES}
+    trimmed = [(result.code, history) for history in HISTORIES]
+    untrimmed = (trim.CENTRE_CODE, UNTRIMMED_HISTORY)
+    predictions = {key: result.predicted_pct[key[0]] / 100 for key in trimmed}
+    if untrimmed not in predictions:
+        predictions[untrimmed] = result.predicted_pct[trim.CENTRE_CODE] / 100
     rounds = Rounds(context, period)
-    finest = {key: search.FINEST if key[0] == result.code else UNTRIMMED_FINEST for key in starts}
-    brackets = search.search(rounds, starts, finest=finest)
-    print(f"search_rounds = {rounds.count}")
+    found = confirm.measure(rounds, predictions, result.offset, confirm=trimmed)
+    print(f"rounds = {rounds.count}")
 
-    for code in codes:
-        values = []
-        for history in HISTORIES:
-            value = brackets[(code, history)].value
-            values.append(value)
-            print(f"code{code}_after{int(history * 100)}_pct = {value * 100:.3f}")
-        worst = max(values, key=lambda value: abs(value - 0.5))
-        if code == result.code:
-            print(f"trimmed_pct = {worst * 100:.3f}")
-        if code == trim.CENTRE_CODE:
-            print(f"untrimmed_pct = {worst * 100:.3f}")
+    for (code, history), threshold in sorted(found.items()):
+        tag = f"code{code}_after{int(history * 100)}"
+        print(f"{tag}_interpolated_pct = {threshold.interpolated * 100:.3f}")
+        if threshold.confirmed:
+            print(f"{tag}_edge_pct = {threshold.far_edge() * 100:.3f}")
+            print(f"{tag}_searched = {int(threshold.searched)}")
+    print(f"trimmed_pct = {confirm.worst(found[key] for key in trimmed) * 100:.3f}")
+    print(f"untrimmed_pct = {found[untrimmed].interpolated * 100:.3f}")
     return 0
 
 

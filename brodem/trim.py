@@ -1,18 +1,20 @@
-"""Trim procedure: two short transients at 1.2 V and 27 C, then the code whose predicted threshold is nearest 50%.
+"""Trim procedure: short transients at 1.2 V and 27 C, then the code whose predicted threshold is nearest 50%.
 
-The first transient gives the differential ramp slopes of codes 0, 1, 2, 4 and 8, and the effective
-dead time t_eff from the held value of a 50% symbol at code 8. The trim bits switch currents into
-the virtual grounds of the integrator, so every other code's slope is code 0's plus the step of
-each of its bits. The second gives the comparator offset from
-the decisions of a sweep of symbols around the code-8 threshold that the first predicts. For code
-c, with slopes S_up(c) > 0 and S_down(c) < 0 of outp - outn, a symbol of period T and high time
-t_h is held at
+The first transient gives the differential ramp slopes of codes 0, 1, 2, 4 and 8, and the held
+values of a 50% symbol at code 0 and at code 8. The trim bits switch currents into the virtual
+grounds of the integrator, so every other code's slope is code 0's plus the step of each of its
+bits. The second gives the comparator offset from the decisions of a sweep of symbols around the
+code-8 threshold that the first predicts. For code c, with slopes S_up(c) > 0 and S_down(c) < 0 of
+outp - outn, a symbol of period T and high time t_h is held at
 
-    V_h = S_up t_h + S_down (T - t_h - t_eff)
+    V_h = S_up (t_h - t_s) + S_down (T - t_h + t_s - t_d)
 
-and is decided a one where V_h exceeds the offset V_os, so its threshold in duty is
+where t_s is the steering shift (time that the slicer's skew and any delay at the steering input
+move from the up ramp to the down ramp, the same at every code) and t_d the dead time (down-ramp
+time lost to the sample and dump, which weighs with the down slope). The two held values give both.
+The symbol is decided a one where V_h exceeds the offset V_os, so its threshold in duty is
 
-    theta(c) = (V_os - S_down(c) (T - t_eff)) / (T (S_up(c) - S_down(c)))
+    theta(c) = t_s / T + (V_os - S_down(c) (T - t_d)) / (T (S_up(c) - S_down(c)))
 """
 
 import argparse
@@ -29,9 +31,14 @@ TRIM_VDD = 1.2
 TRIM_TEMP = 27
 CENTRE_CODE = 8
 MEASURED_CODES = (0, 1, 2, 4, 8)  # code 0 and each bit alone
-FIRST_MEASURED = 1  # the first symbol after the start has not settled, so it is not measured
+# Symbol of the slope transient that measures each code. Symbol 0 has not settled. Code 0 runs a
+# third symbol so that the held value of its measured one is not touched by the next code's switch.
+MEASURED_AT = (1, 3, 4, 5, 6)
+HELD_AT = {0: 1, 8: 7}  # 50% symbols whose held values give the steering shift and the dead time
+SLOPE_SYMBOLS = 8
 SWEEP_STEP = 0.005  # duty between offset symbols, about 3 mV of held value
-SWEEP_HALF = 6  # symbols on each side of the predicted threshold, about 18 mV of offset
+SWEEP_COUNT = 5  # offset symbols a sweep transient, centred on the prediction
+SWEEP_WIDENINGS = 3  # further sweeps of as many symbols outward, where the decision did not change
 START = 4e-6
 
 # slope windows, after the falling and rising 50% crossings of env
@@ -64,14 +71,14 @@ class Plan:
 
 
 def make_plan(range_):
-    """A 50% symbol to settle, one for each measured code, then one more at code 8 for the dead time."""
+    """50% symbols: one to settle, code 0 twice, codes 1, 2 and 4, then code 8 twice."""
     period = period_of(range_)
-    symbols = [stimulus.Symbol(period, 0.5) for _ in range(len(MEASURED_CODES) + 2)]
+    symbols = [stimulus.Symbol(period, 0.5) for _ in range(SLOPE_SYMBOLS)]
     points, falls = stimulus.envelope_points(symbols, start=START)
 
     # a code changes 100 ns after the falling edge that opens its symbol, before the dump
     schedule = [(0.0, MEASURED_CODES[0])]
-    for index, code in enumerate(MEASURED_CODES[1:], start=FIRST_MEASURED + 1):
+    for index, code in zip(MEASURED_AT[1:], MEASURED_CODES[1:]):
         schedule.append((falls[index] + 100e-9, code))
     return Plan(range_, period, symbols, points, falls, schedule)
 
@@ -83,17 +90,32 @@ def every_code(measured):
     return [base + sum(step for bit, step in enumerate(steps) if code >> bit & 1) for code in range(16)]
 
 
-def sweep_duties(centre):
-    """Duties of the offset sweep, on a fixed grid around the predicted code-8 threshold."""
+def sweep_duties(centre, block=0):
+    """Duties of one offset sweep on a fixed grid around the predicted code-8 threshold.
+
+    Block 0 is centred on the prediction; block k > 0 lies next beyond block k - 1 above it, and
+    block -k likewise below.
+    """
     middle = round(centre / SWEEP_STEP) * SWEEP_STEP
-    duties = [round(middle + SWEEP_STEP * step, 4) for step in range(-SWEEP_HALF, SWEEP_HALF + 1)]
+    half = SWEEP_COUNT // 2
+    if block == 0:
+        steps = range(-half, half + 1)
+    elif block > 0:
+        first = half + 1 + (block - 1) * SWEEP_COUNT
+        steps = range(first, first + SWEEP_COUNT)
+    else:
+        last = -half - 1 - (-block - 1) * SWEEP_COUNT
+        steps = range(last - SWEEP_COUNT + 1, last + 1)
+    duties = [round(middle + SWEEP_STEP * step, 4) for step in steps]
     return [duty for duty in duties if 0.3 <= duty <= 0.7]
 
 
-def make_sweep(range_, centre):
-    """A 50% symbol to settle, then the offset sweep at code 8."""
+def make_sweep(range_, centre, block=0):
+    """A 50% symbol to settle, then one offset sweep at code 8."""
     period = period_of(range_)
-    duties = sweep_duties(centre)
+    duties = sweep_duties(centre, block)
+    if not duties:
+        raise WaveformError(f"the offset sweep runs out of the 30% to 70% range around {centre * 100:.2f}%")
     symbols = [stimulus.Symbol(period, 0.5)] + [stimulus.Symbol(period, duty) for duty in duties]
     points, falls = stimulus.envelope_points(symbols, start=START)
     return Plan(range_, period, symbols, points, falls, [(0.0, CENTRE_CODE)], duties)
@@ -105,24 +127,26 @@ class TrimResult:
     predicted_pct: list  # threshold of every code, % duty
     slope_up: list  # V/s of outp - outn
     slope_down: list
-    dead_time: float  # t_eff, s
+    dead_time: float  # t_d, s
     offset: float  # V_os, V
+    shift: float = 0.0  # t_s, s
 
     def report(self):
         lines = [f"code = {self.code}", f"predicted_pct = {self.predicted_pct[self.code]:.4f}",
-                 f"dead_time_ns = {self.dead_time * 1e9:.2f}", f"offset_mv = {self.offset * 1e3:.3f}"]
+                 f"dead_time_ns = {self.dead_time * 1e9:.2f}", f"shift_ns = {self.shift * 1e9:.2f}",
+                 f"offset_mv = {self.offset * 1e3:.3f}"]
         for code, value in enumerate(self.predicted_pct):
             lines.append(f"code{code}_pct = {value:.4f}")
         return "\n".join(lines)
 
 
-def predict(slope_up, slope_down, dead_time, offset, period):
+def predict(slope_up, slope_down, dead_time, offset, period, shift=0.0):
     """Threshold in duty (fraction) for each code."""
     up = np.asarray(slope_up, dtype=float)
     down = np.asarray(slope_down, dtype=float)
     if np.any(up <= 0) or np.any(down >= 0):
         raise WaveformError("a ramp runs the wrong way: up slopes must be positive and down slopes negative")
-    return (offset - down * (period - dead_time)) / (period * (up - down))
+    return shift / period + (offset - down * (period - dead_time)) / (period * (up - down))
 
 
 def edges(waves, plan):
@@ -149,59 +173,99 @@ def check_waves(waves, plan):
 
 
 def analyse_slopes(waves, plan, vdd=TRIM_VDD):
-    """Slopes of every code and the dead time, from the first transient."""
+    """Slopes of every code, the dead time and the steering shift, from the first transient."""
     falls, rises = check_waves(waves, plan)
     time = waves["time"]
     diff = waves["outp"] - waves["outn"]
 
     measured_up, measured_down = [], []
-    for index in range(FIRST_MEASURED, FIRST_MEASURED + len(MEASURED_CODES)):
+    for index in MEASURED_AT:
         measured_down.append(slope(time, diff, falls[index] + DOWN_START, rises[index]))
         measured_up.append(slope(time, diff, rises[index] + UP_START, falls[index + 1]))
     if min(measured_up) <= 0 or max(measured_down) >= 0:
         raise WaveformError("a ramp runs the wrong way: up slopes must be positive and down slopes negative")
     slope_up, slope_down = every_code(measured_up), every_code(measured_down)
 
-    # dead time from the last 50% symbol at code 8, referred to the measured crossings
-    last = len(plan.symbols) - 1
-    held = decode.held_difference(waves, vdd, falls[last + 1], STROBE_WINDOW)
-    high = falls[last + 1] - rises[last]
-    period = falls[last + 1] - falls[last]
-    centre = MEASURED_CODES.index(CENTRE_CODE)
-    up, down = measured_up[centre], measured_down[centre]
-    dead_time = period - high - (held - up * high) / down
-    return slope_up, slope_down, dead_time
+    # V_h - S_up t_h - S_down (T - t_h) = (S_down - S_up) t_s - S_down t_d, one row a code
+    rows, sides = [], []
+    for code, index in HELD_AT.items():
+        measured = MEASURED_CODES.index(code)
+        up, down = measured_up[measured], measured_down[measured]
+        held = decode.held_difference(waves, vdd, falls[index + 1], STROBE_WINDOW)
+        high = falls[index + 1] - rises[index]
+        period = falls[index + 1] - falls[index]
+        rows.append([down - up, -down])
+        sides.append(held - up * high - down * (period - high))
+    rows = np.array(rows)
+    scale = np.abs(rows).max()
+    if abs(np.linalg.det(rows / scale)) < 0.02:
+        raise WaveformError("the two held codes' slopes are too alike to part the shift from the dead time")
+    shift, dead_time = np.linalg.solve(rows, np.array(sides))
+    return slope_up, slope_down, float(dead_time), float(shift)
 
 
-def analyse_offset(waves, plan, vdd=TRIM_VDD):
-    """Comparator offset: the held value at which the sweep's decisions change."""
+def sweep_trials(waves, plan, vdd=TRIM_VDD):
+    """(held value, decision) of every symbol of one offset sweep."""
     falls, _ = check_waves(waves, plan)
-    held, bits = [], []
+    trials = []
     for fall, instant, bit in decode.strobes(waves, falls[2:], vdd, STROBE_WINDOW):
         if instant is None:
             raise WaveformError(f"no decision after the sweep symbol ending at {fall:.4g} s")
-        held.append(decode.held_difference(waves, vdd, fall, STROBE_WINDOW))
-        bits.append(bit)
-    offset, _ = decode.threshold_from_trials(list(zip(held, bits)))
+        trials.append((decode.held_difference(waves, vdd, fall, STROBE_WINDOW), bit))
+    return trials
+
+
+def analyse_offset(waves, plan, vdd=TRIM_VDD):
+    """Comparator offset: the held value at which one sweep's decisions change."""
+    offset, _ = decode.threshold_from_trials(sweep_trials(waves, plan, vdd))
     return offset
 
 
-def choose(slope_up, slope_down, dead_time, offset, period):
-    theta = predict(slope_up, slope_down, dead_time, offset, period)
+def next_block(trials, block):
+    """The sweep block to run next, or None once the decisions change within the trials."""
+    bits = {bit for _, bit in trials}
+    if bits == {0, 1}:
+        return None
+    # every symbol a one means the threshold lies lower
+    step = -1 if bits == {1} else 1
+    if block != 0 and (block > 0) != (step > 0):
+        raise WaveformError("the offset sweep's decisions turned round between sweeps")
+    return block + step
+
+
+def choose(slope_up, slope_down, dead_time, offset, period, shift=0.0):
+    theta = predict(slope_up, slope_down, dead_time, offset, period, shift)
     code = int(np.argmin(np.abs(theta - 0.5)))
-    return TrimResult(code, [float(value) * 100 for value in theta], slope_up, slope_down, dead_time, offset)
+    return TrimResult(code, [float(value) * 100 for value in theta], slope_up, slope_down, dead_time, offset, shift)
 
 
-def analyse(slope_waves, slope_plan, sweep_waves, sweep_plan, vdd=TRIM_VDD):
-    """The chosen code and every code's predicted threshold, from both transients."""
-    slope_up, slope_down, dead_time = analyse_slopes(slope_waves, slope_plan, vdd)
-    offset = analyse_offset(sweep_waves, sweep_plan, vdd)
-    return choose(slope_up, slope_down, dead_time, offset, slope_plan.period)
-
-
-def sweep_centre(slope_up, slope_down, dead_time, period):
+def sweep_centre(slope_up, slope_down, dead_time, period, shift=0.0):
     """The code-8 threshold with no offset, where the sweep is centred."""
-    return float(predict(slope_up, slope_down, dead_time, 0.0, period)[CENTRE_CODE])
+    return float(predict(slope_up, slope_down, dead_time, 0.0, period, shift)[CENTRE_CODE])
+
+
+def find_offset(run_sweep, range_, centre):
+    """Offset from sweeps centred on centre, widened outward until the decisions change.
+
+    run_sweep takes a sweep plan and returns its waveforms.
+    """
+    trials, block = [], 0
+    for _ in range(SWEEP_WIDENINGS + 1):
+        plan = make_sweep(range_, centre, block)
+        trials += sweep_trials(run_sweep(plan), plan)
+        block = next_block(trials, block)
+        if block is None:
+            offset, _ = decode.threshold_from_trials(trials)
+            return offset
+    raise WaveformError(f"the offset sweep found no change of decision within {SWEEP_WIDENINGS} widenings")
+
+
+def analyse(slope_waves, slope_plan, run_sweep, vdd=TRIM_VDD):
+    """The chosen code and every code's predicted threshold, from the slope transient and the sweeps."""
+    slope_up, slope_down, dead_time, shift = analyse_slopes(slope_waves, slope_plan, vdd)
+    period = slope_plan.period
+    offset = find_offset(run_sweep, slope_plan.range_, sweep_centre(slope_up, slope_down, dead_time, period, shift))
+    return choose(slope_up, slope_down, dead_time, offset, period, shift)
 
 
 def transient_body(plan, vdd=TRIM_VDD):
@@ -213,38 +277,48 @@ def transient_body(plan, vdd=TRIM_VDD):
 
 
 def run_trim(header_text, netlist_path, range_, folder):
-    """Simulate both trim transients at 1.2 V and 27 C on this corner and sample, and analyse them."""
+    """Simulate the trim transients at 1.2 V and 27 C on this corner and sample, and analyse them."""
     header = deck.header_at(header_text, vdd=TRIM_VDD, temp=TRIM_TEMP)
     slope_plan = make_plan(range_)
     text = deck.transient_deck("* brodem trim slopes", header, netlist_path, transient_body(slope_plan),
                                slope_plan.stop, wrfile="slopes.txt")
     deck.run(text, folder, "slopes")
-    slope_up, slope_down, dead_time = analyse_slopes(deck.read_probes(os.path.join(folder, "slopes.txt")), slope_plan)
+    slope_waves = deck.read_probes(os.path.join(folder, "slopes.txt"))
+    sweeps = []
 
-    sweep_plan = make_sweep(range_, sweep_centre(slope_up, slope_down, dead_time, slope_plan.period))
-    text = deck.transient_deck("* brodem trim offset", header, netlist_path, transient_body(sweep_plan),
-                               sweep_plan.stop, wrfile="offset.txt")
-    deck.run(text, folder, "offset")
-    offset = analyse_offset(deck.read_probes(os.path.join(folder, "offset.txt")), sweep_plan)
-    return choose(slope_up, slope_down, dead_time, offset, slope_plan.period)
+    def run_sweep(plan):
+        name = f"offset{len(sweeps) + 1}"
+        sweeps.append(name)
+        text = deck.transient_deck("* brodem trim offset", header, netlist_path, transient_body(plan), plan.stop,
+                                   wrfile=f"{name}.txt")
+        deck.run(text, folder, name)
+        return deck.read_probes(os.path.join(folder, f"{name}.txt"))
+
+    return analyse(slope_waves, slope_plan, run_sweep)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Pick the brodem trim code from two short transients.")
+    parser = argparse.ArgumentParser(description="Pick the brodem trim code from short transients.")
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--range", type=int, default=int(float(os.environ.get("SIGNOFF_RANGE", "0"))))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
-    parser.add_argument("--waves", nargs=2, metavar=("SLOPES", "OFFSET"),
-                        help="analyse these wrdata files of the two transients instead of simulating")
+    parser.add_argument("--waves", nargs="+", metavar="FILE",
+                        help="analyse these wrdata files (the slope transient, then each offset sweep) instead of simulating")
     args = parser.parse_args(argv)
     try:
         if args.waves:
-            slope_plan = make_plan(args.range)
-            slope_up, slope_down, dead_time = analyse_slopes(deck.read_probes(args.waves[0]), slope_plan)
-            sweep_plan = make_sweep(args.range, sweep_centre(slope_up, slope_down, dead_time, slope_plan.period))
-            offset = analyse_offset(deck.read_probes(args.waves[1]), sweep_plan)
-            result = choose(slope_up, slope_down, dead_time, offset, slope_plan.period)
+            if len(args.waves) < 2:
+                raise WaveformError("--waves needs the slope transient and at least one offset sweep")
+            files = iter(args.waves[1:])
+
+            def run_sweep(plan):
+                try:
+                    return deck.read_probes(next(files))
+                except StopIteration:
+                    raise WaveformError("the offset sweeps given do not reach a change of decision") from None
+
+            result = analyse(deck.read_probes(args.waves[0]), make_plan(args.range), run_sweep)
         else:
             if not args.header or not args.netlist:
                 raise WaveformError("no header or netlist given")

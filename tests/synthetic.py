@@ -15,12 +15,15 @@ CAPTURE = (600e-9, 650e-9)
 VALID = (700e-9, 850e-9)
 
 
-def waves(points, schedule, slope_up, slope_down, stop, rise_delay=100e-9, fall_delay=100e-9, offset=0.0):
+def waves(points, schedule, slope_up, slope_down, stop, rise_delay=100e-9, fall_delay=100e-9, offset=0.0,
+          steer_delay=0.0, dump_end=DUMP[1]):
     """Waveforms under the probe names, from the envelope's PWL points and a trim schedule.
 
     slope_up and slope_down give the differential slope of outp - outn for each code while envd is
-    high and low. envd follows env's 50% crossings after rise_delay and fall_delay. The integrator
-    is exact between events; the decision is a one where the held difference exceeds offset.
+    high and low. envd follows env's 50% crossings after rise_delay and fall_delay, and its rising
+    edge reaches the steering steer_delay later still (the strobes keep envd). The dump ends
+    dump_end after envd falls. The integrator is exact between events; the decision is a one where
+    the held difference exceeds offset.
     """
     time = np.arange(0.0, stop, STEP)
     fine = np.arange(0.0, stop, STEP / 10)
@@ -30,8 +33,8 @@ def waves(points, schedule, slope_up, slope_down, stop, rise_delay=100e-9, fall_
     envd_falls = crossings(fine, env_fine, middle, "fall") + fall_delay
 
     # events: (time, kind, argument), in time order
-    events = [(t, "high", True) for t in envd_rises] + [(t, "high", False) for t in envd_falls]
-    events += [(t + DUMP[0], "dump", True) for t in envd_falls] + [(t + DUMP[1], "dump", False) for t in envd_falls]
+    events = [(t + steer_delay, "high", True) for t in envd_rises] + [(t, "high", False) for t in envd_falls]
+    events += [(t + DUMP[0], "dump", True) for t in envd_falls] + [(t + dump_end, "dump", False) for t in envd_falls]
     events += [(t + SAMPLE[1], "hold", None) for t in envd_falls]
     events += [(t + CAPTURE[0], "decide", None) for t in envd_falls]
     events += [(t, "code", code) for t, code in schedule[1:]]

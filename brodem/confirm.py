@@ -1,0 +1,132 @@
+"""Threshold at a code from the held values of two trials, confirmed by one decision either side.
+
+The held value is a straight line in duty, so two trials 1.2% apart give the duty at which it
+meets the comparator's level. That level is known only to the offset sweep's step and drifts to
+the corners, so the interpolated threshold is checked by a trial 0.25% either side, which must
+decide 0 below and 1 above. A pair that misses on one side moves 0.5% that way once; a second
+miss hands the key to the bracketing search.
+"""
+
+import math
+from dataclasses import dataclass
+
+from . import search
+from .wave import WaveformError
+
+SPACING = 0.012  # between the two interpolation trials
+CONFIRM = 0.0025  # confirmation trials either side of the interpolated threshold
+SHIFT = 0.005  # move of a pair that missed on one side
+
+
+@dataclass
+class Threshold:
+    """One threshold: where the held values say it lies, and the duties that bound it."""
+
+    interpolated: float
+    low: float = None  # duty decided 0
+    high: float = None  # duty decided 1
+    limit: float = None  # the search ran into its range
+    searched: bool = False  # confirmation failed and the bracketing search found it
+
+    @property
+    def confirmed(self):
+        return self.limit is not None or (self.low is not None and self.high is not None)
+
+    def far_edge(self, centre=0.5):
+        """The bound farther from centre, so that every threshold inside the bracket is no worse."""
+        if self.limit is not None:
+            return self.limit
+        if not self.confirmed:
+            raise search.SearchError("the threshold has not been confirmed")
+        return max((self.low, self.high), key=lambda edge: abs(edge - centre))
+
+
+def interpolate(trials, level):
+    """Duty at which the held value meets level, from (duty, held) trials on a straight line."""
+    if len(trials) < 2:
+        raise WaveformError(f"{len(trials)} trials cannot be interpolated")
+    for duty, held in trials:
+        if not (isinstance(duty, (int, float)) and isinstance(held, (int, float))):
+            raise WaveformError(f"a trial is not a pair of numbers: {(duty, held)!r}")
+        if not (math.isfinite(duty) and math.isfinite(held)):
+            raise WaveformError(f"a trial is not finite: {(duty, held)!r}")
+    count = len(trials)
+    mean_duty = sum(duty for duty, _ in trials) / count
+    mean_held = sum(held for _, held in trials) / count
+    spread = sum((duty - mean_duty) ** 2 for duty, _ in trials)
+    if spread <= 0:
+        raise WaveformError("the trials share one duty")
+    gain = sum((duty - mean_duty) * (held - mean_held) for duty, held in trials) / spread
+    # a held value that falls with duty is a swapped integrator or a swapped record
+    if gain <= 0:
+        raise WaveformError(f"the held value falls with duty ({gain:.4g} V per unit duty)")
+    return mean_duty + (level - mean_held) / gain
+
+
+def _clip(duty):
+    return round(min(max(duty, search.LOWEST), search.HIGHEST), 6)
+
+
+def _checked(answers, asked):
+    for key, duties in asked.items():
+        trials = answers.get(key)
+        if trials is None or sorted(trial[0] for trial in trials) != sorted(duties):
+            raise search.SearchError(f"round did not return the trials asked for {key!r}")
+        if any(trial[1] not in (0, 1) for trial in trials):
+            raise search.SearchError(f"a trial of {key!r} has no decision")
+    return answers
+
+
+def measure(run_round, predictions, level, confirm=None):
+    """Thresholds of every key from its predicted duty.
+
+    run_round takes {key: [duties]} and returns {key: [(duty, bit, held)]} for exactly those
+    trials. Keys in confirm (all by default) are confirmed; the others keep the interpolation only.
+    """
+    confirm = set(predictions) if confirm is None else set(confirm)
+    asked = {key: [_clip(value - SPACING / 2), _clip(value + SPACING / 2)] for key, value in predictions.items()}
+    answers = _checked(run_round(asked), asked)
+    results = {key: Threshold(interpolate([(duty, held) for duty, _, held in answers[key]], level))
+               for key in predictions}
+
+    pairs = {key: (_clip(results[key].interpolated - CONFIRM), _clip(results[key].interpolated + CONFIRM))
+             for key in confirm}
+    moved = set()
+    while pairs:
+        asked = {key: list(pair) for key, pair in pairs.items()}
+        answers = _checked(run_round(asked), asked)
+        failed, again = {}, {}
+        for key, (below, above) in pairs.items():
+            bits = {duty: bit for duty, bit, _ in answers[key]}
+            low_bit, high_bit = bits[below], bits[above]
+            if (low_bit, high_bit) == (0, 1):
+                results[key].low, results[key].high = below, above
+            elif low_bit == high_bit and key not in moved and below > search.LOWEST and above < search.HIGHEST:
+                step = -SHIFT if low_bit == 1 else SHIFT
+                again[key] = (_clip(below + step), _clip(above + step))
+                moved.add(key)
+            else:
+                failed[key] = results[key].interpolated
+        pairs = again
+        if failed:
+            brackets = search.search(_bits_only(run_round), failed)
+            for key, bracket in brackets.items():
+                results[key].searched = True
+                results[key].limit = bracket.limit
+                if bracket.limit is None:
+                    results[key].low, results[key].high = bracket.low, bracket.high
+    return results
+
+
+def _bits_only(run_round):
+    def run(asked):
+        return {key: [(duty, bit) for duty, bit, _ in trials] for key, trials in run_round(asked).items()}
+    return run
+
+
+def worst(thresholds, centre=0.5):
+    """The far edge that lies farthest from centre among confirmed thresholds."""
+    edges = [threshold.far_edge(centre) for threshold in thresholds]
+    if not edges:
+        raise search.SearchError("no threshold to pick from")
+    return max(edges, key=lambda edge: abs(edge - centre))

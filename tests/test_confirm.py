@@ -1,0 +1,127 @@
+import math
+
+import pytest
+
+from brodem import confirm, search
+from brodem.wave import WaveformError
+
+GAIN = 0.64  # V of held value per unit duty, 6.4 mV per 1%
+
+
+def macro(thresholds, level=0.0, log=None, broken=None):
+    """Rounds of an ideal demodulator whose held value crosses level at each key's threshold."""
+    def run(asked):
+        if log is not None:
+            log.append(asked)
+        answers = {}
+        for key, duties in asked.items():
+            trials = []
+            for duty in duties:
+                held = GAIN * (duty - thresholds[key]) + level
+                trials.append((duty, 1 if held > level else 0, held))
+            answers[key] = trials
+        return broken(answers) if broken else answers
+    return run
+
+
+def test_interpolation_finds_a_known_crossing():
+    trials = [(0.46, -6.4e-3), (0.48, 6.4e-3)]
+    assert confirm.interpolate(trials, 0.0) == pytest.approx(0.47, abs=1e-9)
+    # half a percent above at 3.2 mV, whatever the order of the trials
+    assert confirm.interpolate(trials[::-1], 3.2e-3) == pytest.approx(0.475, abs=1e-9)
+    assert confirm.interpolate(trials, -3.2e-3) == pytest.approx(0.465, abs=1e-9)
+
+
+def test_held_value_falling_with_duty_fails():
+    with pytest.raises(WaveformError):
+        confirm.interpolate([(0.46, 6.4e-3), (0.48, -6.4e-3)], 0.0)
+
+
+@pytest.mark.parametrize("trials", [[(0.46, 1e-3)], [(0.46, 1e-3), (0.46, 2e-3)], [(0.46, math.nan), (0.48, 1e-3)],
+                                    [(0.46, None), (0.48, 1e-3)]])
+def test_missing_or_garbled_trials_fail(trials):
+    with pytest.raises(WaveformError):
+        confirm.interpolate(trials, 0.0)
+
+
+def test_right_level_confirms_in_two_rounds():
+    log = []
+    results = confirm.measure(macro({"a": 0.4712}, log=log), {"a": 0.475}, 0.0)
+    found = results["a"]
+    assert found.interpolated == pytest.approx(0.4712, abs=1e-6)
+    assert (found.low, found.high) == (pytest.approx(0.4687), pytest.approx(0.4737))
+    assert found.far_edge() == pytest.approx(0.4687)
+    assert len(log) == 2 and not found.searched
+    assert log[0]["a"] == [pytest.approx(0.469), pytest.approx(0.481)]
+
+
+def test_level_off_by_half_a_sweep_step_moves_the_pair_once():
+    # the comparator sits 3.2 mV above the level the interpolation uses
+    log = []
+    results = confirm.measure(macro({"a": 0.52}, level=3.2e-3, log=log), {"a": 0.51}, 0.0)
+    found = results["a"]
+    assert found.interpolated == pytest.approx(0.515, abs=1e-6)
+    assert len(log) == 3 and not found.searched
+    assert found.low < 0.52 < found.high
+    assert found.far_edge() == pytest.approx(found.high)
+
+
+def test_level_off_the_other_way_moves_the_pair_down():
+    results = confirm.measure(macro({"a": 0.48}, level=-3.2e-3), {"a": 0.49}, 0.0)
+    assert results["a"].low < 0.48 < results["a"].high
+    assert not results["a"].searched
+
+
+def test_second_miss_falls_back_to_the_search():
+    log = []
+    results = confirm.measure(macro({"a": 0.47}, level=9e-3, log=log), {"a": 0.47}, 0.0)
+    found = results["a"]
+    assert found.searched
+    assert found.low <= 0.47 <= found.high
+    assert found.high - found.low <= search.FINEST + search.SLACK
+    assert len(log) > 3
+
+
+def test_threshold_beyond_reach_prints_the_search_limit():
+    results = confirm.measure(macro({"a": 0.20}), {"a": 0.33}, 0.0)
+    assert results["a"].limit == search.LOWEST
+    assert results["a"].far_edge() == search.LOWEST
+
+
+@pytest.mark.parametrize("first, second", [(0.47, 0.49), (0.49, 0.47), (0.53, 0.51), (0.51, 0.53)])
+def test_worst_history_is_picked_in_both_orders(first, second):
+    truth = {(8, 0.4): first, (8, 0.6): second}
+    results = confirm.measure(macro(truth), {key: 0.5 for key in truth}, 0.0)
+    farther = max(truth.values(), key=lambda value: abs(value - 0.5))
+    edge = confirm.worst(results.values())
+    assert abs(edge - farther) <= confirm.CONFIRM + 1e-9
+    assert abs(edge - 0.5) >= abs(farther - 0.5)
+
+
+def test_unconfirmed_keys_keep_the_interpolation_only():
+    log = []
+    truth = {"trimmed": 0.505, "untrimmed": 0.445}
+    results = confirm.measure(macro(truth, log=log), {"trimmed": 0.50, "untrimmed": 0.45}, 0.0, confirm=["trimmed"])
+    assert results["untrimmed"].interpolated == pytest.approx(0.445, abs=1e-6)
+    assert "untrimmed" not in log[1]
+    with pytest.raises(search.SearchError):
+        results["untrimmed"].far_edge()
+
+
+def test_round_that_drops_a_trial_fails():
+    def drop(answers):
+        return {key: trials[:1] for key, trials in answers.items()}
+    with pytest.raises(search.SearchError):
+        confirm.measure(macro({"a": 0.5}, broken=drop), {"a": 0.5}, 0.0)
+
+
+def test_round_with_an_undecided_trial_fails():
+    def undecided(answers):
+        return {key: [(duty, None, held) for duty, _, held in trials] for key, trials in answers.items()}
+    with pytest.raises(search.SearchError):
+        confirm.measure(macro({"a": 0.5}, broken=undecided), {"a": 0.5}, 0.0)
+
+
+def test_no_thresholds_fail():
+    with pytest.raises(search.SearchError):
+        confirm.worst([])
