@@ -32,12 +32,11 @@ xlvp validb valid vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 
 xlvn validb valid 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * STIMULUS
-* Every code gets four symbols (45%, 45%, 55%, 55%) and only the second of
-* each pair is a trial, so each trial follows a symbol of its own duty and
-* code and the dump's residue shifts both trials alike. The first edge
-* carries no symbol. Six symbols at 55% then let the integrator recover from
-* start-up (two were not enough) and give code 0 the same history as every
-* later code.
+* Every code gets three symbols (45%, 45%, 55%) and only the last two are
+* trials, so both follow a 45% symbol of their own code and the dump's
+* residue shifts them alike. The first edge carries no symbol. Six symbols
+* at 55% then let the integrator recover from start-up (two were not
+* enough) and give code 0 the same history as every later code.
 .param period={16u-12u*range} first=4u start={first+6*period}
 venv envs 0 pwl(0 0.8 {first-0.5u} 0.8 {first+0.5u} 0.2
 + {first+0.45*period-0.5u} 0.2 {first+0.45*period+0.5u} 0.8 {first+period-0.5u} 0.8 {first+period+0.5u} 0.2
@@ -49,19 +48,18 @@ venv envs 0 pwl(0 0.8 {first-0.5u} 0.8 {first+0.5u} 0.2
 + {start+0.55*period-0.5u} 0.2 {start+0.55*period+0.5u} 0.8 {start+period-0.5u} 0.8 {start+period+0.5u} 0.2
 + {start+1.55*period-0.5u} 0.2 {start+1.55*period+0.5u} 0.8 {start+2*period-0.5u} 0.8 {start+2*period+0.5u} 0.2
 + {start+2.45*period-0.5u} 0.2 {start+2.45*period+0.5u} 0.8 {start+3*period-0.5u} 0.8 {start+3*period+0.5u} 0.2
-+ {start+3.45*period-0.5u} 0.2 {start+3.45*period+0.5u} 0.8 {start+4*period-0.5u} 0.8 {start+4*period+0.5u} 0.2
 + r={start+0.5u})
 vrange ranges 0 {range*vdd}
 vpd pds 0 0
 
-* The code counts up every four symbols, 1 us after the edge so that the
+* The code counts up every three symbols, 1 us after the edge so that the
 * previous trial's sample and dump are over.
-vtrim0 trims0 0 pulse(0 {vdd} {start+4*period+1u} 50n 50n {4*period-50n} {8*period})
-vtrim1 trims1 0 pulse(0 {vdd} {start+8*period+1u} 50n 50n {8*period-50n} {16*period})
-vtrim2 trims2 0 pulse(0 {vdd} {start+16*period+1u} 50n 50n {16*period-50n} {32*period})
-vtrim3 trims3 0 pulse(0 {vdd} {start+32*period+1u} 50n 50n {32*period-50n} {64*period})
+vtrim0 trims0 0 pulse(0 {vdd} {start+3*period+1u} 50n 50n {3*period-50n} {6*period})
+vtrim1 trims1 0 pulse(0 {vdd} {start+6*period+1u} 50n 50n {6*period-50n} {12*period})
+vtrim2 trims2 0 pulse(0 {vdd} {start+12*period+1u} 50n 50n {12*period-50n} {24*period})
+vtrim3 trims3 0 pulse(0 {vdd} {start+24*period+1u} 50n 50n {24*period-50n} {48*period})
 
-.tran 10n {start+64*period+1u} 0 10n
+.tran 10n {start+48*period+1u} 0 10n
 
 * HELD VALUES
 * hold[k] is taken 10 ns after sample falls at the edge that ends symbol k,
@@ -72,9 +70,9 @@ option numdgt=9
 run
 let half = 0.5*v(vdd)[0]
 let vd = v(xdut.xdecide.holdp) - v(xdut.xdecide.holdn)
-let hold = vector(65)
+let hold = vector(49)
 let k = 1
-while k <= 64
+while k <= 48
   let edge = k + 7
   meas tran tedge when v(env)=0.5 fall=$&edge
   let lo = tedge
@@ -87,15 +85,12 @@ while k <= 64
 end
 
 * THRESHOLD PER CODE
-* memory is the duty shift that a previous symbol 10% higher leaves in a trial
 let th = vector(16)
-let memory = vector(16)
 let c = 0
 while c < 16
-  let low = hold[4*c + 2]
-  let high = hold[4*c + 4]
+  let low = hold[3*c + 2]
+  let high = hold[3*c + 3]
   let th[c] = 45 + 10*low/(low - high)
-  let memory[c] = 10*(high - hold[4*c + 3])/(high - low)
   let c = c + 1
 end
 
@@ -103,8 +98,7 @@ let steps = th[1,15] - th[0,14]
 let min_step_pct = vecmin(steps)
 let max_step_pct = vecmax(steps)
 let span_pct = th[15] - th[0]
-let memory_pct = mean(memory)
-print min_step_pct max_step_pct span_pct memory_pct
+print min_step_pct max_step_pct span_pct
 let c = 0
 while c < 16
   set idx = $&c
