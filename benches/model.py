@@ -94,7 +94,8 @@ def transistor_thresholds(context, params, codes):
     period = blocks.period_of(context.range_)
     predictions = {(code, history): model.threshold(params, code) for code in codes for history in HISTORIES}
     rounds = Rounds(context, period)
-    found = confirm.measure(rounds, predictions, params.comparator_v)
+    groups = [tuple((code, history) for history in HISTORIES) for code in codes]
+    found = confirm.measure(rounds, predictions, params.comparator_v, groups=groups)
     print(f"rounds = {rounds.count}")
     return found
 

@@ -70,7 +70,8 @@ def main():
     if untrimmed not in predictions:
         predictions[untrimmed] = result.predicted_pct[trim.CENTRE_CODE] / 100
     rounds = Rounds(context, period)
-    found = confirm.measure(rounds, predictions, result.offset, confirm=trimmed)
+    # the trimmed code's two trials take one history each and share one interpolation
+    found = confirm.measure(rounds, predictions, result.offset, confirm=trimmed, groups=[tuple(trimmed)])
     print(f"rounds = {rounds.count}")
 
     for (code, history), threshold in sorted(found.items()):

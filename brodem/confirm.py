@@ -77,17 +77,39 @@ def _checked(answers, asked):
     return answers
 
 
-def measure(run_round, predictions, level, confirm=None):
+def measure(run_round, predictions, level, confirm=None, groups=None):
     """Thresholds of every key from its predicted duty.
 
     run_round takes {key: [duties]} and returns {key: [(duty, bit, held)]} for exactly those
     trials. Keys in confirm (all by default) are confirmed; the others keep the interpolation only.
+    groups lists tuples of two keys with one prediction that share the interpolation, the first
+    taking the lower trial and the second the upper (one history each); any other key takes both.
     """
     confirm = set(predictions) if confirm is None else set(confirm)
-    asked = {key: [_clip(value - SPACING / 2), _clip(value + SPACING / 2)] for key, value in predictions.items()}
+    groups = [tuple(group) for group in (groups or [])]
+    grouped = [key for group in groups for key in group]
+    if any(len(group) != 2 for group in groups) or len(set(grouped)) != len(grouped):
+        raise search.SearchError("each group must hold two keys, and a key can be in one group only")
+    if any(key not in predictions for key in grouped):
+        raise search.SearchError("a group names a key with no prediction")
+    if any(predictions[first] != predictions[second] for first, second in groups):
+        raise search.SearchError("the keys of a group must share one prediction")
+    groups += [(key,) for key in predictions if key not in grouped]
+
+    asked = {}
+    for group in groups:
+        value = predictions[group[0]]
+        pair = [_clip(value - SPACING / 2), _clip(value + SPACING / 2)]
+        if len(group) == 1:
+            asked[group[0]] = pair
+        else:
+            asked[group[0]], asked[group[1]] = pair[:1], pair[1:]
     answers = _checked(run_round(asked), asked)
-    results = {key: Threshold(interpolate([(duty, held) for duty, _, held in answers[key]], level))
-               for key in predictions}
+    results = {}
+    for group in groups:
+        trials = [(duty, held) for key in group for duty, _, held in answers[key]]
+        for key in group:
+            results[key] = Threshold(interpolate(trials, level))
 
     pairs = {key: (_clip(results[key].interpolated - CONFIRM), _clip(results[key].interpolated + CONFIRM))
              for key in confirm}

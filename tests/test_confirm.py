@@ -125,3 +125,30 @@ def test_round_with_an_undecided_trial_fails():
 def test_no_thresholds_fail():
     with pytest.raises(search.SearchError):
         confirm.worst([])
+
+
+def test_two_histories_share_one_interpolation():
+    # the lower trial follows a 40% symbol and the upper a 60% symbol; each history is confirmed
+    log = []
+    truth = {(8, 0.4): 0.471, (8, 0.6): 0.472}
+    groups = [((8, 0.4), (8, 0.6))]
+    results = confirm.measure(macro(truth, log=log), {key: 0.475 for key in truth}, 0.0, groups=groups)
+    assert log[0] == {(8, 0.4): [pytest.approx(0.469)], (8, 0.6): [pytest.approx(0.481)]}
+    # the line through (0.469, held after 40%) and (0.481, held after 60%)
+    held_low, held_high = GAIN * (0.469 - 0.471), GAIN * (0.481 - 0.472)
+    expected = 0.469 - held_low * 0.012 / (held_high - held_low)
+    assert results[(8, 0.4)].interpolated == results[(8, 0.6)].interpolated == pytest.approx(expected, abs=1e-9)
+    assert len(log) == 2 and set(log[1]) == set(truth)
+    for key, value in truth.items():
+        assert results[key].low < value < results[key].high
+
+
+@pytest.mark.parametrize("groups", [[("a",)], [("a", "b"), ("b", "c")], [("a", "z")]])
+def test_garbled_groups_fail(groups):
+    with pytest.raises(search.SearchError):
+        confirm.measure(macro({"a": 0.5, "b": 0.5, "c": 0.5}), {"a": 0.5, "b": 0.5, "c": 0.5}, 0.0, groups=groups)
+
+
+def test_group_with_two_predictions_fails():
+    with pytest.raises(search.SearchError):
+        confirm.measure(macro({"a": 0.5, "b": 0.5}), {"a": 0.5, "b": 0.51}, 0.0, groups=[("a", "b")])
