@@ -13,15 +13,15 @@ rounds of trials of two symbols each.
   settle), and a further five are run outward only where every decision came out alike, at most
   three times (about +/-54 mV of offset in the fast range).
 - At the trimmed code the bench takes the held value of two trials 1.2% apart around the
-  prediction after each history and interpolates each pair to the comparator's level from the
-  trim procedure. One trial 0.25% either side of that duty, again after each history, must then
-  decide 0 and 1. A pair that misses on one side is moved 0.5% that way once, and a second miss
+  prediction, the lower after a 40% symbol and the upper after a 60% symbol, and interpolates the
+  pair to the comparator's level from the trim procedure. One trial 0.25% either side of that
+  duty, after each history, must then decide 0 and 1. A pair that misses on one side is moved 0.5% that way once, and a second miss
   hands the key to the bracketing search, whose limit still prints the end of its range. The bench
   prints the confirmed bracket's edge farther from 50%, so a pass holds for every threshold inside
-  the bracket. Code 8 is printed only and takes the interpolation after a 40% symbol.
+  the bracket. Code 8 is printed only and takes two trials after a 40% symbol, interpolated.
 - A later code in a round opens on its first history symbol, so a round carries one settling
   symbol in place of one a code.
-- That is 8 + 6 + 13 + 9 = 36 symbols a run where every confirmation holds at once.
+- That is 8 + 6 + 9 + 9 = 32 symbols a run where every confirmation holds at once.
 
 The model bench takes its transistor threshold at code 8 the same way, interpolated to the
 comparator's level of its own decision-block deck. It prints the interpolated difference and, as
@@ -37,8 +37,10 @@ fourth symbol.
 ## First runs
 
 `signoff sim signoff/brodem.toml threshold --corner tt --samples 2` on bbc68e7 (extracted core,
-the circuit of dc9508f) confirmed every trimmed threshold in the second round, and one of the four
-offset sweeps was widened once:
+the circuit of dc9508f), where each history still had a pair of its own, confirmed every trimmed
+threshold in the second round, and one of the four offset sweeps was widened once. The pairs after
+the two histories put the threshold 0.02% to 0.07% apart, well inside the confirmation's 0.25%,
+so the pair was then shared between the histories:
 
 | Range | Sample | Code | Interpolated, after 40% and 60% | Printed edge | Code 8 |
 |---|---|---|---|---|---|
