@@ -60,6 +60,8 @@ def measure(context):
         slope_down=model.every_code(core["slope_down"]),
         slicer_fall_s=timing["slicer_fall_s"],
         slicer_rise_s=timing["slicer_rise_s"],
+        delay_fall_s=timing["delay_fall_s"],
+        delay_rise_s=timing["delay_rise_s"],
         sample_fall_s=timing["sample_fall_s"],
         dump_end_s=timing["dump_end_s"],
         lag_s=core["lag_s"],
@@ -74,6 +76,8 @@ def measure(context):
 
 def report(params):
     print(f"slicer_skew_ns = {params.slicer_skew_s * 1e9:.2f}")
+    print(f"delay_rise_ns = {params.delay_rise_s * 1e9:.2f}")
+    print(f"delay_fall_ns = {params.delay_fall_s * 1e9:.2f}")
     print(f"dead_time_ns = {params.dead_time_s * 1e9:.2f}")
     print(f"lag_ns = {params.lag_s * 1e9:.2f}")
     print(f"residue_mv = {params.residue_v * 1e3:.3f}")

@@ -80,6 +80,7 @@ def read(folder, wrfile, probes):
 TIMING_PROBES = {
     "env": "v(env)",
     "envd": "v(xdut.envd)",
+    "envdel": "v(xdut.envdel)",
     "sample": "v(xdut.sample)",
     "dump": "v(xdut.dump)",
     "outp": "v(xdut.outp)",
@@ -118,13 +119,16 @@ def analyse_timing(waves, falls, rises, vdd, skip=1):
     """Slicer delays and strobe times, each averaged over the symbols after the first skip.
 
     falls and rises are the source's 50% crossings. Returns seconds: the slicer's fall and rise
-    delays, sample's falling edge and dump's falling edge after the source's fall, and the output
-    common mode less vref at sample's falling edge (volts).
+    delays, the delay stage's fall and rise delays after envd's (envdel at the steering cells),
+    sample's falling edge and dump's falling edge after the source's fall, and the output common
+    mode less vref at sample's falling edge (volts).
     """
     decode.need(waves, *TIMING_PROBES)
     time = waves["time"]
     envd_falls = crossings(time, waves["envd"], vdd / 2, "fall")
     envd_rises = crossings(time, waves["envd"], vdd / 2, "rise")
+    steer_falls = crossings(time, waves["envdel"], vdd / 2, "fall")
+    steer_rises = crossings(time, waves["envdel"], vdd / 2, "rise")
     sample_falls = crossings(time, waves["sample"], vdd / 2, "fall")
     dump_falls = crossings(time, waves["dump"], vdd / 2, "fall")
     rows = []
@@ -132,21 +136,24 @@ def analyse_timing(waves, falls, rises, vdd, skip=1):
         rise, fall = rises[index], falls[index + 1]
         envd_rise = first_after(envd_rises, rise - 0.1e-6, 1e-6)
         envd_fall = first_after(envd_falls, fall - 0.1e-6, 1e-6)
+        steer_rise = first_after(steer_rises, envd_rise - 1e-9, 1e-6)
+        steer_fall = first_after(steer_falls, envd_fall - 1e-9, 1e-6)
         sample_fall = first_after(sample_falls, fall, STROBE_WINDOW)
         dump_fall = first_after(dump_falls, sample_fall, STROBE_WINDOW)
         common = 0.5 * (value_at(time, waves["outp"], sample_fall) + value_at(time, waves["outn"], sample_fall))
-        rows.append((envd_fall - fall, envd_rise - rise, sample_fall - fall, dump_fall - fall,
-                     common - value_at(time, waves["vref"], sample_fall)))
+        rows.append((envd_fall - fall, envd_rise - rise, steer_fall - envd_fall, steer_rise - envd_rise,
+                     sample_fall - fall, dump_fall - fall, common - value_at(time, waves["vref"], sample_fall)))
     if not rows:
         raise WaveformError("no symbol left to measure the timing on")
     mean = np.mean(np.array(rows), axis=0)
-    names = ("slicer_fall_s", "slicer_rise_s", "sample_fall_s", "dump_end_s", "output_cm_error_v")
+    names = ("slicer_fall_s", "slicer_rise_s", "delay_fall_s", "delay_rise_s", "sample_fall_s", "dump_end_s",
+             "output_cm_error_v")
     return dict(zip(names, (float(value) for value in mean)))
 
 
 # INTEGRATOR CORE WITH ITS STROBES
 
-CORE_PROBES = {"envd": "v(envd)", "dump": "v(dump)", "sample": "v(sample)", "outp": "v(outp)", "outn": "v(outn)"}
+CORE_PROBES = {"envd": "v(envd)", "envdel": "v(envdel)", "dump": "v(dump)", "sample": "v(sample)", "outp": "v(outp)", "outn": "v(outn)"}
 CORE_SETTLE = 2  # 50% symbols before the first measured code
 
 
@@ -162,7 +169,8 @@ def core_plan(range_):
 
 
 def core_deck(header, netlist, range_, vdd):
-    """Bias, core, pulse generator and decision block, with envd driven as the slicer drives it."""
+    """Bias, core, pulse generator, decision block and the steering delay, with envd driven as the
+    slicer drives it; the core's steering cells see envd through the delay stage, as in the macro."""
     period, falls, codes = core_plan(range_)
     envd_changes = []
     for fall in falls:
@@ -175,10 +183,11 @@ def core_deck(header, netlist, range_, vdd):
         pwl_source("venvd", "envd", "0", logic_points(envd_changes, vdd, 1, edge=SLICER_EDGE)),
         *trims,
         "xbias iref range pd pdb ibp_ota ibn_ota ibp_ramp ibn_ramp ibp_trim ibn_trim ibp_sl ibp_cmp ibp_pg ibn_pg vdd 0 brodem_bias",
-        "xcore envd trim0 trim1 trim2 trim3 sump sumn outp outn outp outn vref dump dump_b pd pdb pd pdb "
+        "xcore envdel trim0 trim1 trim2 trim3 sump sumn outp outn outp outn vref dump dump_b pd pdb pd pdb "
         "ibp_ramp ibn_ramp ibp_trim ibn_trim ibp_ota ibn_ota vdd 0 brodem_core",
         "xpulse envd pd pdb ibp_pg ibn_pg sample sample_b dump dump_b capture capture_b valid resolve vdd 0 brodem_pulsegen",
         "xdecide outp outn sample sample_b capture capture_b resolve pd pdb ibp_cmp data vdd 0 brodem_decide",
+        "xenvdelay envd range ibp_pg ibn_pg envdel vdd 0 brodem_envdelay",
     ])
     return block_deck("* brodem model core", header, netlist, body, falls[-1] + STROBE_WINDOW, CORE_PROBES, "core.txt")
 
@@ -194,8 +203,9 @@ def line_fit(time, value, start, stop):
 def analyse_core(waves, range_, vdd):
     """Ramp slopes of every code, the OTA's lag, the dump's residue and the settling at sample.
 
-    Each symbol releases the integrator into a down ramp, turns it up at envd's rise and down again
-    at envd's fall, and sample falls shortly after. Settled, a ramp of slope S that starts at t0
+    Each symbol releases the integrator into a down ramp, turns it up at the steering input's rise
+    (envdel, envd through the delay stage) and down again at its fall, and sample falls shortly
+    after. Settled, a ramp of slope S that starts at t0
     follows S (t - t0 - tau), so the settled lines either side of the code-8 turn up give the lag
     tau, the settled down line after the release at t_r gives V_res = L_d(t_r) + S_d tau, and the
     output's distance at sample's fall from the settled line after the turn down is V_s.
@@ -204,8 +214,9 @@ def analyse_core(waves, range_, vdd):
     period, falls, codes = core_plan(range_)
     time = waves["time"]
     diff = waves["outp"] - waves["outn"]
-    envd_rises = crossings(time, waves["envd"], vdd / 2, "rise")
     envd_falls = crossings(time, waves["envd"], vdd / 2, "fall")
+    steer_rises = crossings(time, waves["envdel"], vdd / 2, "rise")
+    steer_falls = crossings(time, waves["envdel"], vdd / 2, "fall")
     releases = crossings(time, waves["dump"], vdd / 2, "fall")
     sample_falls = crossings(time, waves["sample"], vdd / 2, "fall")
 
@@ -214,8 +225,8 @@ def analyse_core(waves, range_, vdd):
         code = codes[index]
         opened = first_after(envd_falls, falls[index] - 50e-9, 0.2e-6)
         release = first_after(releases, opened, STROBE_WINDOW)
-        rise = first_after(envd_rises, release, period)
-        closed = first_after(envd_falls, rise, period)
+        rise = first_after(steer_rises, release, period)
+        closed = first_after(steer_falls, rise, period)
         down_line = line_fit(time, diff, release + FIT_FROM * (rise - release), rise - FIT_GUARD)
         up_line = line_fit(time, diff, rise + FIT_FROM * (closed - rise), closed - FIT_GUARD)
         down[code], up[code] = down_line[0], up_line[0]

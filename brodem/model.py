@@ -1,8 +1,9 @@
 """Error-and-noise model of the decision threshold, built from the parts that block benches measure.
 
 A symbol of period T and duty D starts at the envelope's falling edge. The slicer passes the rise
-after t_r and the fall after t_f, so the up ramp (slope S_u of outp - outn) lasts D T + dt with
-dt = t_f - t_r. The integrator was released by the dump at t_de after the previous fall and is held
+after t_r and the fall after t_f, and the delay stage before the steering cells adds d_r to the
+rise and d_f to the fall, so the up ramp (slope S_u of outp - outn) lasts D T + dt with
+dt = t_f + d_f - t_r - d_r. The integrator was released by the dump at t_de after the previous fall and is held
 when sample falls at t_sf after this one, so the down ramps (slope S_d < 0) last
 (1 - D) T - t_dd - dt with t_dd = t_de - t_sf. The OTA's output trails a ramp by its lag tau, the
 dump leaves V_res behind, and the comparator decides a one above V_c. The held value is
@@ -18,7 +19,7 @@ after envd turned the ramp down. It grows with the turn S_u - S_d and is measure
 
 With S_r = (S_u - S_d) / 2 and S_t = (S_u + S_d) / 2 it splits into the terms of threshold_terms:
 1/2, ramp ratio -S_t / (2 S_r), dead time and lag -(1 - S_t / S_r)(t_dd + tau) / (2 T), slicer
--dt / T, comparator V_c / (2 T S_r), residue -V_res / (2 T S_r) and settling -V_s / (2 T S_r). The comparator's level is
+-(t_f - t_r) / T, delay stage -(d_f - d_r) / T, comparator V_c / (2 T S_r), residue -V_res / (2 T S_r) and settling -V_s / (2 T S_r). The comparator's level is
 measured at the output common mode that the CMFB really holds; the CMFB term is its difference
 from the level at vref. The OTA's finite gain scales both slopes alike (they are measured), so it
 moves no threshold. Noise held with rms sigma_V gives a wrong decision at duty D with probability
@@ -44,6 +45,8 @@ class Parameters:
     slope_down: list
     slicer_fall_s: float
     slicer_rise_s: float
+    delay_fall_s: float  # the steering input's fall after envd's
+    delay_rise_s: float
     sample_fall_s: float  # after the envelope's falling crossing
     dump_end_s: float
     lag_s: float
@@ -61,6 +64,11 @@ class Parameters:
     @property
     def slicer_skew_s(self):
         return self.slicer_fall_s - self.slicer_rise_s
+
+    @property
+    def steering_skew_s(self):
+        """dt: fall less rise delay at the steering cells, from the envelope's crossings."""
+        return self.slicer_skew_s + self.delay_fall_s - self.delay_rise_s
 
 
 def every_code(measured):
@@ -89,6 +97,7 @@ def threshold_terms(params, code):
         "dead_time": -scale * params.dead_time_s / (2 * period),
         "lag": -scale * params.lag_s / (2 * period),
         "slicer": -params.slicer_skew_s / period,
+        "delay": -(params.delay_fall_s - params.delay_rise_s) / period,
         "comparator": params.comparator_vref_v / (2 * period * mean),
         "cmfb": (params.comparator_v - params.comparator_vref_v) / (2 * period * mean),
         "residue": -params.residue_v / (2 * period * mean),
@@ -106,7 +115,7 @@ def threshold(params, code):
     """D_th at one code, in duty (fraction), from the closed form."""
     period = params.period_s
     up, down = params.slope_up[code], params.slope_down[code]
-    dt = params.slicer_skew_s
+    dt = params.steering_skew_s
     numerator = (params.comparator_v - params.residue_v - settling(params, code) - up * dt
                  - down * (period - params.dead_time_s - dt - params.lag_s))
     return numerator / (period * (up - down))
@@ -115,7 +124,7 @@ def threshold(params, code):
 def held(params, code, duty):
     """V_h at one code and duty."""
     period = params.period_s
-    dt = params.slicer_skew_s
+    dt = params.steering_skew_s
     return (params.residue_v + settling(params, code) + params.slope_up[code] * (duty * period + dt)
             + params.slope_down[code] * ((1 - duty) * period - params.dead_time_s - dt - params.lag_s))
 

@@ -18,17 +18,18 @@ def logic(time, edges, start):
 
 # TIMING
 
-def timing_waves(fall_delay, rise_delay, sample_delay, dump_delay, common, range_=1):
+def timing_waves(fall_delay, rise_delay, sample_delay, dump_delay, common, range_=1, stage=(4e-9, 4e-9)):
     _, points, falls, rises = blocks.timing_plan(range_)
     time = np.arange(0.0, falls[-1] + 2e-6, STEP)
     envd_edges = sorted([fall + fall_delay for fall in falls] + [rise + rise_delay for rise in rises])
+    steer_edges = sorted([fall + fall_delay + stage[0] for fall in falls] + [rise + rise_delay + stage[1] for rise in rises])
     sample = np.zeros_like(time)
     dump = np.zeros_like(time)
     for fall in falls:
         sample[(time > fall + sample_delay - 200e-9) & (time < fall + sample_delay)] = VDD
         dump[(time > fall + dump_delay - 150e-9) & (time < fall + dump_delay)] = VDD
     waves = {"time": time, "env": np.interp(time, *zip(*points)), "envd": logic(time, envd_edges, 1),
-             "sample": sample, "dump": dump, "outp": np.full_like(time, 0.5 + common + 0.01),
+             "envdel": logic(time, steer_edges, 1), "sample": sample, "dump": dump, "outp": np.full_like(time, 0.5 + common + 0.01),
              "outn": np.full_like(time, 0.5 + common - 0.01), "vref": np.full_like(time, 0.5),
              "data": np.zeros_like(time), "valid": np.zeros_like(time)}
     return waves, falls, rises
@@ -42,6 +43,16 @@ def test_timing_gives_known_delays():
     assert found["sample_fall_s"] == pytest.approx(380e-9, abs=3e-9)
     assert found["dump_end_s"] == pytest.approx(580e-9, abs=3e-9)
     assert found["output_cm_error_v"] == pytest.approx(-3e-3, abs=1e-6)
+
+
+@pytest.mark.parametrize("stage", [(5e-9, 220e-9), (220e-9, 5e-9)])
+def test_timing_gives_the_delay_stage_apart_from_the_slicer(stage):
+    waves, falls, rises = timing_waves(180e-9, 120e-9, 380e-9, 580e-9, 0.0, stage=stage)
+    found = blocks.analyse_timing(waves, falls, rises, VDD)
+    assert found["delay_fall_s"] == pytest.approx(stage[0], abs=3e-9)
+    assert found["delay_rise_s"] == pytest.approx(stage[1], abs=3e-9)
+    assert found["slicer_fall_s"] == pytest.approx(180e-9, abs=3e-9)
+    assert found["slicer_rise_s"] == pytest.approx(120e-9, abs=3e-9)
 
 
 def test_timing_swapped_slicer_edges_swap_the_delays():
@@ -70,21 +81,25 @@ SAMPLE_AFTER = 190e-9
 DUMP_AFTER = (400e-9, 580e-9)
 
 
-def core_waves(range_, slopes, lag, residue, settle=40e-9):
-    """A linear integrator whose ramp response trails by lag and settles with time constant settle."""
+def core_waves(range_, slopes, lag, residue, settle=40e-9, steer_delay=0.0):
+    """A linear integrator whose ramp response trails by lag and settles with time constant settle.
+
+    The steering input (envdel) follows envd, its rise steer_delay later.
+    """
     period, falls, codes = blocks.core_plan(range_)
     time = np.arange(0.0, falls[-1] + blocks.STROBE_WINDOW, STEP)
     diff = np.zeros_like(time)
     dump = np.zeros_like(time)
     sample = np.zeros_like(time)
-    envd_edges = []
+    envd_edges, steer_edges = [], []
     for index, fall in enumerate(falls):
         envd_edges += [fall - period / 2, fall] if index else [fall]
+        steer_edges += [fall - period / 2 + steer_delay, fall] if index else [fall]
         dump[(time >= fall + DUMP_AFTER[0]) & (time < fall + DUMP_AFTER[1])] = VDD
         sample[(time >= fall + SAMPLE_AFTER - 200e-9) & (time < fall + SAMPLE_AFTER)] = VDD
         if index + 1 == len(falls):
             break
-        release, rise, closed = fall + DUMP_AFTER[1], falls[index + 1] - period / 2, falls[index + 1]
+        release, rise, closed = fall + DUMP_AFTER[1], falls[index + 1] - period / 2 + steer_delay, falls[index + 1]
         stop = closed + DUMP_AFTER[0]
         window = (time >= release) & (time < stop)
         x = time[window]
@@ -97,7 +112,7 @@ def core_waves(range_, slopes, lag, residue, settle=40e-9):
             previous = gradient
         diff[window] = value
     envd = logic(time, sorted(envd_edges), 1)
-    return {"time": time, "envd": envd, "dump": dump, "sample": sample, "outp": 0.5 + diff / 2,
+    return {"time": time, "envd": envd, "envdel": logic(time, sorted(steer_edges), 1), "dump": dump, "sample": sample, "outp": 0.5 + diff / 2,
             "outn": 0.5 - diff / 2}
 
 
@@ -115,6 +130,14 @@ def test_core_gives_slopes_lag_residue_and_settling():
     assert found["residue_v"] == pytest.approx(1.5e-3, abs=0.1e-3)
     turn = slopes[0][8] - slopes[1][8]
     assert found["settling_v"] == pytest.approx(turn * 300e-9 * np.exp(-SAMPLE_AFTER / 40e-9), abs=0.2e-3)
+
+
+def test_core_lag_is_taken_at_the_steering_input():
+    # a 200 ns delay before the steering cells is not lag: the turn is read where the ramp turns
+    slopes = slope_table(80e3, -76e3)
+    found = blocks.analyse_core(core_waves(1, slopes, 300e-9, 1.5e-3, steer_delay=200e-9), 1, VDD)
+    assert found["lag_s"] == pytest.approx(300e-9, rel=0.02)
+    assert found["slope_up"] == pytest.approx([slopes[1][code] for code in blocks.MEASURED_CODES], rel=2e-3)
 
 
 def test_core_lag_and_residue_keep_their_signs():

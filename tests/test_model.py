@@ -11,7 +11,7 @@ SLOPE = 80e3  # fast range, V/s of outp - outn
 
 def params(**changes):
     values = dict(period_s=PERIOD, slope_up=[SLOPE] * 16, slope_down=[-SLOPE] * 16,
-                  slicer_fall_s=100e-9, slicer_rise_s=60e-9, sample_fall_s=400e-9, dump_end_s=600e-9,
+                  slicer_fall_s=100e-9, slicer_rise_s=60e-9, delay_fall_s=0.0, delay_rise_s=0.0, sample_fall_s=400e-9, dump_end_s=600e-9,
                   lag_s=100e-9, residue_v=0.0, settling_v=0.0, comparator_v=0.0, comparator_vref_v=0.0,
                   output_cm_error_v=0.0, noise_sigma_v=1e-3)
     values.update(changes)
@@ -23,6 +23,13 @@ def params(**changes):
 def test_hand_worked_threshold():
     # 1/2 - (t_dd + tau) / 2T - dt / T = 0.5 - 300 ns / 8 us - 40 ns / 4 us
     assert model.threshold(params(), 8) == pytest.approx(0.4525, abs=1e-9)
+
+
+def test_steering_delay_of_220_ns_raises_the_fast_range_by_five_and_a_half_percent():
+    delayed = params(delay_rise_s=220e-9, delay_fall_s=5e-9)
+    assert model.threshold(delayed, 8) - model.threshold(params(), 8) == pytest.approx(215e-9 / PERIOD, abs=1e-9)
+    assert model.threshold_terms(delayed, 8)["delay"] == pytest.approx(0.05375, abs=1e-9)
+    assert model.threshold_terms(delayed, 8)["slicer"] == model.threshold_terms(params(), 8)["slicer"]
 
 
 def test_comparator_level_of_one_percent():
@@ -52,6 +59,8 @@ def test_held_value_is_the_comparator_level_at_threshold():
     ("lag_s", 50e-9, -1),
     ("slicer_fall_s", 20e-9, -1),
     ("slicer_rise_s", 20e-9, +1),
+    ("delay_fall_s", 20e-9, -1),
+    ("delay_rise_s", 20e-9, +1),
     ("comparator_v", 2e-3, +1),
     ("residue_v", 2e-3, -1),
     ("settling_v", 2e-3, -1),
