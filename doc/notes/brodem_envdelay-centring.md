@@ -35,6 +35,10 @@ The delay as built, from envd's rise to the core's input, was 216 ns at tt, 294 
 
 We select the delay by range. The slow range needs no centring, and the delay there added up to 0.2% of drift at ss_cold for a shift of about 1%.
 
+## Project benches
+
+The committed trim bench at tt (extracted core, nominal die) put code 8 at 49.88% (slow) and 49.70% (fast), as the scratch deck did. Its steps ran from 1.153% to 1.296% (slow) and 1.235% to 1.425% (fast), with spans of 17.98% and 19.34%, so the fast range's largest step rose from 1.385% in the CI run on commit dc9508f. The function bench at tt decoded the pattern with no errors in both ranges, and the startup bench at tt in the fast range had no errors.
+
 ## Attempts on the fast range
 
 | Attempt | Change | tt | ss drift | ff drift |
