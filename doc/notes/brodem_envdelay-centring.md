@@ -14,7 +14,7 @@ The delay is two starved ramps in series, fed from the pulse generator's lines (
 
 Each figure below is code 8's threshold from one run of a scratch deck (not committed) in the trim bench's form: four settling symbols at 55%, then 45%, 45%, 55% and 55% symbols, with the held values of the second 45% and the second 55% symbol interpolated to zero. A further pair of 45% symbols agreed with the first within 0.16 mV in every run. All runs are on the nominal die with the extracted core and the other blocks as schematics, run with `signoff sim` and a 10 ns maximum step. "ss 1.2 V" and "ff 1.2 V" are the ss_cold and ff_hot process and passives at 1.2 V and 27 C. Netlisting the same delay with parameter expressions and with plain numbers moved the result by up to 0.06%, which is the resolution of these figures.
 
-The drift of the present circuit stands for a fixed trim leg selected by range, because a leg's current tracks the ramps and adds no drift of its own.
+The drift without the delay stands for a fixed trim leg selected by range, because a leg's current tracks the ramps and adds no drift of its own.
 
 ## Results, fast range
 
@@ -23,7 +23,7 @@ The drift of the present circuit stands for a fixed trim leg selected by range, 
 | no delay (leg) | 44.48% | 42.77% | 42.55% | -0.23% | 45.83% | 46.23% | +0.40% |
 | as built | 49.70% | 49.86% | 50.01% | +0.16% | 50.01% | 50.55% | +0.53% |
 
-The delay as built, from envd's rise to the core's input, was 216 ns at tt, 294 ns (ss 1.2 V), 307 ns (ss_cold), 167 ns (ff 1.2 V) and 167 ns (ff_hot). The falling edge took 1.5 to 6.3 ns.
+The delay as built, from envd's rise to the core's input, was 216 ns at tt, 294 ns (ss 1.2 V), 307 ns (ss_cold), 167 ns (ff 1.2 V) and 167 ns (ff_hot). The falling edge took 1.5 to 6.3 ns. The model bench's core deck still drives the steering input straight from envd and its timing deck probes the slicer's envd, so until they go through this block the model will read about delta/T (5.4% at tt) below the transistors in the fast range. That figure is estimated from the delay, not run.
 
 ## Results, slow range
 
