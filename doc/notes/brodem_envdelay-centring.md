@@ -37,7 +37,7 @@ We select the delay by range. The slow range needs no centring, and the delay th
 
 ## Project benches
 
-The committed trim bench at tt (extracted core, nominal die) put code 8 at 49.88% (slow) and 49.70% (fast), as the scratch deck did. Its steps ran from 1.153% to 1.296% (slow) and 1.235% to 1.425% (fast), with spans of 17.98% and 19.34%, so the fast range's largest step rose from 1.385% in the CI run on commit dc9508f. The function bench at tt decoded the pattern with no errors in both ranges, and the startup bench at tt in the fast range had no errors.
+The committed trim bench at tt (extracted core, nominal die) put code 8 at 49.88% (slow) and 49.70% (fast), as the scratch deck did. Its steps ran from 1.153% to 1.296% (slow) and 1.235% to 1.425% (fast), with spans of 17.98% and 19.34%, so the fast range's largest step rose from 1.385% in the CI run on commit dc9508f. The function bench at tt decoded the pattern with no errors in both ranges, and the startup bench at tt in the fast range had no errors. The pattern bench at tt in the fast range trimmed to code 8 and decoded with no errors, with a valid delay of 0.530 us and 3.350 uW against 3.308 uW in the CI run on commit dc9508f.
 
 ## Attempts on the fast range
 
