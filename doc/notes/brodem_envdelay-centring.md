@@ -23,7 +23,7 @@ The drift without the delay stands for a fixed trim leg selected by range, becau
 | no delay (leg) | 44.48% | 42.77% | 42.55% | -0.23% | 45.83% | 46.23% | +0.40% |
 | as built | 49.70% | 49.86% | 50.01% | +0.16% | 50.01% | 50.55% | +0.53% |
 
-The delay as built, from envd's rise to the core's input, was 216 ns at tt, 294 ns (ss 1.2 V), 307 ns (ss_cold), 167 ns (ff 1.2 V) and 167 ns (ff_hot). The falling edge took 1.5 to 6.3 ns. The model bench's core deck still drives the steering input straight from envd and its timing deck probes the slicer's envd, so until they go through this block the model will read about delta/T (5.4% at tt) below the transistors in the fast range. That figure is estimated from the delay, not run.
+The delay as built, from envd's rise to the core's input, was 216 ns at tt, 294 ns (ss 1.2 V), 307 ns (ss_cold), 167 ns (ff 1.2 V) and 167 ns (ff_hot). The falling edge took 1.5 to 6.3 ns. The model bench's core deck now drives the steering cells through this block, its timing deck reads the block's rise and fall delays at the steering input, and the model carries them as an edge term. `signoff sim signoff/brodem.toml model --corner tt` on the merged tree (with the reworked slicer) put that term at +5.26% (fast, a 213.5 ns rise delay) and -0.002% (slow), code 8 at 50.40% (model) against 50.31% (transistors) in the fast range and 50.27% against 50.15% in the slow range.
 
 ## Results, slow range
 
