@@ -71,8 +71,10 @@ set num_threads=1
 op
 let vin = v(sump) - v(sumn)
 let cm = 1000*((v(outp) + v(outn))/2 - v(vref))
+let cm_error = abs(cm)
 set vin_rest = "$&vin"
 set out_cm_rest = "$&cm"
+set out_cm_error = "$&cm_error"
 alter @vtarget[dc] = 0.3
 op
 let vin = v(sump) - v(sumn)
@@ -170,6 +172,7 @@ echo cmfb_loop_10hz_rest_db = $low_1_0
 echo cmfb_loop_10hz_peak_db = $low_1_0.3
 echo out_peak_mv = $out_peak
 echo out_cm_rest_mv = $out_cm_rest
+echo output_cm_error_mv = $out_cm_error
 echo out_cm_peak_mv = $out_cm_peak
 .endc
 .end

@@ -1,11 +1,11 @@
-.subckt brodem_ota inp inn outp outn vref dump dump_b pd pdb ibp_ota ibn_ota vdd vss
-xcore inp inn outp outn outp outn vref dump dump_b pd pdb ibp_ota ibn_ota vdd vss brodem_ota_core
+.subckt brodem_ota inp inn outp outn vref dump dump_b pd pdb ibp_ota ibn_ota ibp_ramp ibn_ramp vdd vss
+xcore inp inn outp outn outp outn vref dump dump_b pd pdb ibp_ota ibn_ota ibp_ramp ibn_ramp vdd vss brodem_ota_core
 .ends brodem_ota
 
 * The cascode drains (drvp, drvn) and the output nets (outp, outn) are separate
 * ports only so that the stability testbench can put its loop probes between
 * them. Every loop of the amplifier, the common-mode loop included, passes there.
-.subckt brodem_ota_core inp inn drvp drvn outp outn vref dump dump_b pd pdb ibp_ota ibn_ota vdd vss
+.subckt brodem_ota_core inp inn drvp drvn outp outn vref dump dump_b pd pdb ibp_ota ibn_ota ibp_ramp ibn_ramp vdd vss
 
 * BIAS DIODES
 * Each feed diode is a composite pair with a common gate. The wide upper device
@@ -22,6 +22,26 @@ xprefc ibp_ota ibp_ota vpref vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as
 xnref vnref ibn_ota vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * low Vt over the standard Vt unit lifts vnref to about 0.15 V at every corner
 xnrefc ibn_ota ibn_ota vnref vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The nfet diode is fed from a unit of the pfet diode, so that the sinks and the
+* tops share one mirror path and the common-mode loop only corrects local mismatch.
+xnfeed ibn_ota ibp_ota vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pfet unit, one unit into the nfet diode
+
+* START-UP AID
+* Both lines start from the rails after a supply ramp, and their 20 nA feeds took
+* tens of us to slew them. Each line has two replica units compared with one unit on
+* a ramp line, which the bias block settles within a few us. While a line is more than
+* about 25 mV short of its level the ramp unit wins and its pull device slews the line.
+* At the level the replicas win and the pull device is cut off. pd leaves every diode
+* biased, so the aid stays off at a release. The comparators hold no state, so any
+* operating point gives the same aid.
+xnaidfeed naid ibp_ramp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ramp source unit, 20 nA
+xnaidsense1 naid ibn_ota vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit, two give twice the feed at the level
+xnaidsense2 naid ibn_ota vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnaidpull vdd naid ibn_ota vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low Vt to reach the level from 1.1 V at ss_cold
+xpaidfeed paid ibn_ramp vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ramp sink unit, 20 nA
+xpaidsense1 paid ibp_ota vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pfet unit, two give twice the feed at the level
+xpaidsense2 paid ibp_ota vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpaidpull vss paid ibp_ota vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * TAIL AND INPUT PAIR
 * 12 units, 240 nA

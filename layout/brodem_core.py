@@ -277,6 +277,7 @@ def rows():
         units("n", 1000, 150, ["snk", "snkpd"], "pdb_ramp"),
         units("n", 420, 150, ["fixed_snk", "fixed_snkpd"], "pdb_ramp"),
         units("n", 420, 150, ["sumn", "fixed_snk"], "vdd"),
+        units("n", 1000, 10000, ["naid", "vss", "naid"], "ibn_ota"),
     ]
     for bit in range(4):
         n_switch += [
@@ -302,6 +303,7 @@ def rows():
         units("nl", 2000, 2000, ["drvn", "foldn", "drvn", "foldn"], "ibn_ota"),
         units("nl", 2000, 2000, ["drvp", "foldp", "drvp", "foldp"], "ibn_ota"),
         dummy("nl", 2000, 2000, "vss", 1),
+        units("nl", 1000, 1000, ["vdd", "ibn_ota"], "naid"),
         dummy("nl", 8000, 500, "vss", 1),
     ]
     # each pair has its narrow finger between two halves of its wide device
@@ -332,6 +334,7 @@ def rows():
     for name in "abcd":
         n_tail.append(units("n", 1000, 10000, ["vss", f"cmmid{name}", f"cmtail{name}"], "ibn_ota"))
     n_tail.append(dummy("n", 1000, 10000, "vss", 1))
+    n_tail.append(units("n", 2000, 4000, ["paid", "vss"], "ibn_ramp"))
 
     # pfet mirrors
     p_mirror = [
@@ -341,7 +344,7 @@ def rows():
     ]
     p_load = [
         dummy("pl", 4000, 8000, "vdd", 1),
-        units("pl", 4000, 8000, ["vpref", "vdd"], "ibp_ota"),
+        units("pl", 4000, 8000, ["vpref", "vdd", "ibn_ota"], "ibp_ota"),
         units("pl", 4000, 8000, ["topn", "vdd", "topp"], "ibp_ota"),
         dummy("pl", 4000, 8000, "vdd", 1),
         dummy("pl", 1000, 8000, "vdd", 1),
@@ -370,12 +373,15 @@ def rows():
         units("pl", 8000, 1000, ["ibp_ota", "vpref", "ibp_ota"], "ibp_ota"),
         units("pl", 8000, 1000, alternate("drvn", "topsn", 6), "ibp_ota"),
         units("pl", 8000, 1000, alternate("drvp", "topsp", 6), "ibp_ota"),
+        units("pl", 4000, 8000, ["paid", "vdd", "paid"], "ibp_ota"),
     ]
 
     # pfet switches, steering, trim bits, dump
     p_switch = [
         units("pl", 1000, 350, ["topsn", "topn"], "pd"),
         units("pl", 1000, 350, ["topsp", "topp"], "pd"),
+        units("pl", 1000, 1000, ["vss", "ibp_ota"], "paid"),
+        units("pl", 2000, 4000, ["naid", "vdd"], "ibp_ramp"),
         units("pl", 8000, 350, ["outn", "sump", "outn", "sump", "outn"], "dump_b"),
         units("pl", 8000, 350, ["outp", "sumn", "outp", "sumn", "outp"], "dump_b"),
         units("pl", 8000, 350, ["outn", "outp", "outn", "outp", "outn"], "dump_b"),
