@@ -28,19 +28,17 @@ xnfeed ibn_ota ibp_ota vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.
 
 * START-UP AID
 * Both lines start from the rails after a supply ramp, and their 20 nA feeds took
-* tens of us to slew them. Each line has two replica units compared with one unit on
-* a ramp line, which the bias block settles within a few us. While a line is more than
-* about 25 mV short of its level the ramp unit wins and its pull device slews the line.
-* At the level the replicas win and the pull device is cut off. pd leaves every diode
-* biased, so the aid stays off at a release. The comparators hold no state, so any
-* operating point gives the same aid.
-xnaidfeed naid ibp_ramp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ramp source unit, 20 nA
-xnaidsense1 naid ibn_ota vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit, two give twice the feed at the level
-xnaidsense2 naid ibn_ota vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* tens of us to slew them. Each line has a replica of half a unit compared with a
+* quarter of a ramp unit, whose line the bias block settles within a few us. While a
+* line is more than about 25 mV short of its level the ramp side wins and the pull
+* device slews the line. At the level the replica carries twice the ramp side's current
+* and the pull device is cut off. pd leaves every diode biased, so the aid stays off at
+* a release. The comparators hold no state, so any operating point gives the same aid.
+xnaidfeed naid ibp_ramp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ quarter of the ramp source, 5 nA
+xnaidsense naid ibn_ota vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=10 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half a sink unit, twice the feed at the level
 xnaidpull vdd naid ibn_ota vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low Vt to reach the level from 1.1 V at ss_cold
-xpaidfeed paid ibn_ramp vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ramp sink unit, 20 nA
-xpaidsense1 paid ibp_ota vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pfet unit, two give twice the feed at the level
-xpaidsense2 paid ibp_ota vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpaidfeed paid ibn_ramp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ quarter of the ramp sink, 5 nA
+xpaidsense paid ibp_ota vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half a pfet unit, twice the feed at the level
 xpaidpull vss paid ibp_ota vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * TAIL AND INPUT PAIR

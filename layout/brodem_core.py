@@ -277,7 +277,7 @@ def rows():
         units("n", 1000, 150, ["snk", "snkpd"], "pdb_ramp"),
         units("n", 420, 150, ["fixed_snk", "fixed_snkpd"], "pdb_ramp"),
         units("n", 420, 150, ["sumn", "fixed_snk"], "vdd"),
-        units("n", 1000, 10000, ["naid", "vss", "naid"], "ibn_ota"),
+        units("n", 500, 10000, ["naid", "vss"], "ibn_ota"),
     ]
     for bit in range(4):
         n_switch += [
@@ -334,7 +334,7 @@ def rows():
     for name in "abcd":
         n_tail.append(units("n", 1000, 10000, ["vss", f"cmmid{name}", f"cmtail{name}"], "ibn_ota"))
     n_tail.append(dummy("n", 1000, 10000, "vss", 1))
-    n_tail.append(units("n", 2000, 4000, ["paid", "vss"], "ibn_ramp"))
+    n_tail.append(units("n", 500, 4000, ["paid", "vss"], "ibn_ramp"))
 
     # pfet mirrors
     p_mirror = [
@@ -373,7 +373,7 @@ def rows():
         units("pl", 8000, 1000, ["ibp_ota", "vpref", "ibp_ota"], "ibp_ota"),
         units("pl", 8000, 1000, alternate("drvn", "topsn", 6), "ibp_ota"),
         units("pl", 8000, 1000, alternate("drvp", "topsp", 6), "ibp_ota"),
-        units("pl", 4000, 8000, ["paid", "vdd", "paid"], "ibp_ota"),
+        units("pl", 2000, 8000, ["paid", "vdd"], "ibp_ota"),
     ]
 
     # pfet switches, steering, trim bits, dump
@@ -381,7 +381,7 @@ def rows():
         units("pl", 1000, 350, ["topsn", "topn"], "pd"),
         units("pl", 1000, 350, ["topsp", "topp"], "pd"),
         units("pl", 1000, 1000, ["vss", "ibp_ota"], "paid"),
-        units("pl", 2000, 4000, ["naid", "vdd"], "ibp_ramp"),
+        units("pl", 500, 4000, ["naid", "vdd"], "ibp_ramp"),
         units("pl", 8000, 350, ["outn", "sump", "outn", "sump", "outn"], "dump_b"),
         units("pl", 8000, 350, ["outp", "sumn", "outp", "sumn", "outp"], "dump_b"),
         units("pl", 8000, 350, ["outn", "outp", "outn", "outp", "outn"], "dump_b"),
