@@ -46,3 +46,47 @@ pfet diode's line lets xnfeed conduct, where the bias block's pfet legs used to 
 once while their own gate line settled. Two units of xnfeed at 40 nA still left one error at tt
 and at ss_cold. Not kept: the single path needs a start-up aid that charges the nfet lines and
 then turns off, and the pending list carries it.
+
+## Fourth attempt: single feed path with a start-up aid
+
+We kept the third attempt's feed (xnfeed, one w=4, l=8 unit of the OTA's pfet diode into its nfet
+diode, and no OTA legs on the bias block's pfet side) and added a start-up aid on each of the
+OTA's two lines. A first scratch run showed that the nfet line was not the only slow one. After a
+supply ramp the pfet line ibp_ota starts at vdd, because its gate capacitance sits mostly on the
+supply side, and only the bias block's 20 nA leg pulls it down. In the schematic macro at tt,
+slow range, it was still at 0.99 V at 20 us and at 0.78 V at 40 us (final 0.77 V), so xnfeed
+gave almost nothing for 20 us.
+
+The aid that was kept takes its reference from the ramp lines, which the bias block settles in a
+few us and which scale with the range like the OTA lines.
+
+- On the nfet line, half a sink unit (xnaidsense, w=0.5, l=10) is compared with a quarter of a
+  ramp source unit (xnaidfeed). While the line is more than about 25 mV below its level the feed
+  wins, naid rises and the low-Vt follower xnaidpull charges the line from vdd.
+- On the pfet line, half a pfet unit (xpaidsense) is compared with a quarter of a ramp sink unit
+  (xpaidfeed), and xpaidpull discharges the line while paid is low.
+- At the level each replica carries twice its feed's current, so each pull device has its gate
+  near a rail and its source on the line, and stays off.
+- pd leaves the OTA's diodes and the ramp diodes biased, so at a pd release both lines already
+  sit at their level and the aid does nothing. The comparators hold no state, so the aid is the
+  same whatever operating point a bench starts from.
+
+The aid adds six devices and draws 10 nA (slow) or 40 nA (fast) from the supply at rest.
+
+### Steps on the way
+
+- The first aid compared two OTA sink units on the nfet line with one unit of the pfet line and
+  charged the nfet line through an nfet follower. Its feed was as slow as the pfet line, so it
+  stayed off until 20 us. The nfet line then overshot, and the output common mode fell to 0.03 V
+  at 25 us and stood at 0.67 V at 40 us (scratch copy of the startup deck, schematic, tt, slow
+  range, nominal die). The startup bench on that schematic still gave no errors at tt in both
+  ranges, but we did not keep it.
+- The second aid was the kept one with whole units (two replica units against one ramp unit on
+  each line). In the same scratch run both lines were at their level by 12 us, the pfet line
+  29 mV below its final value at 11 us and the nfet line 6 mV above it at 14 us. On the extracted
+  core the startup bench gave no errors at tt, ss_cold and ff_hot in both ranges, the output
+  common mode sat within +31 to -63 mV of vref over eight samples at the three corners (worst
+  ss_cold, fast range, sample 4), and the margins on the nominal die were 69.5 to 71.1 deg
+  (differential) and 75.5 to 84.2 deg (common mode). It drew 40 nA (slow) or 160 nA (fast) at
+  rest, though, and the startup bench's supply current at tt over the fast range's first six
+  symbols came to 2,959 nA (3.55 uW), so the aid was cut to the half and quarter units above.
