@@ -34,12 +34,14 @@ xnfeed ibn_ota ibp_ota vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.
 * device slews the line. At the level the replica carries twice the ramp side's current
 * and the pull device is cut off. pd leaves every diode biased, so the aid stays off at
 * a release. The comparators hold no state, so any operating point gives the same aid.
+* The half and quarter devices need not track their units closely, because each
+* comparison has a factor of two to spare.
 xnaidfeed naid ibp_ramp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ quarter of the ramp source, 5 nA
 xnaidsense naid ibn_ota vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=10 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half a sink unit, twice the feed at the level
 xnaidpull vdd naid ibn_ota vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low Vt to reach the level from 1.1 V at ss_cold
 xpaidfeed paid ibn_ramp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ quarter of the ramp sink, 5 nA
 xpaidsense paid ibp_ota vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half a pfet unit, twice the feed at the level
-xpaidpull vss paid ibp_ota vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpaidpull vss paid ibp_ota vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ microamps while on, so the line slews in about 1 us
 
 * TAIL AND INPUT PAIR
 * 12 units, 240 nA

@@ -90,3 +90,35 @@ The aid adds six devices and draws 10 nA (slow) or 40 nA (fast) from the supply 
   (differential) and 75.5 to 84.2 deg (common mode). It drew 40 nA (slow) or 160 nA (fast) at
   rest, though, and the startup bench's supply current at tt over the fast range's first six
   symbols came to 2,959 nA (3.55 uW), so the aid was cut to the half and quarter units above.
+
+### Results
+
+The drawn core places xnfeed in xpref's strip and the aid's devices in the rows of their own
+kind. It measures 51,191 um2 (48,534 um2 before). `signoff run` on the core configuration passed
+with zero DRC errors in Magic and KLayout, an LVS match, core_ota_phase_margin 69.5 deg and its
+planted fault caught by LVS.
+
+Every figure below is from the extracted core with the other blocks as schematics.
+
+| Run | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| startup errors, slow and fast range, nominal die | 0, 0 | 0, 0 | 0, 0 |
+| output common mode at the first judged strobe after the supply ramp, slow and fast (mV from vref) | +28, +31 | +43, +9 | +26, +21 |
+| output_cm_error_mv, nominal die, slow and fast | 3.9, 25.9 | 10.6, 36.9 | 1.5, 26.9 |
+| output common mode over samples 1 to 8, slow range (mV from vref) | +21 to -23 | +16 to -30 | +27 to -18 |
+| output common mode over samples 1 to 8, fast range (mV from vref) | -7 to -42 | -15 to -51 | -8 to -45 |
+| ota_pm_deg, nominal die, slow and fast | 70.7, 69.8 | 71.1, 70.6 | 70.6, 69.5 |
+| cmfb_pm_deg, nominal die, slow and fast | 84.2, 76.0 | 84.6, 76.1 | 83.9, 76.1 |
+
+The startup rows are `signoff sim` runs of the startup bench at each corner in both ranges, and
+the strobe figures come from their waveforms. The stability rows are `signoff sim` runs of the
+stability bench, on the nominal die at the three corners and, for the samples, from a scratch
+configuration that holds output_cm_error_mv within 100 mV on eight samples. The worst sample was
+51.3 mV (ss_cold, fast range, sample 6), against 355 mV before the single path. Note that the
+stability deck holds only the bias block, the core and the decision block, so its sample k is
+not the same die as sample k of the whole macro.
+
+The startup bench's supply current at tt, averaged over the first six symbols of the fast range
+(34 to 58 us), was 2,832 nA (3.40 uW), and over the slow range's first four symbols (46 to
+110 us) 895 nA (1.07 uW). These are not the pattern bench's power figures, which were not run
+again.
