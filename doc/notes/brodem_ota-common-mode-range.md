@@ -122,3 +122,22 @@ The startup bench's supply current at tt, averaged over the first six symbols of
 (34 to 58 us), was 2,832 nA (3.40 uW), and over the slow range's first four symbols (46 to
 110 us) 895 nA (1.07 uW). These are not the pattern bench's power figures, which were not run
 again.
+
+### Long pd and release
+
+A scratch copy of the startup deck ran the whole macro with the extracted core in the fast range
+on mismatch sample 4, at ss_cold and at ff_hot: four symbols, pd for 200 us with env high, pd
+released 0.5 us before a falling edge, then the symbols 0110. Every judged decision after the
+release was right.
+
+| Corner | Output common mode at the first judged strobe (mV from vref) | nfet line at release, before and peak (V) |
+|---|---|---|
+| ss_cold | -144 | 0.658, 0.712 |
+| ff_hot | -98 | 0.584, 0.659 |
+
+The common mode was back within 32 mV of vref by the second judged strobe at both corners. The
+aid took no part in the release. At ss_cold naid stayed below 0.12 V and paid above 0.93 V, and
+the same run with both pull devices' gates tied to their off rail gave the same common mode and
+the same peak on the nfet line to 0.1 mV. The kick of 53 to 75 mV on the nfet line at release
+comes from elsewhere in the OTA and is not traced yet. It sets the common mode at the first
+judged strobe after a pd release, outside the 100 mV that the stability bench holds at rest.
