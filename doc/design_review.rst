@@ -125,6 +125,76 @@ project covers it now. A cover marked pending has no run or test yet and stands 
      - serious
      - A clocked sense latch resolves once in the capture slot (capture and resolve, no delay cell) and writes a static data latch that holds to the next capture; data changes once per decision.
      - function and pattern benches (data_edge_errors counted in errors)
+   * - R23
+     - The CI run on dc9508f took 7,575 s, and a run past 120 minutes does not land. A symbol of the extracted macro costs about 8.5 CPU-s whatever the step, and the threshold bench spent about 70 symbols a run.
+     - fatal
+     - The threshold at a code from the held values of two trials interpolated to the comparator's level and confirmed by a decision 0.25% either side after each history, with the bracketing search as fallback; about 32 symbols a run. The trim bench at three symbols a code.
+     - CI time in the README; threshold_trimmed at every corner and sample
+   * - R24
+     - Code 8 sat at 44.5% (tt), 42.5% (ss_cold) and 46.3% (ff_hot) in the fast range on the nominal die, and three samples ran out of trim at code 15.
+     - fatal
+     - envd's rising edge reaches the steering cells through a two-ramp starved delay on the pulse generator's lines, in the fast range only (brodem_envdelay). Code 8 at tt: 50.15% (slow) and 50.31% (fast), model bench.
+     - threshold_trimmed; threshold_untrimmed printed
+   * - R25
+     - The slicer's fall-minus-rise delay spread from -82 to +156 ns over eight samples at tt, fast range.
+     - serious
+     - Larger input pair, loads, copies and mirror, and a diode under the cross-coupled pair. 56.3 ns rms against the 30 ns aim, pending.
+     - slicer note; threshold_untrimmed spread; pending slicer-skew-spread
+   * - R26
+     - The OTA's output common mode sat +89 to -355 mV off vref on the same samples.
+     - serious
+     - Sinks and tops from one mirror path, and a start-up aid on each OTA line that compares a replica with a ramp-line unit. Within 51.3 mV on eight samples at every corner.
+     - stability bench (output_cm_error_mv); startup_errors
+   * - R27
+     - The model missed the transistors by up to 3.7% (tt) and 5.8% (ss_cold) on fast-range samples, because its block decks draw another die.
+     - serious
+     - Not built: the block decks still instantiate part of the macro.
+     - pending model-samples
+   * - R28
+     - model_agreement printed half the search's last bracket.
+     - minor
+     - The transistor threshold is interpolated and confirmed. The bench prints the interpolated difference and, as the row's figure, the distance to the bracket's edge farther from the model.
+     - model_agreement
+   * - R29
+     - The planned threshold run came to about 44 symbols.
+     - serious
+     - An offset sweep of five symbols, widened outward only when its decisions do not change.
+     - trim procedure tests (widening); CI time in the README
+   * - R30
+     - A confirmation 0.15% either side would miss in about half the runs.
+     - serious
+     - 0.25% either side; a one-sided miss moves the pair by 0.5% once.
+     - tests of the confirmation with a comparator level off by half a step and by more
+   * - R31
+     - One fitted dead time mispredicts the far codes by (I_t/I_r) delta/T.
+     - serious
+     - The trim procedure fits the steering shift and the dead time from the held values of 50% symbols at codes 0 and 8.
+     - trim procedure tests with known shifts and dead times in both orders of size
+   * - R32
+     - A starved delay speeds up when hot while the lag grows.
+     - serious
+     - Code 8's drift measured for the delay and for a range-selected leg: delay +0.16% (ss_cold) and +0.53% (ff_hot), leg -0.23% and +0.40%. The delay is kept because the leg is not built.
+     - steering delay note; pending centring-drift
+   * - R33
+     - ss_cold fast sample 5 would stay near 42% after centring alone.
+     - serious
+     - The slicer's rework (R25).
+     - threshold_trimmed at ss_cold
+   * - R34
+     - A timed start-up charge at pd release is pure overdrive.
+     - serious
+     - The aid ends on the line's level and has no state. At a pd release after 200 us it took no part, but the common mode at the first judged strobe sat -144 mV (ss_cold) and -98 mV (ff_hot) from a kick it does not cause.
+     - startup_errors; pending ota-cm-pd-release
+   * - R35
+     - With a delay outside the core, the model would read delta/T low.
+     - serious
+     - The model's core deck drives the steering cells through the delay stage, and its timing deck reads the stage's delays as an edge term.
+     - model_agreement
+   * - R36
+     - A pass at the interpolated 52.90% could hide a threshold up to 53.15%.
+     - minor
+     - The bench prints the confirmed bracket's edge farther from 50%.
+     - threshold_trimmed
 
 Cases from a second reading of the plan
 ---------------------------------------
