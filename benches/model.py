@@ -6,7 +6,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from benches.threshold import HISTORIES, Rounds  # noqa: E402
-from brodem import bench, blocks, confirm, deck, model, search  # noqa: E402
+from brodem import bench, blocks, confirm, decode, deck, model, search  # noqa: E402
 from brodem.wave import WaveformError  # noqa: E402
 
 COARSE = [level * 4e-3 for level in range(-5, 6)]  # comparator levels, V
@@ -19,7 +19,12 @@ def run(context, name, text):
 
 
 def comparator_level(context, common, ramp, sample_delay, name):
-    """Decision level of the comparator: a coarse sweep, then a fine one around its result."""
+    """Decision level of the comparator: a coarse sweep, then a fine one around its result.
+
+    Where the fine sweep's decisions all come out alike (the level moved with the trials before
+    it), the level is taken from the trials of both sweeps together.
+    """
+    trials = []
     level = None
     for sweep, levels in (("coarse", COARSE), ("fine", None)):
         if levels is None:
@@ -27,9 +32,14 @@ def comparator_level(context, common, ramp, sample_delay, name):
         tag = f"{name}_{sweep}"
         folder, _ = run(context, tag, blocks.decide_deck(context.header, context.netlist, context.vdd, levels, ramp,
                                                          common, sample_delay, tag))
-        waves = blocks.read(folder, f"{tag}.txt", blocks.DECIDE_PROBES)
-        level, band = blocks.analyse_decide(waves, levels, context.vdd)
-    return level, band
+        found = blocks.decide_trials(blocks.read(folder, f"{tag}.txt", blocks.DECIDE_PROBES), levels, context.vdd)
+        trials += found
+        if sweep == "coarse":
+            level, band = decode.threshold_from_trials(found)
+    if len({bit for _, bit in found}) == 2:
+        return decode.threshold_from_trials(found)
+    print(f"{name}_fine_bracketed = 0")
+    return decode.threshold_from_trials(trials)
 
 
 def measure(context):

@@ -305,6 +305,11 @@ def analyse_decide(waves, levels, vdd):
     Each trial's level is read on the driven inputs when sample falls, so the hold switches' lag
     and charge are inside the figure. Returns the level where decisions change and the band.
     """
+    return decode.threshold_from_trials(decide_trials(waves, levels, vdd))
+
+
+def decide_trials(waves, levels, vdd):
+    """(level at sample's fall, decision) of every trial."""
     decode.need(waves, *DECIDE_PROBES)
     time = waves["time"]
     falls = decide_plan(levels)
@@ -316,7 +321,7 @@ def analyse_decide(waves, levels, vdd):
         sample_fall = first_after(sample_falls, fall, STROBE_WINDOW)
         level = value_at(time, waves["outp"], sample_fall) - value_at(time, waves["outn"], sample_fall)
         trials.append((level, bit))
-    return decode.threshold_from_trials(trials)
+    return trials
 
 
 # NOISE

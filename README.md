@@ -4,6 +4,8 @@ brodem is the forward-link PWM demodulator of a passive UHF RFID tag, a SKY130 m
 
 The envelope is sliced against vref, and the sliced level steers one differential current into a fully differential integrator: the same source and sink make the up ramp while env is high and the down ramp while it is low. The held value at the end of a symbol is therefore proportional to the difference of high and low time, and the decision threshold sits at 50% duty whatever the absolute current or capacitance, less a dead time of the strobes that shifts it by a few percent. A static trim current raises one ramp and lowers the other to centre the threshold on each die.
 
+In the fast range envd's rising edge reaches the steering cells through a delay of about 215 ns at tt (brodem_envdelay, two current-starved ramps on the pulse generator's bias lines), while the pulse generator keeps the undelayed envd. The delay moves time from the up ramp to the down ramp and so cancels the part of the dead time that is an absolute time, which at a 4 us symbol pulled code 8 down to about 44.5%. In the slow range envd passes in a few gate delays.
+
 ```
           vref ──────────────┬──────────────────┬────────────────────────────────┐
                              │                  │ output common mode             │
@@ -81,7 +83,7 @@ Each block's shortest bench was run once outside CI at the crossings the specifi
 
 ## Model
 
-brodem/model.py builds the decision threshold from its parts. A symbol's held value is the up ramp over its high time plus the down ramp over the rest, less the dead time between sample's fall and the dump's end, the slicer's fall-minus-rise delay and the OTA's lag, plus the dump's residue and the output's distance from its settled line when sample falls. The threshold is where that value meets the comparator's decision level, and noise held with the .noise estimate's sigma gives the error probability against duty. The model bench (benches/model.py) measures each part at the corner on the macro's own netlist: the slicer and strobe timing from a run of the whole macro, ramp slopes of codes 0, 1, 2, 4 and 8 with the lag, residue and settling from the core with its bias, pulse generator and decision block driven only by envd, the comparator's level from the decision block behind the pulse generator at the output common mode the CMFB holds and at vref, and sigma from the noise deck. It then searches the transistors' threshold at code 8 after a 40% and a 60% symbol, starting from the model's value, and prints the larger difference as threshold_error_pct.
+brodem/model.py builds the decision threshold from its parts. A symbol's held value is the up ramp over its high time plus the down ramp over the rest, less the dead time between sample's fall and the dump's end, the slicer's fall-minus-rise delay and the OTA's lag, plus the dump's residue and the output's distance from its settled line when sample falls. The threshold is where that value meets the comparator's decision level, and noise held with the .noise estimate's sigma gives the error probability against duty. The model bench (benches/model.py) measures each part at the corner on the macro's own netlist: the slicer, steering-delay and strobe timing from a run of the whole macro, ramp slopes of codes 0, 1, 2, 4 and 8 with the lag, residue and settling from the core with its bias, pulse generator, decision block and steering delay driven only by envd (the lag is read at the steering input, so the delay is not taken for lag), the comparator's level from the decision block behind the pulse generator at the output common mode the CMFB holds and at vref, and sigma from the noise deck. The steering delay enters as an edge term, the delay stage's fall less rise delay over the period. The bench then finds the transistors' threshold at code 8 as the threshold bench does: two trials 1.2% apart around the model's value, the lower after a 40% symbol and the upper after a 60% symbol, interpolated to the comparator's level, then confirmed by a decision 0.25% either side after each history. It prints the interpolated difference and, as threshold_error_pct, the distance from the model to the confirmed bracket's edge farther from it, so the row holds for every transistor threshold inside the bracket.
 
 | Corner | Range | Model, code 8 | Transistors, code 8 | Difference |
 |---|---|---|---|---|
