@@ -59,7 +59,8 @@ def collect(roots):
                 rows.append((*key, read_log(os.path.join(folder, "command.log"))))
             except (OSError, ValueError) as error:
                 rows.append((*key, None))
-                missing.append(f"{key}: {error}")
+                # the record names the run by its folder under the runs, never by this machine's path
+                missing.append(f"{key}: {str(error).replace(root.rstrip(os.sep) + os.sep, '')}")
     for corner in CORNERS:
         for range_ in (0, 1):
             for sample in range(1, SAMPLES + 1):
