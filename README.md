@@ -38,44 +38,43 @@ The strobe at the first falling edge after power-up, a pd release or a continuou
 
 ## Results
 
-Every figure below comes from one run of .ci/run (`make test`) on a clean clone of commit dc9508f, with `signoff run` on signoff/brodem.toml over tt, ss_cold and ff_hot in both ranges and eight fixed-seed mismatch samples where the row asks for them, and on signoff/brodem_core.toml. The integrator core (OTA with CMFB, steering, trim array and capacitors) is simulated from its drawn and extracted layout (C only) in every macro bench; the bias, slicer, pulse generator and decision blocks are still schematics. The model rows compare the model with the same netlists, and the calibration rows come from the logic's own benches and the routed block. The run ended SIGNOFF OPEN for brodem and SIGNOFF PASS for brodem_core, exit 0. Later commits change documents, the pending list and the record lines of the sweep and trim-table scripts, and tidy two sources whose decks and flow figures were checked to come out the same.
+Every figure below comes from one run of .ci/run (`make test`) on a clean clone of commit d1b61e3, with `signoff run` on signoff/brodem.toml over tt, ss_cold and ff_hot in both ranges and eight fixed-seed mismatch samples where the row asks for them. The integrator core is simulated from its drawn and extracted layout (C only) in every macro bench; the bias, slicer, steering delay, pulse generator and decision blocks are schematics. The run ended SIGNOFF FAIL for brodem, because the model bench stopped at ss_cold in both ranges (its comparator sweep, since mended; `signoff sim` of the mended bench at ss_cold gave 0.425% slow and 0.358% fast), so signoff/brodem_core.toml was not run in it. doc/datasheet.md still gives the figures of the run before these changes.
 
-| Row | Limit | Worst figure | Corner, range | Core | Status |
-|---|---|---|---|---|---|
-| threshold_trimmed | 47 to 53% | 42.9% (46.1%, 46.6%); the other 45 runs 47.8% to 51.6% | ss_cold fast sample 5 (ss_cold fast sample 6, tt fast sample 5) | extracted | unmet, pending |
-| threshold_untrimmed (printed) | none | 35.0% to 52.6% | ss_cold fast sample 5, ff_hot slow sample 7 | extracted | printed |
-| threshold_trimmed_tight (stretch) | 48.5 to 51.5% | 42.9%, 8 of 48 runs outside | ss_cold fast sample 5 | extracted | missed, stretch |
-| trim_min_step | 0% or more | 1.139% | tt slow | extracted | met |
-| trim_max_step | 1.5% or less | 1.385% | tt fast | extracted | met |
-| trim_span | 16% or more | 18.01% | tt slow | extracted | met |
-| function_typical | 0 bits | 0 | tt, both ranges | extracted | met |
-| pattern_errors | 0 bits | 0 | every corner, both ranges | extracted | met |
-| valid_delay | 1.0 us or less | 0.746 us | ss_cold slow | extracted | met |
-| startup_errors | 0 bits | 0 | every corner, both ranges | extracted | met |
-| ota_phase_margin | 55 deg or more | 69.0 deg | ss_cold fast | extracted | met |
-| cmfb_phase_margin | 45 deg or more | 76.1 deg | ff_hot fast | extracted | met |
-| power_slow_range | 1.2 uW or less | 1.042 uW | tt | extracted | met |
-| power_fast_range | 3.5 uW or less | 3.308 uW | tt | extracted | met |
-| threshold_noise (stretch, a .noise estimate) | 0.5% rms or less | 0.170% | ff_hot fast | extracted | met |
-| core_ota_phase_margin (brodem_core alone) | 55 deg or more | 69.0 deg | ss_cold fast | extracted | met |
-| model_agreement | 1% or less | 0.15% (at most 0.3%, the search's bracket) | every corner, both ranges | model and extracted | met |
-| cal_bench_failures | 0 cases | 0 of 120 (60 in Icarus, 60 in Verilator) | no corners | logic | met |
-| cal_reset_unknowns | 0 bits | 0 | no corners | logic, Icarus | met |
-| cal_setup_slack | 0 ns or more | 143.172 ns | slow view, derated 1.05 x 1.92 | routed logic | met |
-| cal_hold_slack | 0 ns or more | 0.140 ns | fast view | routed logic | met |
-| cal_route_violations | 0 | 0 | | routed logic | met |
+| Row | Limit | Worst figure | Corner, range | Status |
+|---|---|---|---|---|
+| threshold_trimmed | 47 to 53% | 48.78% to 51.67% in 45 runs; 3 slow-range runs gave no value | tt fast sample 1 (48.78%), ff_hot fast sample 7 (51.67%) | pending |
+| threshold_untrimmed (printed) | none | 47.43% to 57.47% | ss_cold fast | printed |
+| threshold_trimmed_tight (stretch) | 48.5 to 51.5% | 3 of 45 runs outside, at most 51.67% | ff_hot fast sample 7 | missed, stretch |
+| trim_min_step | 0% or more | 1.127% | tt slow | met |
+| trim_max_step | 1.5% or less | 1.374% | tt fast | met |
+| trim_span | 16% or more | 17.81% | tt slow | met |
+| function_typical | 0 bits | 0 | tt, both ranges | met |
+| pattern_errors | 0 bits | 0 | every corner, both ranges | met |
+| valid_delay | 1.0 us or less | 0.684 us | ss_cold slow | met |
+| startup_errors | 0 bits | 0 | every corner, both ranges | met |
+| ota_phase_margin | 55 deg or more | 69.5 deg | ff_hot fast | met |
+| cmfb_phase_margin | 45 deg or more | 76.0 deg | tt fast | met |
+| power_slow_range | 1.2 uW or less | 1.078 uW | tt | met |
+| power_fast_range | 3.5 uW or less | 3.445 uW | tt | met |
+| threshold_noise (stretch, a .noise estimate) | 0.5% rms or less | 0.174% | ff_hot fast | met |
+| model_agreement | 1% or less | 0.363% at tt and ff_hot (interpolated 0.012% to 0.113%); no value at ss_cold | tt slow | failed in that run |
+| cal_bench_failures | 0 cases | 0 | logic | met |
+| cal_reset_unknowns | 0 bits | 0 | logic, Icarus | met |
+| cal_setup_slack | 0 ns or more | 143.17 ns | routed logic, slow view | met |
+| cal_hold_slack | 0 ns or more | 0.14 ns | routed logic, fast view | met |
+| cal_route_violations | 0 | 0 | routed logic | met |
 
-The noise row, which gave no value in the run before, when KLU was first chosen, now runs its deck on Sparse 1.3 (doc/notes/brodem_noise-klu.md).
+The macro's three planted faults were all caught in the same run (730 s). doc/trim_table.md and .csv hold every run's code and thresholds, made by benches/trim_table.py from that run's threshold runs.
 
-The macro's planted faults were all caught in the same run: the decision block wired to the integrator outputs the wrong way round (tests/faults/decide_swapped.patch) by function_typical with 16 wrong bits, the slow range's trim leg of the bias block drawn at twice its width (tests/faults/bias_trim_leg_width.patch, which moves the model's trim slopes) by trim_max_step at 2.04%, and the calibration search keeping a bit on a minority of ones (tests/faults/cal_minority.patch) by cal_bench_failures with 120 failed cases. The core's fault (tests/faults/core_cap_pattern.patch, one unit capacitor typed onto the other side's plate) was caught by LVS.
+The fast range is now centred in the circuit. With the steering delay, code 8 sits at 47.9% to 55.3% over the eight samples at tt in the fast range (44.5% on the nominal die before), and no sample needed more than the trim's reach. The model bench on the nominal die at tt put code 8 at 50.27% (slow) and 50.51% (fast) on the transistors. The drift of code 8 to the corners was measured for the delay and for a range-selected trim leg, and the leg drifts less (doc/notes/brodem_envdelay-centring.md), so that choice stays open. The slicer's skew spread over the eight samples at tt fell from 75 to 56 ns rms against an aim of 30 ns (doc/notes/brodem_slicer-skew-mismatch.md). The OTA's output common mode stays within 51 mV of vref at rest on eight samples at every corner with one feed path and a start-up aid (doc/notes/brodem_ota-common-mode-range.md).
 
-The threshold row misses only where the trim runs out of reach. In the fast range the dead time of the strobes and the OTA's lag are a large part of a 4 us symbol, so code 8 sits at 35% to 47.5% there against 45.9% to 52.6% in the slow range, and three samples needed more than code 15. The decision path no longer limits it: the history dependence at ff_hot in the slow range and the fast-range samples whose data never left zero are gone (doc/notes/brodem_decide-low-common-mode.md, brodem_decide-write-window-race.md). The attempts on the reach are in doc/notes/brodem_threshold-fast-range-reach.md.
+The three runs without a value are in the slow range, where on those samples the held value after a 60% symbol lay 8 to 10 mV below the one after a 40% symbol, against 0.4 mV before the merged changes (doc/notes/brodem_threshold-slow-range-history.md). Eight runs fell back to the bracketing search, which made them three times longer.
 
 ## Layout
 
 ![drawn core](doc/brodem_core_layout.png)
 
-brodem_core is drawn by layout/brodem_core.py, a klayout.db script that writes build/gds/brodem_core.gds; doc/brodem_core_layout.png is made from it by layout/plot_core.py (`make layout-plot`). The OTA's input pair is interdigitated in three AABBBBAA groups in a well of its own, each CMFB pair has its narrow device between the halves of its wide one, the steering and trim units share one common-centroid array a polarity with the steering diode and source in the middle rows, and the two 2 pF capacitors are 16 units of 125 fF each in a 4 x 8 checkerboard. Every array ends in shorted dummies, and every port is labelled on metal 3. In the CI run above the core had zero DRC errors in Magic and in the kit's KLayout deck and matched its schematic in netgen. It measures 48,534 um2 and carries 3,587 fF of extracted wiring, 262 to 304 fF of it on each summing node and output.
+brodem_core is drawn by layout/brodem_core.py, a klayout.db script that writes build/gds/brodem_core.gds; doc/brodem_core_layout.png is made from it by layout/plot_core.py (`make layout-plot`). The OTA's input pair is interdigitated in three AABBBBAA groups in a well of its own, each CMFB pair has its narrow device between the halves of its wide one, the steering and trim units share one common-centroid array a polarity with the steering diode and source in the middle rows, and the two 2 pF capacitors are 16 units of 125 fF each in a 4 x 8 checkerboard. Every array ends in shorted dummies, and every port is labelled on metal 3. `signoff run signoff/brodem_core.toml` on the core with the OTA's start-up aid (its own run on the branch that drew the aid, not part of the CI run above) gave zero DRC errors in Magic and in the kit's KLayout deck, a netgen match and its fault caught. It measures 51,191 um2. The extracted wiring was 3,587 fF (262 to 304 fF on each summing node and output) before the aid was drawn, and was not counted again.
 
 ## Crossings
 
@@ -143,7 +142,7 @@ Two commands do all the set-up themselves:
 
 `signoff sim signoff/brodem.toml BENCH --corner tt` runs one bench at one corner while working. The Python packages are numpy, pytest, matplotlib and klayout (requirements.txt).
 
-The run of .ci/run named above took 7,575 s on 8 cores (126 minutes), of which the macro's specification check took 6,712 s and its three faults 843 s; brodem_core's checks took under a minute. Most of it is the threshold bench, 48 runs of 9 minutes (fast range) to 13 minutes (slow range) each on the extracted core, whose 451 transistors and 1,334 wiring capacitors simulate more slowly than the schematic's 200 devices. The model bench adds six runs of up to 14 minutes and the trim-leg fault a slow-range trim run of 13 minutes; the run before the model and the logic took 4,930 s. The threshold bench was cut from 135 to about 70 symbols a run (the trim slopes from seven symbols, two search rounds where the prediction holds) and the solver changed to KLU, which halved a run on the schematic, but the drawn core took most of that back. CI time stands in signoff/pending against the aim of 30 minutes.
+The run of .ci/run named above took about 5,100 s on 8 cores (85 minutes) until brodem's verdict, of which the macro's specification check took 4,322 s and its three faults 730 s, against a budget of 60 minutes; the run before it, on dc9508f, took 7,575 s. The threshold bench took 54 minutes of it. A threshold run is now about 32 symbols (the trim procedure's 8-symbol slope transient and 6-symbol offset sweep, two trials interpolated to the comparator's level and four confirming decisions, doc/notes/brodem_threshold-bench-symbols.md), 4 to 6 minutes on one core, but the slow-range runs that fell back to the bracketing search took 20 to 26 minutes and set the bench's end. CI time stands in signoff/pending against the aim of 30 minutes.
 
 ## Files
 

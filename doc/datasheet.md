@@ -4,6 +4,8 @@ brodem is the forward-link PWM demodulator of a passive UHF RFID tag, a SKY130 m
 
 ## Sources of the figures
 
+The circuit changed after the run named below: the slicer was reworked, a steering delay centres the fast range, and the OTA has one feed path with a start-up aid. The README's results table holds the run on d1b61e3 with those changes. The figures of this datasheet are still those of dc9508f and are not yet brought up to date.
+
 Unless another run is named beside it, every figure below whose source is "extracted core", "core alone", "model", "logic" or "routed logic" comes from one run of .ci/run (`make test`) on a clean clone of commit dc9508f (the CI run), with `signoff run` on signoff/brodem.toml and signoff/brodem_core.toml. The run ended SIGNOFF OPEN for brodem and SIGNOFF PASS for brodem_core. Every transistor figure of that run is the same as in the run before it (commit dcece5d), as cells/ and layout/ did not change between them.
 
 | Source | What was simulated |
