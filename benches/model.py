@@ -35,7 +35,7 @@ def comparator_level(context, common, ramp, sample_delay, name):
         found = blocks.decide_trials(blocks.read(folder, f"{tag}.txt", blocks.DECIDE_PROBES), levels, context.vdd)
         trials += found
         if sweep == "coarse":
-            level, band = decode.threshold_from_trials(found)
+            level, _ = decode.threshold_from_trials(found)
     if len({bit for _, bit in found}) == 2:
         return decode.threshold_from_trials(found)
     print(f"{name}_fine_bracketed = 0")
