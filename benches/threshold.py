@@ -15,14 +15,18 @@ UNTRIMMED_HISTORY = 0.4  # code 8 is printed only, so one history serves
 def round_symbols(period, asked):
     """Symbols of one round: a 50% symbol to settle, then every trial after a 40% or a 60% symbol.
 
-    A later code opens 100 ns after the falling edge that starts its first history symbol, so that
-    symbol settles its trim current. Returns symbols, what each decides, and the trim schedule as
-    indices of the symbols that open a code.
+    A later code opens 100 ns after the falling edge that ends its first history symbol, which is
+    before that symbol is sampled: the bits' switching kicks the integrator by up to 8 mV (code 7
+    to 8, every bit at once), so the kick falls on a history symbol, whose held value is not read,
+    and the dump that follows clears it before the first trial integrates. A switch at the edge
+    that ends the previous code's last trial would land on that trial's held value. Returns
+    symbols, what each decides, and the trim schedule as indices of the symbols whose opening
+    edge switches the code.
     """
     symbols, kinds, switches = [stimulus.Symbol(period, 0.5)], [None], []
     codes = sorted({code for code, _ in asked})
     for code in codes:
-        switches.append((0 if not switches else len(symbols), code))
+        switches.append((0 if not switches else len(symbols) + 1, code))
         for history in HISTORIES:
             for duty in asked.get((code, history), []):
                 symbols += [stimulus.Symbol(period, history), stimulus.Symbol(period, duty)]
@@ -42,7 +46,7 @@ class Rounds:
         self.count += 1
         symbols, kinds, switches = round_symbols(self.period, asked)
         _, falls = stimulus.envelope_points(symbols, start=bench.START)
-        # a code changes 100 ns after the falling edge that opens its first symbol
+        # a code changes 100 ns after the falling edge that opens the symbol of that index
         schedule = [(0.0, switches[0][1])] + [(falls[index] + 100e-9, code) for index, code in switches[1:]]
         waves, falls = bench.sequence_run(self.context, f"round{self.count}", symbols, schedule)
         found = bench.decisions(waves, falls[1:], self.context.vdd)

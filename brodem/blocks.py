@@ -15,6 +15,7 @@ from .wave import WaveformError, crossings, slope, value_at
 STROBE_WINDOW = 1.5e-6
 CENTRE_CODE = 8
 MEASURED_CODES = (0, 1, 2, 4, 8)  # code 0 and each bit alone; the others add up
+assert MEASURED_CODES[-1] == CENTRE_CODE  # the code whose settling is read comes last (core_plan)
 SETTLE = 4e-6  # first falling edge of envd in the core bench
 EDGE = 5e-9  # driven strobe edges
 SLICER_EDGE = 2.5e-9  # envd's edge at tt
@@ -160,7 +161,9 @@ CORE_SETTLE = 2  # 50% symbols before the first measured code
 def core_plan(range_):
     """envd's falling edges and the code of each symbol: settling symbols, then one per measured code.
 
-    The code changes 100 ns after the falling edge that opens its symbol, inside the dump.
+    The code changes 100 ns after the falling edge that opens its symbol, before the previous
+    symbol is sampled, so the bits' switching kick lands on that sample. Only the last code's
+    sample is read (code 8, for the settling at sample), and no switch follows it.
     """
     period = period_of(range_)
     codes = [MEASURED_CODES[0]] * CORE_SETTLE + list(MEASURED_CODES)

@@ -13,20 +13,11 @@ Eight more runs fell back to the bracketing search and found their threshold the
 samples 1, 4, 6 and 7, tt slow sample 8, ss_cold fast samples 6 and 7, tt fast sample 7), which
 took 20 to 26 minutes each in place of about 7.
 
-## Cause, as far as it is known
+## Cause
 
-The two interpolation trials are 1.2% apart, about 7.7 mV of held value, and the lower one follows
-a 40% symbol while the upper follows a 60% symbol. A negative slope across them means that the
-60% history lowered the next held value by 8 to 10 mV against the 40% history. On the circuit of
-dc9508f the same pair of histories moved the threshold by 0.02% to 0.07% (tt, slow range,
-samples 1 and 2, `signoff sim` on bbc68e7), so the slow range's memory of the previous symbol
-has grown on these samples with the merged changes. The OTA's new feed path and its start-up aid,
-the slicer's rework and the steering delay all changed at once, and every mismatch draw after the
-slicer moved with them, so the run does not say which. It was not traced in this session.
-
-## What stands
-
-The row stays pending with the three runs that gave no value. The 45 runs that gave one lay within
-48.78% to 51.67% after trim. The next step is a slow-range run at tt, sample 1, that prints the
-residue after a 40% and after a 60% symbol (the function bench's residue figures, on that sample)
-with each merged change taken back in turn.
+It was not the slow range's memory of the previous symbol. The round switched from the trimmed
+code to code 8 before the trimmed code's last trial was sampled, and the bits' switching kicked
+that held value by up to 8 mV; it showed only where the trimmed code lay below 8. The note
+"Threshold bench: the trim code's switch kicked a held value that was read" has the traces, the
+fix and the rerun, in which all eight slow-range samples at tt gave a threshold without the search.
+The ff_hot sample 5 run has not been rerun on its own; the next CI run measures it.
