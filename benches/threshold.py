@@ -12,26 +12,35 @@ HISTORIES = (0.4, 0.6)
 UNTRIMMED_HISTORY = 0.4  # code 8 is printed only, so one history serves
 
 
+# A later code switches this long after the falling edge that opens its first history symbol:
+# after the previous trial's sample has fallen and its dump and capture are over (sample falls by
+# 430 ns, the dump ends by 690 ns at the worst crossing), so the bits' switching kick falls on the
+# history symbol's ramp, whose held value is not read, and the trim current has the rest of that
+# symbol to settle before the first trial of the new code.
+SWITCH_DELAY = 1e-6
+
+
 def round_symbols(period, asked):
     """Symbols of one round: a 50% symbol to settle, then every trial after a 40% or a 60% symbol.
 
-    A later code opens 100 ns after the falling edge that ends its first history symbol, which is
-    before that symbol is sampled: the bits' switching kicks the integrator by up to 8 mV (code 7
-    to 8, every bit at once), so the kick falls on a history symbol, whose held value is not read,
-    and the dump that follows clears it before the first trial integrates. A switch at the edge
-    that ends the previous code's last trial would land on that trial's held value. Returns
-    symbols, what each decides, and the trim schedule as indices of the symbols whose opening
-    edge switches the code.
+    Returns symbols, what each decides, and the trim switches as (index of the history symbol that
+    opens the code, code); trim_schedule turns them into times.
     """
     symbols, kinds, switches = [stimulus.Symbol(period, 0.5)], [None], []
     codes = sorted({code for code, _ in asked})
     for code in codes:
-        switches.append((0 if not switches else len(symbols) + 1, code))
+        switches.append((0 if not switches else len(symbols), code))
         for history in HISTORIES:
             for duty in asked.get((code, history), []):
                 symbols += [stimulus.Symbol(period, history), stimulus.Symbol(period, duty)]
                 kinds += [None, (code, history, duty)]
     return symbols, kinds, switches
+
+
+def trim_schedule(falls, switches):
+    """(time, code) of the trim pins: the first code from the start, each later one SWITCH_DELAY
+    after the falling edge that opens its symbol (falls[i] opens symbol i)."""
+    return [(0.0, switches[0][1])] + [(falls[index] + SWITCH_DELAY, code) for index, code in switches[1:]]
 
 
 class Rounds:
@@ -46,8 +55,7 @@ class Rounds:
         self.count += 1
         symbols, kinds, switches = round_symbols(self.period, asked)
         _, falls = stimulus.envelope_points(symbols, start=bench.START)
-        # a code changes 100 ns after the falling edge that opens the symbol of that index
-        schedule = [(0.0, switches[0][1])] + [(falls[index] + 100e-9, code) for index, code in switches[1:]]
+        schedule = trim_schedule(falls, switches)
         waves, falls = bench.sequence_run(self.context, f"round{self.count}", symbols, schedule)
         found = bench.decisions(waves, falls[1:], self.context.vdd)
         answers = {key: [] for key in asked}
