@@ -27,21 +27,43 @@ the second 1 to 3 mV and the third within 0.3 mV, and a code switch had settled 
 
 ## Fix
 
-A later code now switches 100 ns after the falling edge that ends its own first history symbol.
-That edge's sample belongs to the history symbol, whose held value is not read, and the dump that
-follows clears the kick before the first trial of the new code integrates. The rounds keep their
-settling 50% symbol. tests/test_threshold_rounds.py checks that every switch lands on a history
-symbol and that no trial of one code lies on the other side of a switch; the old schedule fails it.
+A later code now switches 1 us after the falling edge that opens its own first history symbol.
+By then the previous trial's sample has fallen and its dump and capture are over (sample falls by
+430 ns and the dump ends by 690 ns at the slowest crossing the specification allows), so the kick
+lands on the history symbol's ramp, whose held value is not read, and the trim current has the
+rest of that symbol to settle before the new code's first trial. The rounds keep their settling
+50% symbol. tests/test_threshold_rounds.py checks that every switch opens on a history symbol with
+every trial of each code on its own side, and that the switch time falls after the latest strobe
+and inside the history symbol; the old schedule fails both.
 
-The model's core deck switches the same way, but only the last code's sample is read there (code
-8, for the settling at sample), so no kick falls on a read value; the slope transient of the trim
-procedure already gave code 0 a third symbol for the same reason. The trim bench (benches/trim.sp)
-switched 1 us after an edge, inside the dump, and now switches 420 ns after the edge, after sample
-has fallen (350 ns at tt) and inside the dump (398 ns to 587 ns at tt).
+A first fix switched 100 ns after the edge that ends the history symbol, so the first trial of
+the new code integrated right after the switch. A trim deck built the same way (the code switched
+420 ns after an edge, inside the dump, with the 45% trial next) moved code 1 by 0.074% in the fast
+range at tt between two runs that differed only in the number of start-up symbols, while no other
+code moved by more than 0.025%, and its largest fast-range step read 1.45% and 1.53% in those two
+runs, against 1.37% from the trim bench with a settling symbol a code in the CI run on d1b61e3
+(`signoff sim signoff/brodem.toml trim --corner tt` on ab6e47b with the changed deck, not kept). The trial right after a switch is not to be trusted to
+0.1%, so the trim bench keeps its settling symbol a code and the rounds switch a symbol early.
+
+The model's core deck switches 100 ns after an edge, but only the last code's sample is read there
+(code 8, for the settling at sample), so no kick falls on a read value; the slope transient of the
+trim procedure gave code 0 a third symbol for the same reason.
 
 ## Result
 
-The same `signoff sim` command with the fix gave a threshold on all eight samples, none through
-the bracketing search: trimmed codes 5 to 9, trimmed threshold 49.43% to 50.76% (the confirmed
-bracket's far edge), code 8 at 49.20% to 53.33%, two rounds on seven samples and three on sample 5
-(one shifted confirmation). Each run took about 9 minutes beside seven others.
+With the 1 us switch, on af8e966 (extracted core, eight samples each, only the threshold bench):
+
+| Command | Trimmed codes | Trimmed threshold (far edge) | Code 8 | Rounds |
+|---|---|---|---|---|
+| `signoff sim signoff/brodem.toml threshold --corner tt --samples 8 --at range=0,1`, slow range | 5 to 9 | 49.43% to 50.70% | 49.20% to 53.30% | 2, and 3 on sample 5 |
+| the same run, fast range | 4 to 10 | 48.86% to 50.98% | 47.84% to 55.14% | 2, and 5 on sample 7 |
+| `signoff sim signoff/brodem.toml threshold --corner ff_hot --samples 8 --at range=0` | 5 to 8 | 49.37% to 50.91% | 50.01% to 54.05% | 2, and 3 on sample 6 |
+
+Every run gave a value. Samples 1, 4, 5 and 7 at ff_hot and sample 8 at tt, slow range, which fell
+back to the search in the CI run on d1b61e3, and samples 1 and 6 at tt, which gave no value, now
+confirm in two rounds. Only tt, fast range, sample 7 still fell back to the search, after 60% at
+code 8: there the same 49.55% trial after a 60% symbol held 1.56 mV in one round and 0.71 mV in the
+next (the symbols two back differed), and the comparator decided between 0.45 mV and 1.56 mV
+against the 2.35 mV level of the offset sweep, so the 0.25% confirmation saw two answers. That
+memory of 0.13% of duty lies far inside the row's limits; the search gave 49.50% there. A
+slow-range run took 9 to 12.5 minutes beside seven others, a fast-range run about 4.
