@@ -38,13 +38,13 @@ The strobe at the first falling edge after power-up, a pd release or a continuou
 
 ## Results
 
-Every figure below comes from one run of .ci/run (`make test`) on a clean clone of commit d1b61e3, with `signoff run` on signoff/brodem.toml over tt, ss_cold and ff_hot in both ranges and eight fixed-seed mismatch samples where the row asks for them. The integrator core is simulated from its drawn and extracted layout (C only) in every macro bench; the bias, slicer, steering delay, pulse generator and decision blocks are schematics. The run ended SIGNOFF FAIL for brodem, because the model bench stopped at ss_cold in both ranges (its comparator sweep, since mended; `signoff sim` of the mended bench at ss_cold gave 0.425% slow and 0.358% fast), so signoff/brodem_core.toml was not run in it. doc/datasheet.md still gives the figures of the run before these changes.
+Every figure below comes from one run of .ci/run (`make test`) on a clean clone of commit 764f5e8 (the CI run), with `signoff run` on signoff/brodem.toml over tt, ss_cold and ff_hot in both ranges and eight fixed-seed mismatch samples where the row asks for them, then on signoff/brodem_core.toml. The integrator core is simulated from its drawn and extracted layout (C only) in every macro bench; the bias, slicer, steering delay, pulse generator and decision blocks are schematics. The run ended SIGNOFF PASS for brodem (every row of the specification met, its three planted faults caught) and SIGNOFF PASS for brodem_core, and took 4,417 s. doc/datasheet.md gives the figures of the same run by corner and range.
 
 | Row | Limit | Worst figure | Corner, range | Status |
 |---|---|---|---|---|
-| threshold_trimmed | 47 to 53% | 48.78% to 51.67% in 45 runs; 3 slow-range runs gave no value | tt fast sample 1 (48.78%), ff_hot fast sample 7 (51.67%) | pending |
-| threshold_untrimmed (printed) | none | 47.43% to 57.47% | ss_cold fast | printed |
-| threshold_trimmed_tight (stretch) | 48.5 to 51.5% | 3 of 45 runs outside, at most 51.67% | ff_hot fast sample 7 | missed, stretch |
+| threshold_trimmed | 47 to 53% | 48.86% to 51.67% in all 48 runs | tt fast sample 1 (48.86%), ff_hot fast sample 7 (51.67%) | met |
+| threshold_untrimmed (printed) | none | 47.33% to 57.50% | ss_cold fast | printed |
+| threshold_trimmed_tight (stretch) | 48.5 to 51.5% | 3 of 48 runs outside, at most 51.67% | ff_hot fast sample 7; ss_cold fast samples 6 and 8 (51.65%) | missed, stretch |
 | trim_min_step | 0% or more | 1.127% | tt slow | met |
 | trim_max_step | 1.5% or less | 1.374% | tt fast | met |
 | trim_span | 16% or more | 17.81% | tt slow | met |
@@ -57,24 +57,25 @@ Every figure below comes from one run of .ci/run (`make test`) on a clean clone 
 | power_slow_range | 1.2 uW or less | 1.078 uW | tt | met |
 | power_fast_range | 3.5 uW or less | 3.445 uW | tt | met |
 | threshold_noise (stretch, a .noise estimate) | 0.5% rms or less | 0.174% | ff_hot fast | met |
-| model_agreement | 1% or less | 0.363% at tt and ff_hot (interpolated 0.012% to 0.113%); no value at ss_cold | tt slow | failed in that run |
+| model_agreement | 1% or less | 0.425% (interpolated 0.012% to 0.175%) | ss_cold slow | met |
 | cal_bench_failures | 0 cases | 0 | logic | met |
 | cal_reset_unknowns | 0 bits | 0 | logic, Icarus | met |
 | cal_setup_slack | 0 ns or more | 143.17 ns | routed logic, slow view | met |
 | cal_hold_slack | 0 ns or more | 0.14 ns | routed logic, fast view | met |
 | cal_route_violations | 0 | 0 | routed logic | met |
+| core_ota_phase_margin (brodem_core) | 55 deg or more | 69.5 deg | ff_hot fast, extracted core alone | met |
 
-The macro's three planted faults were all caught in the same run (730 s). doc/trim_table.md and .csv hold every run's code and thresholds, made by benches/trim_table.py from that run's threshold runs.
+The macro's three planted faults were all caught in the same run (614 s), and the core's layout fault by LVS. doc/trim_table.md and .csv hold every run's code and thresholds, made by benches/trim_table.py from that run's threshold runs.
 
-The fast range is now centred in the circuit. With the steering delay, code 8 sits at 47.9% to 55.3% over the eight samples at tt in the fast range (44.5% on the nominal die before), and no sample needed more than the trim's reach. The model bench on the nominal die at tt put code 8 at 50.27% (slow) and 50.51% (fast) on the transistors. The drift of code 8 to the corners was measured for the delay and for a range-selected trim leg, and the leg drifts less (doc/notes/brodem_envdelay-centring.md), so that choice stays open. The slicer's skew spread over the eight samples at tt fell from 75 to 56 ns rms against an aim of 30 ns (doc/notes/brodem_slicer-skew-mismatch.md). The OTA's output common mode stays within 51 mV of vref at rest on eight samples at every corner with one feed path and a start-up aid (doc/notes/brodem_ota-common-mode-range.md).
+Every one of the 48 threshold runs gave a value: 33 confirmed the interpolated threshold in their second round, 12 after moving the confirming pair once, and three fast-range runs (tt sample 7, ss_cold sample 7, ff_hot sample 8) fell back to the bracketing search. In the two CI runs before, three and five slow-range runs gave no value. The cause was the bench, not the circuit: a round switched the trim code before the previous code's last trial was sampled, and the bits' switching kicked that held value by up to 8 mV (doc/notes/brodem_threshold-code-switch-kick.md). A later code now switches 1 us into its own first history symbol.
 
-The three runs without a value are in the slow range, where on those samples the held value after a 60% symbol lay 8 to 10 mV below the one after a 40% symbol, against 0.4 mV before the merged changes (doc/notes/brodem_threshold-slow-range-history.md). Eight runs fell back to the bracketing search, which made them three times longer.
+The fast range is centred in the circuit. With the steering delay, code 8 sits at 50.26% (slow) and 50.50% (fast) on the nominal die at tt in the trim bench of the CI run, and at 47.33% to 57.50% over every corner and sample; the trim procedure's predictions put 50% at least 4.6% inside the span of codes 0 to 15 in every run. The drift of code 8 to the corners was measured for the delay and for a range-selected trim leg, and the leg drifts less (doc/notes/brodem_envdelay-centring.md), so that choice stays open. The slicer's skew spread over the eight samples at tt fell from 75 to 56 ns rms against an aim of 30 ns (doc/notes/brodem_slicer-skew-mismatch.md). The OTA's output common mode stays within 51 mV of vref at rest on eight samples at every corner with one feed path and a start-up aid (doc/notes/brodem_ota-common-mode-range.md). These three aims stand in signoff/pending.
 
 ## Layout
 
 ![drawn core](doc/brodem_core_layout.png)
 
-brodem_core is drawn by layout/brodem_core.py, a klayout.db script that writes build/gds/brodem_core.gds; doc/brodem_core_layout.png is made from it by layout/plot_core.py (`make layout-plot`). The OTA's input pair is interdigitated in three AABBBBAA groups in a well of its own, each CMFB pair has its narrow device between the halves of its wide one, the steering and trim units share one common-centroid array a polarity with the steering diode and source in the middle rows, and the two 2 pF capacitors are 16 units of 125 fF each in a 4 x 8 checkerboard. Every array ends in shorted dummies, and every port is labelled on metal 3. `signoff run signoff/brodem_core.toml` on the core with the OTA's start-up aid (its own run on the branch that drew the aid, not part of the CI run above) gave zero DRC errors in Magic and in the kit's KLayout deck, a netgen match and its fault caught. It measures 51,191 um2. The extracted wiring was 3,587 fF (262 to 304 fF on each summing node and output) before the aid was drawn, and was not counted again.
+brodem_core is drawn by layout/brodem_core.py, a klayout.db script that writes build/gds/brodem_core.gds; doc/brodem_core_layout.png is made from it by layout/plot_core.py (`make layout-plot`). The OTA's input pair is interdigitated in three AABBBBAA groups in a well of its own, each CMFB pair has its narrow device between the halves of its wide one, the steering and trim units share one common-centroid array a polarity with the steering diode and source in the middle rows, and the two 2 pF capacitors are 16 units of 125 fF each in a 4 x 8 checkerboard. Every array ends in shorted dummies, and every port is labelled on metal 3. In the CI run `signoff run signoff/brodem_core.toml` found no DRC violation in Magic and in the kit's KLayout deck (density and antenna rules not run), a netgen match of 354 devices and 26 ports, and its layout fault caught. It measures 51,191 um2, and the extracted wiring is 3,878 fF (C only).
 
 ## Crossings
 
@@ -84,20 +85,20 @@ Each block's shortest bench was run once outside CI at the crossings the specifi
 
 brodem/model.py builds the decision threshold from its parts. A symbol's held value is the up ramp over its high time plus the down ramp over the rest, less the dead time between sample's fall and the dump's end, the slicer's fall-minus-rise delay and the OTA's lag, plus the dump's residue and the output's distance from its settled line when sample falls. The threshold is where that value meets the comparator's decision level, and noise held with the .noise estimate's sigma gives the error probability against duty. The model bench (benches/model.py) measures each part at the corner on the macro's own netlist: the slicer, steering-delay and strobe timing from a run of the whole macro, ramp slopes of codes 0, 1, 2, 4 and 8 with the lag, residue and settling from the core with its bias, pulse generator, decision block and steering delay driven only by envd (the lag is read at the steering input, so the delay is not taken for lag), the comparator's level from the decision block behind the pulse generator at the output common mode the CMFB holds and at vref, and sigma from the noise deck. The steering delay enters as an edge term, the delay stage's fall less rise delay over the period. The bench then finds the transistors' threshold at code 8 as the threshold bench does: two trials 1.2% apart around the model's value, the lower after a 40% symbol and the upper after a 60% symbol, interpolated to the comparator's level, then confirmed by a decision 0.25% either side after each history. It prints the interpolated difference and, as threshold_error_pct, the distance from the model to the confirmed bracket's edge farther from it, so the row holds for every transistor threshold inside the bracket.
 
-| Corner | Range | Model, code 8 | Transistors, code 8 | Difference |
-|---|---|---|---|---|
-| tt | slow | 49.96% | 49.81% | 0.15% |
-| tt | fast | 44.65% | 44.50% | 0.15% |
-| ss_cold | slow | 49.38% | 49.24% | 0.15% |
-| ss_cold | fast | 42.66% | 42.51% | 0.15% |
-| ff_hot | slow | 50.73% | 50.58% | 0.15% |
-| ff_hot | fast | 46.45% | 46.30% | 0.15% |
+| Corner | Range | Model, code 8 | Transistors, code 8 (interpolated) | Confirmed bracket | Difference | Row figure |
+|---|---|---|---|---|---|---|
+| tt | slow | 50.38% | 50.27% | 50.02% to 50.52% | 0.11% | 0.36% |
+| tt | fast | 50.53% | 50.51% | 50.26% to 50.76% | 0.02% | 0.27% |
+| ss_cold | slow | 49.90% | 50.08% | 49.83% to 50.33% | 0.18% | 0.43% |
+| ss_cold | fast | 50.93% | 50.82% | 50.57% to 51.07% | 0.11% | 0.36% |
+| ff_hot | slow | 51.36% | 51.35% | 51.10% to 51.60% | 0.01% | 0.26% |
+| ff_hot | fast | 51.72% | 51.69% | 51.44% to 51.94% | 0.03% | 0.28% |
 
-These come from `signoff sim signoff/brodem.toml model` at the three corners on the tree of commit eeb9ef5, nominal die, extracted core, and the CI run named above gave the same six figures. The transistor figure is the middle of a 0.3% bracket, and in every run the model sat at its upper end, so the difference is at most 0.3%. The largest terms are the OTA's lag (-3.5% to -4.4%) and, in the slow range, the settling at sample (+3.1% to +4.8%), which nearly cancel there because the OTA has not caught up with the turn when sample falls. The first core bench, with ideal 500 ns dumps, put the residue 4 mV off (doc/notes/brodem_model-core-bench-strobes.md).
+These come from the model bench of the CI run, nominal die, extracted core; each transistor threshold was confirmed in the bench's second round. The row's figure (threshold_error_pct) is the distance from the model to the confirmed bracket's edge farther from it, so it holds for every transistor threshold inside the bracket. The largest terms are the OTA's lag (-3.5% to -4.4%), the steering delay in the fast range (+4.1% to +7.5%) against the fast range's dead time (-1.5% to -3.6%), and, in the slow range, the settling at sample (+3.4% to +5.1%), which nearly cancels the lag there because the OTA has not caught up with the turn when sample falls. The first core bench, with ideal 500 ns dumps, put the residue 4 mV off (doc/notes/brodem_model-core-bench-strobes.md). The model's block decks still hold only part of the macro, so on a mismatch sample they would draw another die; the bench runs on the nominal die only (signoff/pending).
 
 `make sweep` runs the same bench with transistor searches at codes 0, 8 and 15 and writes doc/threshold_sweep.csv, doc/threshold_sweep.md (its run), doc/threshold_vs_code.png and doc/error_probability.png. In its run (simulated in the working copy at commit 4b3b2b1, where every corner exited 0) the model stayed within 0.75% of the transistors at codes 0 and 15 (tt fast range at code 15 and ff_hot fast range at code 0 were the farthest), and in the slow range the code-8 search after a 60% symbol came 0.3% lower than in the code-8-only run, because its trials follow other symbols, which put the difference there at 0.45%.
 
-![threshold against code](doc/threshold_vs_code.png) `make trim-table` collects the trim code, the code-8 threshold and the trimmed threshold of every corner, range and sample from the threshold bench into doc/trim_table.csv, .md and .png; with RUNS=build/signoff/brodem it reads a finished sign-off run instead of simulating. The committed table was made by benches/trim_table.py from the threshold runs of the CI run named above (45 of 48 runs trimmed within 47% to 53%, the three others being the samples beyond code 15).
+![threshold against code](doc/threshold_vs_code.png) `make trim-table` collects the trim code, the code-8 threshold and the trimmed threshold of every corner, range and sample from the threshold bench into doc/trim_table.csv, .md and .png; with RUNS=build/signoff/brodem it reads a finished sign-off run instead of simulating. The committed table was made by benches/trim_table.py from the 48 threshold runs of the CI run (all 48 trimmed within 47% to 53%).
 
 ## Calibration logic
 
@@ -142,7 +143,7 @@ Two commands do all the set-up themselves:
 
 `signoff sim signoff/brodem.toml BENCH --corner tt` runs one bench at one corner while working. The Python packages are numpy, pytest, matplotlib and klayout (requirements.txt).
 
-The run of .ci/run named above took about 5,100 s on 8 cores (85 minutes) until brodem's verdict, of which the macro's specification check took 4,322 s and its three faults 730 s, against a budget of 60 minutes; the run before it, on dc9508f, took 7,575 s. The threshold bench took 54 minutes of it. A threshold run is now about 32 symbols (the trim procedure's 8-symbol slope transient and 6-symbol offset sweep, two trials interpolated to the comparator's level and four confirming decisions, doc/notes/brodem_threshold-bench-symbols.md), 4 to 6 minutes on one core, but the slow-range runs that fell back to the bracketing search took 20 to 26 minutes and set the bench's end. CI time stands in signoff/pending against the aim of 30 minutes.
+The CI run took 4,417 s on 8 cores (74 minutes) from `make test` to the last verdict: brodem's specification check 3,788 s, its three faults 614 s and the whole of brodem_core about 15 s. That is inside CI's 120 minutes but over the budget of 60 minutes (and the specification's aim of 30), which stand in signoff/pending. The threshold bench's 48 runs took 353 to 579 s each on average by corner and range (at most 718 s, ss_cold slow), about 354 CPU-minutes or 44 minutes of the 8 cores; the model bench's six runs (330 to 455 s) started when the threshold runs had been handed out and ended the specification check, and the three faults ran one after another, the calibration bench, the function bench at tt (3.5 minutes) and the trim bench at tt (6.5 minutes, its slow range of 54 symbols the longer). A threshold run is about 32 symbols where the first confirmation holds (the trim procedure's 8-symbol slope transient and 6-symbol offset sweep, two trials interpolated to the comparator's level and four confirming decisions, doc/notes/brodem_threshold-bench-symbols.md), and five more for each moved pair. The CI runs before took 7,575 s (dc9508f), about 5,100 s until brodem's verdict (d1b61e3) and more than 7,200 s (d6a038b, cut off), the last two with slow-range runs that fell back to the bracketing search; doc/notes/brodem_ci-time.md has the attempts and what is left.
 
 ## Files
 
