@@ -5,7 +5,7 @@ KIT = "sky130_fd_pr__"
 CAPACITOR = "sky130_fd_pr__cap_mim_m3_1"
 TOP = "brodem"
 DRAWN = "brodem_core"
-DRAWN_AREA = 48534.0  # bounding box of the drawn core, brodem_core's area_um2 in signoff
+DRAWN_AREA = 51191.3  # bounding box of the drawn core, brodem_core's area_um2 in signoff (CI run on 764f5e8)
 CAPACITOR_ARRAY = 3414.0  # capm bounding box of the core's 4 x 8 capacitor array
 
 

@@ -4,13 +4,11 @@ brodem is the forward-link PWM demodulator of a passive UHF RFID tag, a SKY130 m
 
 ## Sources of the figures
 
-The circuit changed after the run named below: the slicer was reworked, a steering delay centres the fast range, and the OTA has one feed path with a start-up aid. The README's results table holds the run on d1b61e3 with those changes. The figures of this datasheet are still those of dc9508f and are not yet brought up to date.
-
-Unless another run is named beside it, every figure below whose source is "extracted core", "core alone", "model", "logic" or "routed logic" comes from one run of .ci/run (`make test`) on a clean clone of commit dc9508f (the CI run), with `signoff run` on signoff/brodem.toml and signoff/brodem_core.toml. The run ended SIGNOFF OPEN for brodem and SIGNOFF PASS for brodem_core. Every transistor figure of that run is the same as in the run before it (commit dcece5d), as cells/ and layout/ did not change between them.
+Unless another run is named beside it, every figure below whose source is "extracted core", "core alone" or "model" comes from one run of .ci/run (`make test`) on a clean clone of commit 764f5e8 (the CI run), with `signoff run` on signoff/brodem.toml and signoff/brodem_core.toml. The run ended SIGNOFF PASS for both. The "logic" and "routed logic" figures come from the same run, and are the same as in the runs before it, as rtl/ and flow/ did not change.
 
 | Source | What was simulated |
 |---|---|
-| extracted core | the whole macro, with the integrator core (OTA with CMFB, steering, trim DAC and capacitors) from its drawn and extracted layout (capacitance only), and the bias, slicer, pulse generator and decision blocks as schematics |
+| extracted core | the whole macro, with the integrator core (OTA with CMFB, steering, trim DAC and capacitors) from its drawn and extracted layout (capacitance only), and the bias, slicer, steering delay, pulse generator and decision blocks as schematics |
 | core alone | the configuration of brodem_core, the extracted core loaded as in the macro, without mismatch |
 | schematic | the whole macro from cells/, with the run named where it is used |
 | model | the error-and-noise model (brodem/model.py), with its parts measured at the corner by the model bench on the macro's netlist (nominal die, extracted core) |
@@ -61,52 +59,52 @@ The table holds every row of the specification's locked limits for brodem and br
 
 | Row | Limit | Corner | Slow range | Fast range | Status | Source |
 |---|---|---|---|---|---|---|
-| threshold_trimmed | 47 to 53% | tt | 50.70 (49.47 to 50.70) | 46.56 (46.56 to 50.50) | unmet, 1 fast-range sample | extracted core |
-| | | ss_cold | 48.42 (48.42 to 50.69) | 42.93 (42.93 to 51.62) | unmet, 2 fast-range samples | extracted core |
-| | | ff_hot | 51.21 (49.58 to 51.21) | 51.63 (49.80 to 51.63) | met | extracted core |
-| threshold_untrimmed (code 8) | none, printed | tt | 48.04 (48.04 to 51.78) | 38.28 (38.28 to 45.21) | printed | extracted core |
-| | | ss_cold | 45.89 (45.89 to 51.31) | 34.97 (34.97 to 43.88) | printed | extracted core |
-| | | ff_hot | 52.60 (48.99 to 52.60) | 41.61 (41.61 to 47.48) | printed | extracted core |
-| threshold_trimmed_tight (stretch) | 48.5 to 51.5% | tt | 50.70 (49.47 to 50.70) | 46.56 (46.56 to 50.50) | missed, 1 of 16 | extracted core |
-| | | ss_cold | 48.42 (48.42 to 50.69) | 42.93 (42.93 to 51.62) | missed, 6 of 16 | extracted core |
-| | | ff_hot | 51.21 (49.58 to 51.21) | 51.63 (49.80 to 51.63) | missed, 1 of 16 | extracted core |
-| trim_min_step | 0% or more | tt | 1.139% | 1.176% | met | extracted core |
-| trim_max_step | 1.5% or less | tt | 1.273% | 1.385% | met | extracted core |
-| trim_span | 16% or more | tt | 18.01% | 18.95% | met | extracted core |
+| threshold_trimmed | 47 to 53% | tt | 50.70 (49.42 to 50.70) | 48.85 (48.85 to 50.98) | met | extracted core |
+|  |  | ss_cold | 51.19 (49.37 to 51.19) | 51.65 (49.64 to 51.65) | met | extracted core |
+|  |  | ff_hot | 50.91 (49.37 to 50.91) | 51.67 (49.58 to 51.67) | met | extracted core |
+| threshold_untrimmed (code 8) | none, printed | tt | 53.30 (49.20 to 53.30) | 55.14 (47.84 to 55.14) | printed | extracted core |
+|  |  | ss_cold | 53.20 (48.88 to 53.20) | 57.50 (47.33 to 57.50) | printed | extracted core |
+|  |  | ff_hot | 54.05 (50.01 to 54.05) | 55.55 (49.57 to 55.55) | printed | extracted core |
+| threshold_trimmed_tight (stretch) | 48.5 to 51.5% | tt | 50.70 (49.42 to 50.70) | 48.85 (48.85 to 50.98) | met | extracted core |
+|  |  | ss_cold | 51.19 (49.37 to 51.19) | 51.65 (49.64 to 51.65) | missed, 2 of 16 | extracted core |
+|  |  | ff_hot | 50.91 (49.37 to 50.91) | 51.67 (49.58 to 51.67) | missed, 1 of 16 | extracted core |
+| trim_min_step | 0% or more | tt | 1.127% | 1.182% | met | extracted core |
+| trim_max_step | 1.5% or less | tt | 1.267% | 1.374% | met | extracted core |
+| trim_span | 16% or more | tt | 17.81% | 19.08% | met | extracted core |
 | function_typical | 0 bits | tt | 0 | 0 | met | extracted core |
 | pattern_errors | 0 bits | tt | 0 | 0 | met | extracted core |
-| | | ss_cold | 0 | 0 | met | extracted core |
-| | | ff_hot | 0 | 0 | met | extracted core |
-| valid_delay | 1.0 us or less | tt | 0.601 us | 0.589 us | met | extracted core |
-| | | ss_cold | 0.746 us | 0.738 us | met | extracted core |
-| | | ff_hot | 0.483 us | 0.475 us | met | extracted core |
+|  |  | ss_cold | 0 | 0 | met | extracted core |
+|  |  | ff_hot | 0 | 0 | met | extracted core |
+| valid_delay | 1.0 us or less | tt | 0.555 us | 0.542 us | met | extracted core |
+|  |  | ss_cold | 0.684 us | 0.672 us | met | extracted core |
+|  |  | ff_hot | 0.467 us | 0.450 us | met | extracted core |
 | startup_errors | 0 bits | tt | 0 | 0 | met | extracted core |
-| | | ss_cold | 0 | 0 | met | extracted core |
-| | | ff_hot | 0 | 0 | met | extracted core |
-| ota_phase_margin | 55 deg or more | tt | 69.6 deg | 69.3 deg | met | extracted core |
-| | | ss_cold | 69.2 deg | 69.0 deg | met | extracted core |
-| | | ff_hot | 74.4 deg | 70.5 deg | met | extracted core |
-| cmfb_phase_margin | 45 deg or more | tt | 81.7 deg | 77.1 deg | met | extracted core |
-| | | ss_cold | 80.4 deg | 76.6 deg | met | extracted core |
-| | | ff_hot | 81.8 deg | 76.1 deg | met | extracted core |
-| power_slow_range | 1.2 uW or less | tt | 1.042 uW | | met | extracted core |
-| power_fast_range | 3.5 uW or less | tt | | 3.308 uW | met | extracted core |
-| model_agreement | 1% or less | tt | 0.15% | 0.15% | met | model |
-| | | ss_cold | 0.15% | 0.15% | met | model |
-| | | ff_hot | 0.15% | 0.15% | met | model |
-| threshold_noise (stretch, a .noise estimate) | 0.5% rms or less | tt | 0.112% | 0.143% | met | extracted core |
-| | | ss_cold | 0.096% | 0.121% | met | extracted core |
-| | | ff_hot | 0.134% | 0.170% | met | extracted core |
+|  |  | ss_cold | 0 | 0 | met | extracted core |
+|  |  | ff_hot | 0 | 0 | met | extracted core |
+| ota_phase_margin | 55 deg or more | tt | 70.7 deg | 69.8 deg | met | extracted core |
+|  |  | ss_cold | 71.1 deg | 70.6 deg | met | extracted core |
+|  |  | ff_hot | 70.6 deg | 69.5 deg | met | extracted core |
+| cmfb_phase_margin | 45 deg or more | tt | 84.2 deg | 76.0 deg | met | extracted core |
+|  |  | ss_cold | 84.6 deg | 76.1 deg | met | extracted core |
+|  |  | ff_hot | 83.9 deg | 76.1 deg | met | extracted core |
+| model_agreement | 1% or less | tt | 0.363% | 0.272% | met | model |
+|  |  | ss_cold | 0.425% | 0.358% | met | model |
+|  |  | ff_hot | 0.262% | 0.281% | met | model |
+| threshold_noise (stretch, a .noise estimate) | 0.5% rms or less | tt | 0.113% | 0.146% | met | extracted core |
+|  |  | ss_cold | 0.097% | 0.122% | met | extracted core |
+|  |  | ff_hot | 0.135% | 0.174% | met | extracted core |
+| power_slow_range | 1.2 uW or less | tt | 1.078 uW | | met | extracted core |
+| power_fast_range | 3.5 uW or less | tt | | 3.445 uW | met | extracted core |
 | cal_bench_failures | 0 cases | no corners | 0 of 120 | | met | logic |
 | cal_reset_unknowns | 0 bits | no corners | 0 | | met | logic |
 | cal_setup_slack | 0 ns or more | slow view, derated | 143.17 ns | | met | routed logic |
 | cal_hold_slack | 0 ns or more | fast view | 0.140 ns | | met | routed logic |
 | cal_route_violations | 0 | | 0 | | met | routed logic |
-| core_ota_phase_margin (brodem_core) | 55 deg or more | every corner | 69.0 deg worst (ss_cold, fast range), 69.0 to 74.4 deg over the six runs | | met | core alone |
+| core_ota_phase_margin (brodem_core) | 55 deg or more | every corner | 69.5 deg worst (ff_hot, fast range), 69.5 to 71.1 deg over the six runs | | met | core alone |
 
 Power is the supply power averaged over the pattern bench at tt. valid_delay runs from the 50% falling crossing of env that ends a symbol to the rising edge of valid. signoff's table for brodem_core gives only the worst figure and the spread of its row.
 
-threshold_trimmed is unmet. Three fast-range samples ran out of trim reach at code 15, at 42.93% (ss_cold, sample 5), 46.11% (ss_cold, sample 6) and 46.56% (tt, sample 5), where the code-8 threshold sat at 34.97% to 38.28%. The dead time of the fast range pulls the code-8 threshold low, and the extracted wiring lowered it further. Three attempts are recorded in the note "Threshold: trim reach in the fast range at ss_cold", and the next is a delay of envd's rising edge at the steering cells.
+threshold_trimmed is met in all 48 runs. Every run gave a value: 33 confirmed the interpolated threshold in their second round, 12 after moving the confirming pair once, and three fast-range runs fell back to the bracketing search. The stretch row, 50 +/- 1.5%, is missed by 0.15% to 0.17% on three fast-range runs (ss_cold samples 6 and 8, ff_hot sample 7).
 
 The noise figure is an estimate from .noise of the integrator, weighted by the reset integrator's window, not a periodic noise analysis.
 
@@ -114,31 +112,31 @@ The noise figure is an estimate from .noise of the integrator, weighted by the r
 
 The untrimmed threshold is the one at code 8. The offset is the threshold less 50%, in % duty, as the least to the greatest of the eight samples. All figures are from the extracted core in the CI run. doc/trim_table.csv lists the code, the prediction and both thresholds of each of the 48 runs, made by `benches/trim_table.py` from the threshold runs of the CI run (doc/trim_table.md).
 
-| Corner | Range | Code 8 | Offset at code 8 | Trimmed | Offset after trim |
-|---|---|---|---|---|---|
-| tt | slow | 48.04 to 51.78% | -1.96 to +1.78 | 49.47 to 50.70% | -0.53 to +0.70 |
-| tt | fast | 38.28 to 45.21% | -11.72 to -4.79 | 46.56 to 50.50% | -3.44 to +0.50 |
-| ss_cold | slow | 45.89 to 51.31% | -4.11 to +1.31 | 48.42 to 50.69% | -1.58 to +0.69 |
-| ss_cold | fast | 34.97 to 43.88% | -15.03 to -6.12 | 42.93 to 51.62% | -7.07 to +1.62 |
-| ff_hot | slow | 48.99 to 52.60% | -1.01 to +2.60 | 49.58 to 51.21% | -0.42 to +1.21 |
-| ff_hot | fast | 41.61 to 47.48% | -8.39 to -2.52 | 49.80 to 51.63% | -0.20 to +1.63 |
+| Corner | Range | Code 8 | Offset at code 8 | Trimmed | Offset after trim | Codes |
+|---|---|---|---|---|---|---|
+| tt | slow | 49.20 to 53.30% | -0.80 to +3.30 | 49.42 to 50.70% | -0.58 to +0.70 | 5 to 9 |
+| tt | fast | 47.84 to 55.14% | -2.16 to +5.14 | 48.85 to 50.98% | -1.15 to +0.98 | 4 to 10 |
+| ss_cold | slow | 48.88 to 53.20% | -1.12 to +3.20 | 49.37 to 51.19% | -0.63 to +1.19 | 6 to 9 |
+| ss_cold | fast | 47.33 to 57.50% | -2.67 to +7.50 | 49.64 to 51.65% | -0.36 to +1.65 | 3 to 10 |
+| ff_hot | slow | 50.01 to 54.05% | +0.01 to +4.05 | 49.37 to 50.91% | -0.63 to +0.91 | 5 to 8 |
+| ff_hot | fast | 49.57 to 55.55% | -0.43 to +5.55 | 49.58 to 51.67% | -0.42 to +1.67 | 4 to 9 |
 
-Over all 48 runs the offset is -15.03 to +2.60 before trim and -7.07 to +1.63 after it. The 45 runs that the trim can reach end within -2.16 to +1.63. The fast range starts lower because the dead time of the strobes and the OTA's lag are a larger part of a 4 us symbol.
+Over all 48 runs the offset is -2.67 to +7.50 before trim and -1.15 to +1.67 after it. The steering delay moves time from the up ramp to the down ramp in the fast range and cancels most of the strobes' dead time there, so both ranges start near 50% and every trimmed code lies between 3 and 10, well inside the trim's reach. The trimmed threshold is the edge of the confirmed bracket farther from 50%, so each figure holds for every threshold inside the bracket.
 
 ## Model
 
-The error-and-noise model (brodem/model.py) puts the threshold at 50% plus one term for each part of the held value, each measured at the corner on the macro's netlist by the model bench. The terms at code 8 on a nominal die, in % duty, from the runs of `make sweep` recorded in doc/threshold_sweep.md:
+The error-and-noise model (brodem/model.py) puts the threshold at 50% plus one term for each part of the held value, each measured at the corner on the macro's netlist by the model bench. The terms at code 8 on a nominal die, in % duty, from the model bench of the CI run:
 
-| Corner | Range | Ramp ratio | Dead time | OTA lag | Slicer | Comparator | CMFB | Residue | Settling | Threshold |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | slow | -0.00 | -0.62 | -3.59 | +0.15 | +0.05 | +0.00 | -0.10 | +4.08 | 49.96 |
-| tt | fast | +0.10 | -2.48 | -4.01 | +0.45 | +0.05 | -0.00 | -0.06 | +0.60 | 44.65 |
-| ss_cold | slow | +0.29 | -0.89 | -3.67 | +0.25 | +0.25 | +0.08 | -0.04 | +3.12 | 49.38 |
-| ss_cold | fast | +0.19 | -3.52 | -4.37 | +0.82 | -0.13 | -0.01 | +0.26 | -0.59 | 42.66 |
-| ff_hot | slow | -0.01 | -0.39 | -3.49 | -0.03 | +0.04 | -0.00 | -0.21 | +4.83 | 50.73 |
-| ff_hot | fast | -0.05 | -1.56 | -3.97 | -0.10 | +0.02 | -0.00 | -0.20 | +2.31 | 46.45 |
+| Corner | Range | Ramp ratio | Dead time | OTA lag | Slicer | Steering delay | Comparator | CMFB | Residue | Settling | Threshold | Transistors |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | slow | +0.01 | -0.62 | -3.61 | +0.38 | -0.00 | +0.01 | -0.00 | -0.10 | +4.31 | 50.38 | 50.27 |
+| tt | fast | +0.28 | -2.52 | -4.00 | +1.07 | +5.28 | +0.01 | +0.00 | -0.11 | +0.52 | 50.53 | 50.51 |
+| ss_cold | slow | +0.31 | -0.89 | -3.64 | +0.50 | -0.00 | +0.28 | -0.07 | -0.03 | +3.44 | 49.90 | 50.08 |
+| ss_cold | fast | +0.22 | -3.58 | -4.35 | +1.53 | +7.52 | -0.14 | +0.07 | +0.24 | -0.57 | 50.93 | 50.82 |
+| ff_hot | slow | +0.02 | -0.38 | -3.54 | +0.36 | -0.00 | +0.02 | +0.00 | -0.18 | +5.06 | 51.36 | 51.35 |
+| ff_hot | fast | -0.02 | -1.54 | -4.03 | +0.97 | +4.05 | +0.04 | +0.00 | -0.15 | +2.39 | 51.72 | 51.69 |
 
-The OTA's lag is the largest term that lowers the threshold, in both ranges. In the slow range the output has not yet turned when sample falls, so the settling term gives all of it back or more, while in the fast range the dead time of the strobes adds to it. The transistors' threshold at code 8 came within 0.15% of the model at every corner and range in the CI run (within 0.3%, the width of the search's last bracket), and within 0.75% at codes 0 and 15 in the sweep. The model's noise, from the .noise estimate, is 0.10% to 0.15% rms, so a symbol 0.6% from the threshold is decided wrongly with a probability under 5e-5 at every corner and code (doc/error_probability.png).
+The OTA's lag is the largest term that lowers the threshold, in both ranges. In the slow range the output has not yet turned when sample falls, so the settling term gives it back, while in the fast range the steering delay does. The transistors' threshold at code 8, interpolated from two trials and confirmed by a decision 0.25% either side after a 40% and after a 60% symbol, came within 0.01% to 0.18% of the model; the row's figure is the distance to the confirmed bracket's far edge, 0.26% to 0.43%. The model bench runs on the nominal die only: its block decks hold only part of the macro, so on a mismatch sample they would draw another die (signoff/pending). The model's noise, from the .noise estimate, is 0.10% to 0.16% rms. doc/threshold_vs_code.png and doc/error_probability.png come from the earlier run of `make sweep` recorded in doc/threshold_sweep.md, before the steering delay and the merged slicer and OTA changes; they are not brought up to date.
 
 ## Calibration logic
 
@@ -157,20 +155,21 @@ The search ends on the largest code whose threshold lies below 50%, so the trimm
 
 ## Area
 
-The integrator core is drawn and measures 48,534 um2 (the area figure of brodem_core in the CI run). In that run it had zero DRC errors and matched its schematic in LVS. The other blocks are still schematics, so their area is an estimate. doc/area_estimate.py made every number in the table below, from cells/ and the drawn area of the core. It sums the gate area (W x L, with W the total over the fingers) and the MIM capacitor area of every device under each block, and multiplies the sum by a layout factor.
+The integrator core is drawn and measures 51,191 um2 (the area figure of brodem_core in the CI run). In that run it had no DRC violation in Magic and in the kit's KLayout deck and matched its schematic in LVS. The other blocks are still schematics, so their area is an estimate. doc/area_estimate.py made every number in the table below, from cells/ and the drawn area of the core. It sums the gate area (W x L, with W the total over the fingers) and the MIM capacitor area of every device under each block, and multiplies the sum by a layout factor.
 
-The factor comes from the drawn core. Its devices take 3,698 um2 (1,774 um2 of gate and 1,924 um2 of MIM), and its layout is 13.1 times that, but the MIM sits in one dense array. The capm shapes of that array have a bounding box of 3,414 um2 on the GDS that layout/brodem_core.py draws, under twice their own area. The rest of the core (transistor arrays with their dummies, rails and spines) takes 45,120 um2 for 1,774 um2 of gate, a factor of 25.4. The schematic blocks are about 87% gate area, so we apply 25.4 to their whole device area. That counts their 55 um2 of small MIM capacitors at the transistors' rate and overstates them by about 1,300 um2 at most.
+The factor comes from the drawn core. Its devices take 3,757 um2 (1,833 um2 of gate and 1,925 um2 of MIM), and its layout is 13.6 times that, but the MIM sits in one dense array. The capm shapes of that array have a bounding box of 3,414 um2 on the GDS that layout/brodem_core.py draws, under twice their own area. The rest of the core (transistor arrays with their dummies, rails and spines) takes 47,777 um2 for 1,833 um2 of gate, a factor of 26.1. The schematic blocks are about 89% gate area, so we apply 26.1 to their whole device area. That counts their 57 um2 of small MIM capacitors at the transistors' rate and overstates them by about 1,400 um2 at most.
 
 | Block | Gate area (um2) | MIM area (um2) | Layout area (um2) | From |
 |---|---|---|---|---|
-| brodem_bias | 129.0 | 0.0 | 3,281 | estimate |
-| brodem_slicer | 24.7 | 0.0 | 627 | estimate |
-| brodem_core | 1,773.7 | 1,924.5 | 48,534 | drawn |
-| brodem_pulsegen | 111.4 | 14.5 | 3,204 | estimate |
-| brodem_decide | 118.6 | 40.5 | 4,048 | estimate |
-| brodem | 2,157.4 | 1,979.5 | 59,694 | sum |
+| brodem_bias | 112.8 | 0.0 | 2,941 | estimate |
+| brodem_slicer | 102.9 | 0.0 | 2,683 | estimate |
+| brodem_core | 1,832.7 | 1,924.5 | 51,191 | drawn |
+| brodem_pulsegen | 111.4 | 14.5 | 3,283 | estimate |
+| brodem_decide | 118.6 | 40.5 | 4,149 | estimate |
+| brodem_envdelay | 31.2 | 1.6 | 853 | estimate |
+| brodem | 2,309.6 | 1,981.1 | 65,100 | sum |
 
-The macro comes to about 0.06 mm2, before the wiring between the blocks at the top level, which the estimate leaves out.
+The macro comes to about 0.065 mm2, before the wiring between the blocks at the top level, which the estimate leaves out.
 
 ## Curves
 
@@ -188,14 +187,16 @@ The probability of a wrong decision against the envelope's duty, from the model.
 
 ## Not done yet
 
-- The trimmed threshold misses 47% on three fast-range samples, where the trim runs out of reach at code 15.
-- Only the integrator core is drawn. A drawn pulse generator is planned, and the bias, slicer and decision blocks are also schematics.
-- The slicer has 3.4 mV of hysteresis at tt (1.7 mV at ff_hot) against the plan's 30 to 50 mV.
-- The input offset of the slicer has a sigma of about 20 mV (eight samples at tt) against the plan's 4 mV.
-- The fall-minus-rise delay of the slicer moves by 23.3 ns from tt to ff_hot, against the plan's 20 ns.
+signoff/pending holds every open item with its reason and its run; in short:
+
+- CI takes 74 minutes on 8 cores against a budget of 60 (and the specification's 30).
+- Only the integrator core is drawn. The pulse generator's layout is next; the bias, slicer, steering delay and decision blocks are schematics.
+- Whether a range-selected trim leg should replace or join the steering delay is open: the leg drifted code 8 less to the corners when both were measured.
+- The slicer has about 2 mV of hysteresis against the plan's 30 to 50 mV, an input offset sigma of 12.4 mV against 4 mV, and a fall-minus-rise skew that spreads 56 ns rms over the eight samples at tt against 30 ns.
 - The DC gain of the OTA is 59.5 dB (slow range) and 58.0 dB (fast range) at ff_hot, against the plan's 60 dB.
-- With mismatch, the output common mode of the OTA sits up to 150 mV below vref at tt in the slow range and up to 400 mV below it at tt in the fast range and at ff_hot in the slow range. The range of the common-mode loop is smaller than the mismatch between the bias block's two feed paths, and this design fault is still open.
+- After a long pd, the OTA's output common mode sat up to 144 mV from vref at the first judged strobe (against 100 mV), though every decision was right.
+- The model bench runs on the nominal die only, because its block decks hold part of the macro.
 - The off-state leakage of the steering and trim switches at ff_hot has not been measured.
-- The calibration logic is timed with one supply derate, from its slowest synthesised cell (1.92). The delay cells that the flow inserts slow down more at 1.1 V (3.59 for clkdlybuf4s50_1), and the kit's ss model of the hold buffer dlygate4sd3_1 does not run in ngspice. With 3.59 on every cell the setup slack was still 119 ns.
 - The sampler, comparator and latch draw 79.7 nA (slow range) and 92.3 nA (fast range) at tt against the plan's 60 nA. The pulse generator drew 36.5 nA and 81 nA against 20 and 60 nA, measured before its arming latch was added.
-- The crossings of supply, temperature and process that the specification allows were only partly run again on the drawn core. The slow range at the ff crossings, the fast range at ss with low MIM and resistors, and the function, startup, stability and noise benches were not.
+- The calibration logic is timed with one supply derate, from its slowest synthesised cell (1.92). The delay cells that the flow inserts slow down more at 1.1 V (3.59 for clkdlybuf4s50_1), and the kit's ss model of the hold buffer dlygate4sd3_1 does not run in ngspice. With 3.59 on every cell the setup slack was still 119 ns.
+- The crossings of supply, temperature and process that the specification allows were only partly run again on the drawn core.
