@@ -14,7 +14,8 @@ UNTRIMMED_HISTORY = 0.4  # code 8 is printed only, so one history serves
 
 # A later code switches this long after the falling edge that opens its first history symbol:
 # after the previous trial's sample has fallen and its dump and capture are over (sample falls by
-# 430 ns, the dump ends by 690 ns at the worst crossing), so the bits' switching kick falls on the
+# 430 ns and the dump ends by 690 ns at the slowest crossing run, and valid, which rises as the dump
+# ends, came by 684 ns at ss_cold in the CI run on 764f5e8), so the bits' switching kick falls on the
 # history symbol's ramp, whose held value is not read, and the trim current has the rest of that
 # symbol to settle before the first trial of the new code.
 SWITCH_DELAY = 1e-6

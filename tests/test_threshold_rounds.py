@@ -4,7 +4,7 @@ from benches.threshold import HISTORIES, SWITCH_DELAY, round_symbols, trim_sched
 from brodem import stimulus
 
 PERIOD = 16e-6
-LATEST_STROBE = 0.69e-6  # the dump's end after env's fall at the slowest crossing (sample falls by 0.43 us)
+LATEST_STROBE = 0.69e-6  # the dump's end after env's fall at the slowest crossing run, later than valid at ss_cold
 
 
 def asked_of(*codes):

@@ -29,7 +29,8 @@ the second 1 to 3 mV and the third within 0.3 mV, and a code switch had settled 
 
 A later code now switches 1 us after the falling edge that opens its own first history symbol.
 By then the previous trial's sample has fallen and its dump and capture are over (sample falls by
-430 ns and the dump ends by 690 ns at the slowest crossing the specification allows), so the kick
+430 ns and the dump ends by 690 ns at the slowest of the crossings run, and valid, which rises as
+the dump ends, came by 684 ns at ss_cold in the CI run on 764f5e8), so the kick
 lands on the history symbol's ramp, whose held value is not read, and the trim current has the
 rest of that symbol to settle before the new code's first trial. The rounds keep their settling
 50% symbol. tests/test_threshold_rounds.py checks that every switch opens on a history symbol with

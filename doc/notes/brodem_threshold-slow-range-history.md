@@ -20,4 +20,5 @@ code to code 8 before the trimmed code's last trial was sampled, and the bits' s
 that held value by up to 8 mV; it showed only where the trimmed code lay below 8. The note
 "Threshold bench: the trim code's switch kicked a held value that was read" has the traces, the
 fix and the rerun, in which all eight slow-range samples at tt gave a threshold without the search.
-The ff_hot sample 5 run has not been rerun on its own; the next CI run measures it.
+With the fix, ff_hot slow-range sample 5 confirmed in two rounds (50.36%), in `signoff sim` on
+af8e966 and in the CI run on 764f5e8, where all 48 runs gave a value.
