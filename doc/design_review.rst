@@ -148,7 +148,7 @@ project covers it now. A cover marked pending has no run or test yet and stands 
    * - R27
      - The model missed the transistors by up to 3.7% (tt) and 5.8% (ss_cold) on fast-range samples, because its block decks draw another die.
      - serious
-     - Not built: the block decks still instantiate part of the macro.
+     - Not built: the block decks still instantiate part of the macro. The model bench on the eight samples at tt, fast range (`signoff sim` on 4cb89ae) still missed the transistors' bracket by 0.51% to 3.67%.
      - pending model-samples
    * - R28
      - model_agreement printed half the search's last bracket.
