@@ -67,7 +67,7 @@ Every figure below comes from one run of .ci/run (`make test`) on a clean clone 
 
 The macro's three planted faults were all caught in the same run (614 s), and the core's layout fault by LVS. doc/trim_table.md and .csv hold every run's code and thresholds, made by benches/trim_table.py from that run's threshold runs.
 
-Every one of the 48 threshold runs gave a value: 33 confirmed the interpolated threshold in their second round, 12 after moving the confirming pair once, and three fast-range runs (tt sample 7, ss_cold sample 7, ff_hot sample 8) fell back to the bracketing search. In the two CI runs before, three and five slow-range runs gave no value. The cause was the bench, not the circuit: a round switched the trim code before the previous code's last trial was sampled, and the bits' switching kicked that held value by up to 8 mV (doc/notes/brodem_threshold-code-switch-kick.md). A later code now switches 1 us into its own first history symbol.
+Every one of the 48 threshold runs gave a value: 33 confirmed the interpolated threshold in their second round, 12 after moving the confirming pair once, and three fast-range runs (tt sample 7, ss_cold sample 7, ff_hot sample 8) fell back to the bracketing search. In the two CI runs before, on d1b61e3 and d6a038b, three and five runs gave no value. The cause found was in the bench, not the circuit: a round switched the trim code before the previous code's last trial was sampled, and the bits' switching kicked that held value by up to 8 mV (doc/notes/brodem_threshold-code-switch-kick.md). A later code now switches 1 us into its own first history symbol.
 
 The fast range is centred in the circuit. With the steering delay, code 8 sits at 50.26% (slow) and 50.50% (fast) on the nominal die at tt in the trim bench of the CI run, and at 47.33% to 57.50% over every corner and sample; the trim procedure's predictions put 50% at least 4.6% inside the span of codes 0 to 15 in every run. The drift of code 8 to the corners was measured for the delay and for a range-selected trim leg, and the leg drifts less (doc/notes/brodem_envdelay-centring.md), so that choice stays open. The slicer's skew spread over the eight samples at tt fell from 75 to 56 ns rms against an aim of 30 ns (doc/notes/brodem_slicer-skew-mismatch.md). The OTA's output common mode stays within 51 mV of vref at rest on eight samples at every corner with one feed path and a start-up aid (doc/notes/brodem_ota-common-mode-range.md). These three aims stand in signoff/pending.
 
