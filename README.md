@@ -143,7 +143,7 @@ Two commands do all the set-up themselves:
 
 `signoff sim signoff/brodem.toml BENCH --corner tt` runs one bench at one corner while working. The Python packages are numpy, pytest, matplotlib and klayout (requirements.txt).
 
-The CI run took 4,417 s on 8 cores (74 minutes) from `make test` to the last verdict: brodem's specification check 3,788 s, its three faults 614 s and the whole of brodem_core about 15 s. That is inside CI's 120 minutes but over the budget of 60 minutes (and the specification's aim of 30), which stand in signoff/pending. The threshold bench's 48 runs took 353 to 579 s each on average by corner and range (at most 718 s, ss_cold slow), about 354 CPU-minutes or 44 minutes of the 8 cores; the model bench's six runs (330 to 455 s) started when the threshold runs had been handed out and ended the specification check, and the three faults ran one after another, the calibration bench, the function bench at tt (3.5 minutes) and the trim bench at tt (6.5 minutes, its slow range of 54 symbols the longer). A threshold run is about 32 symbols where the first confirmation holds (the trim procedure's 8-symbol slope transient and 6-symbol offset sweep, two trials interpolated to the comparator's level and four confirming decisions, doc/notes/brodem_threshold-bench-symbols.md), and five more for each moved pair. The CI runs before took 7,575 s (dc9508f), about 5,100 s until brodem's verdict (d1b61e3) and more than 7,200 s (d6a038b, cut off), the last two with slow-range runs that fell back to the bracketing search; doc/notes/brodem_ci-time.md has the attempts and what is left.
+The CI run took 4,417 s on 8 cores (74 minutes) from `make test` to the last verdict: brodem's specification check 3,788 s, its three faults 614 s and brodem_core with the set-up under half a minute. That is inside CI's 120 minutes but over the budget of 60 minutes (and the specification's aim of 30), which stand in signoff/pending. The threshold bench's 48 runs took 353 to 579 s each on average by corner and range (at most 718 s, ss_cold slow), about 354 CPU-minutes or 44 minutes of the 8 cores; the model bench's six runs (330 to 455 s) started when the threshold runs had been handed out and ended the specification check, and the three faults ran one after another, the calibration bench, the function bench at tt (3.5 minutes) and the trim bench at tt (6.5 minutes, its slow range of 54 symbols the longer). A threshold run is about 32 symbols where the first confirmation holds (the trim procedure's 8-symbol slope transient and 6-symbol offset sweep, two trials interpolated to the comparator's level and four confirming decisions, doc/notes/brodem_threshold-bench-symbols.md), and five more for each moved pair. The CI runs before took 7,575 s (dc9508f), about 5,100 s until brodem's verdict (d1b61e3) and more than 7,200 s (d6a038b, cut off), the last two with slow-range runs that fell back to the bracketing search; doc/notes/brodem_ci-time.md has the attempts and what is left.
 
 ## Files
 

@@ -32,7 +32,7 @@ From the file times of the CI run on 764f5e8:
   model bench's six runs (330 to 455 s) started last and ended the check.
 - brodem's three faults, 614 s, one after another: the calibration bench, the function bench at
   tt (3.5 minutes) and the trim bench at tt (6.5 minutes).
-- brodem_core, about 15 s; pytest and the layout script, under a minute.
+- brodem_core, pytest and the layout script, under half a minute together.
 
 ## What is left
 
