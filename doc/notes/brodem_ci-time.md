@@ -34,6 +34,13 @@ From the file times of the CI run on 764f5e8:
   tt (3.5 minutes) and the trim bench at tt (6.5 minutes).
 - brodem_core, pytest and the layout script, under half a minute together.
 
+One fast-range round of five symbols (tt, sample 2, round 1 of the CI run, 25.5 us), run alone
+with `rusage all`, took 48.7 s: 1.7 s to read and expand the netlist, 2.1 s for the operating
+point, then 6,900 time points (5,448 accepted, 1,452 rejected) and 28,008 Newton iterations, four
+a point, of which loading the devices took 30 s (about 1.1 ms an iteration for the macro's 661
+transistors). The fixed cost of a transient is therefore small; the cost is the iterations at the
+edges and strobes, which is why a fast symbol costs nearly as much as a slow one.
+
 ## What is left
 
 The budget needs about 14 minutes more. The parts that remain, each measured only as above:
