@@ -43,7 +43,8 @@ edges and strobes, which is why a fast symbol costs nearly as much as a slow one
 
 The same round with ngspice's device bypass (`.option bypass=1`) took 35.9 s in place of 47.4 s,
 but the held value of its first trial moved from -3.57 mV to -2.93 mV (0.1% of duty) and the
-settling symbol's from +28.5 mV to -5.2 mV, so the start-up path depends on it; it was not taken.
+settling symbol's from +28.5 mV to -5.2 mV, so the start-up path depends on it; it was not
+taken, and the first trial's dependence on the solver stands in signoff/pending, not yet traced.
 
 ## What is left
 

@@ -2,9 +2,10 @@
 
 ## Failure
 
-In .ci/run on clean clones of d1b61e3 and d6a038b the threshold bench stopped at tt, slow range,
-on samples 1 and 6 with "the held value falls with duty", and fell back to the bracketing search on
-several slow-range samples. `signoff sim signoff/brodem.toml threshold --corner tt --samples 8 --at
+In .ci/run on a clean clone of d1b61e3 the threshold bench stopped at tt, slow range, on samples 1
+and 6 with "the held value falls with duty" and fell back to the bracketing search on several
+slow-range samples; on d6a038b five runs gave no value, tt slow sample 1 among them (the rest of
+that run's output was not kept). `signoff sim signoff/brodem.toml threshold --corner tt --samples 8 --at
 range=0` on d6a038b gave the same: on sample 1 (trimmed code 7) the interpolation trials held
 +0.22 mV at 49.59% and -0.03 mV at 50.79%, on sample 6 (code 5) the same pattern, and on sample 8
 (code 7) the pair interpolated to about 56% and the confirmation fell back to the search.
@@ -15,7 +16,7 @@ A round plays every trial of one code, then the next code in ascending order (th
 then code 8, whose threshold is printed only). The next code was switched 100 ns after the falling
 edge that ends the previous code's last trial, and that trial is sampled 350 ns after the same edge
 (tt). The trim bits' switching couples into the integrator's summing nodes: a trace of the held
-value (scratch deck, tt, slow range) moved by about 8 mV when the code went from 7 to 8, where all
+value (a scratch deck on the tree of d6a038b, tt, slow range, not kept) moved by about 8 mV when the code went from 7 to 8, where all
 four bits switch, and by about 2 mV where one bit switches. So whenever the trimmed code was below
 8, its upper interpolation trial (the one after the 60% symbol, played last) carried the kick,
 which is larger than the 7.7 mV between the two trials. At code 8 and above nothing followed the
@@ -43,8 +44,8 @@ the new code integrated right after the switch. A trim deck built the same way (
 range at tt between two runs that differed only in the number of start-up symbols, while no other
 code moved by more than 0.025%, and its largest fast-range step read 1.45% and 1.53% in those two
 runs, against 1.37% from the trim bench with a settling symbol a code in the CI run on d1b61e3
-(`signoff sim signoff/brodem.toml trim --corner tt` on ab6e47b with the changed deck, not kept). The trial right after a switch is not to be trusted to
-0.1%, so the trim bench keeps its settling symbol a code and the rounds switch a symbol early.
+(`signoff sim signoff/brodem.toml trim --corner tt` on ab6e47b with the changed deck, not kept).
+The trial right after a switch is not to be trusted to 0.1%, so the trim bench keeps its settling symbol a code and the rounds switch a symbol early.
 
 The model's core deck switches 100 ns after an edge, but only the last code's sample is read there
 (code 8, for the settling at sample), so no kick falls on a read value; the slope transient of the
@@ -67,4 +68,4 @@ code 8: there the same 49.55% trial after a 60% symbol held 1.56 mV in one round
 next (the symbols two back differed), and the comparator decided between 0.45 mV and 1.56 mV
 against the 2.35 mV level of the offset sweep, so the 0.25% confirmation saw two answers. That
 memory of 0.13% of duty lies far inside the row's limits; the search gave 49.50% there. A
-slow-range run took 9 to 12.5 minutes beside seven others, a fast-range run about 4.
+slow-range run took 9 to 12.5 minutes beside seven others, a fast-range run 4 to 6.
