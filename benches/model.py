@@ -107,7 +107,7 @@ def transistor_thresholds(context, params, codes):
     held values to the comparator's level and confirmed by a decision either side."""
     period = blocks.period_of(context.range_)
     predictions = {(code, history): model.threshold(params, code) for code in codes for history in HISTORIES}
-    rounds = Rounds(context, period)
+    rounds = Rounds(context, period, lookahead=(HISTORIES[0], min(codes)))
     groups = [tuple((code, history) for history in HISTORIES) for code in codes]
     found = confirm.measure(rounds, predictions, params.comparator_v, groups=groups)
     print(f"rounds = {rounds.count}")

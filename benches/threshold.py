@@ -2,14 +2,16 @@
 
 import os
 import sys
+from dataclasses import dataclass
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from brodem import bench, confirm, decode, deck, search, stimulus, trim  # noqa: E402
+from brodem import bench, confirm, decode, deck, live, search, trim  # noqa: E402
 from brodem.wave import WaveformError  # noqa: E402
 
 HISTORIES = (0.4, 0.6)
 UNTRIMMED_HISTORY = 0.4  # code 8 is printed only, so one history serves
+CAPACITY = 40  # symbols a transient can hold; a round that does not fit starts another
 
 
 # A later code switches this long after the falling edge that opens its first history symbol:
@@ -21,53 +23,92 @@ UNTRIMMED_HISTORY = 0.4  # code 8 is printed only, so one history serves
 SWITCH_DELAY = 1e-6
 
 
-def round_symbols(period, asked):
-    """Symbols of one round: a 50% symbol to settle, then every trial after a 40% or a 60% symbol.
+@dataclass
+class Slot:
+    """One symbol of a round: its duty and code, and for a trial its key and duty."""
 
-    Returns symbols, what each decides, and the trim switches as (index of the history symbol that
-    opens the code, code); trim_schedule turns them into times.
-    """
-    symbols, kinds, switches = [stimulus.Symbol(period, 0.5)], [None], []
-    codes = sorted({code for code, _ in asked})
-    for code in codes:
-        switches.append((0 if not switches else len(symbols), code))
+    duty: float
+    code: int
+    trial: tuple = None  # (code, history, duty)
+
+
+def round_slots(asked):
+    """Every trial of a round after a 40% or a 60% symbol of its own code, codes in rising order."""
+    slots = []
+    for code in sorted({code for code, _ in asked}):
         for history in HISTORIES:
             for duty in asked.get((code, history), []):
-                symbols += [stimulus.Symbol(period, history), stimulus.Symbol(period, duty)]
-                kinds += [None, (code, history, duty)]
-    return symbols, kinds, switches
-
-
-def trim_schedule(falls, switches):
-    """(time, code) of the trim pins: the first code from the start, each later one SWITCH_DELAY
-    after the falling edge that opens its symbol (falls[i] opens symbol i)."""
-    return [(0.0, switches[0][1])] + [(falls[index] + SWITCH_DELAY, code) for index, code in switches[1:]]
+                slots += [Slot(history, code), Slot(duty, code, (code, history, duty))]
+    return slots
 
 
 class Rounds:
-    """Runs each round of trials as one transient of the whole macro; each trial gives (duty, bit, held)."""
+    """Plays each round of trials on in one transient of the whole macro; each trial gives (duty, bit, held).
 
-    def __init__(self, context, period):
+    The first transient opens with a 50% symbol to settle. A round's last trial is decided during
+    the symbol after it, which is already under way when the next round is known, so that symbol
+    is played as lookahead (duty, code), the history that the next round most likely opens with;
+    where the next round opens otherwise, it starts one symbol later.
+    """
+
+    def __init__(self, context, period, lookahead=None, capacity=CAPACITY):
         self.context = context
         self.period = period
+        self.lookahead = lookahead
+        self.capacity = capacity
         self.count = 0
+        self.transients = 0
+        self.session = None
+        self.spare = None  # the symbol after the last round
+        self.trials = {}  # every (duty, bit, held) by key
+
+    def _place(self, slots):
+        """First symbol of the round, in this transient or a new one."""
+        session = self.session
+        if session is not None:
+            start = self.spare
+            if (slots[0].duty, slots[0].code) != (session.duties[start], session.codes[start]):
+                start += 1
+            if start + len(slots) < session.capacity:
+                return start
+        self.transients += 1
+        context = self.context
+        self.session = live.Session(os.path.join(context.folder, f"rounds{self.transients}"), "rounds",
+                                    context.header, context.netlist, self.period, context.range_, context.vdd,
+                                    self.capacity, slots[0].code, SWITCH_DELAY, start=bench.START)
+        if 1 + len(slots) >= self.capacity:
+            raise search.SearchError(f"a round of {len(slots)} symbols does not fit one transient")
+        return 1
 
     def __call__(self, asked):
         self.count += 1
-        symbols, kinds, switches = round_symbols(self.period, asked)
-        _, falls = stimulus.envelope_points(symbols, start=bench.START)
-        schedule = trim_schedule(falls, switches)
-        waves, falls = bench.sequence_run(self.context, f"round{self.count}", symbols, schedule)
-        found = bench.decisions(waves, falls[1:], self.context.vdd)
+        slots = round_slots(asked)
+        if not slots:
+            raise search.SearchError("a round with no trials")
+        start = self._place(slots)
+        session = self.session
+        for offset, slot in enumerate(slots):
+            session.set(start + offset, slot.duty, slot.code)
+        end = start + len(slots)
+        duty, code = self.lookahead or (0.5, slots[-1].code)
+        session.set(end, duty, code)
+        session.run_to(session.falls[end] + bench.STROBE_WINDOW)
+        self.spare = end
+
+        waves = session.waves()
+        vdd = self.context.vdd
         answers = {key: [] for key in asked}
-        for kind, (fall, instant, bit) in zip(kinds, found):
-            if kind is None:
+        for offset, slot in enumerate(slots):
+            if slot.trial is None:
                 continue
-            code, history, duty = kind
+            code, history, duty = slot.trial
+            fall = session.falls[start + offset + 1]
+            [(_, instant, bit)] = bench.decisions(waves, [fall], vdd)
             if instant is None:
                 raise WaveformError(f"no decision for the {duty:.4f} trial at code {code} ending at {fall:.4g} s")
-            held = decode.held_difference(waves, self.context.vdd, fall, bench.STROBE_WINDOW)
+            held = decode.held_difference(waves, vdd, fall, bench.STROBE_WINDOW)
             answers[(code, history)].append((duty, bit, held))
+            self.trials.setdefault((code, history), []).append((duty, bit, held))
         return answers
 
 
@@ -80,12 +121,18 @@ def main():
     trimmed = [(result.code, history) for history in HISTORIES]
     untrimmed = (trim.CENTRE_CODE, UNTRIMMED_HISTORY)
     predictions = {key: result.predicted_pct[key[0]] / 100 for key in trimmed}
+    # code 8 takes one trial, in the first confirming round, whose held value the trimmed code's
+    # slope after the same history interpolates
+    riders = {}
     if untrimmed not in predictions:
-        predictions[untrimmed] = result.predicted_pct[trim.CENTRE_CODE] / 100
-    rounds = Rounds(context, period)
+        riders[untrimmed] = [round(result.predicted_pct[trim.CENTRE_CODE] / 100, 6)]
+    rounds = Rounds(context, period, lookahead=(HISTORIES[0], min(result.code, trim.CENTRE_CODE)))
+
     # the trimmed code's two trials take one history each and share one interpolation
-    found = confirm.measure(rounds, predictions, result.offset, confirm=trimmed, groups=[tuple(trimmed)])
+    found = confirm.measure(rounds, predictions, result.offset, confirm=trimmed, groups=[tuple(trimmed)],
+                            riders=riders)
     print(f"rounds = {rounds.count}")
+    print(f"transients = {rounds.transients}")
 
     for (code, history), threshold in sorted(found.items()):
         tag = f"code{code}_after{int(history * 100)}"
@@ -94,7 +141,13 @@ def main():
             print(f"{tag}_edge_pct = {threshold.far_edge() * 100:.3f}")
             print(f"{tag}_searched = {int(threshold.searched)}")
     print(f"trimmed_pct = {confirm.worst(found[key] for key in trimmed) * 100:.3f}")
-    print(f"untrimmed_pct = {found[untrimmed].interpolated * 100:.3f}")
+    if not riders:
+        untrimmed_value = found[untrimmed].interpolated
+    else:
+        [(duty, _, held)] = rounds.trials[untrimmed]
+        same_history = [(duty, held) for duty, _, held in rounds.trials[(result.code, UNTRIMMED_HISTORY)]]
+        untrimmed_value = confirm.borrowed((duty, held), same_history, result.offset)
+    print(f"untrimmed_pct = {untrimmed_value * 100:.3f}")
     return 0
 
 

@@ -41,15 +41,20 @@ class Threshold:
         return max((self.low, self.high), key=lambda edge: abs(edge - centre))
 
 
-def interpolate(trials, level):
-    """Duty at which the held value meets level, from (duty, held) trials on a straight line."""
+def _check(trial):
+    duty, held = trial
+    if not (isinstance(duty, (int, float)) and isinstance(held, (int, float))):
+        raise WaveformError(f"a trial is not a pair of numbers: {(duty, held)!r}")
+    if not (math.isfinite(duty) and math.isfinite(held)):
+        raise WaveformError(f"a trial is not finite: {(duty, held)!r}")
+
+
+def _line(trials):
+    """(mean duty, mean held value, slope in duty) of a least-squares line through (duty, held) trials."""
     if len(trials) < 2:
         raise WaveformError(f"{len(trials)} trials cannot be interpolated")
-    for duty, held in trials:
-        if not (isinstance(duty, (int, float)) and isinstance(held, (int, float))):
-            raise WaveformError(f"a trial is not a pair of numbers: {(duty, held)!r}")
-        if not (math.isfinite(duty) and math.isfinite(held)):
-            raise WaveformError(f"a trial is not finite: {(duty, held)!r}")
+    for trial in trials:
+        _check(trial)
     count = len(trials)
     mean_duty = sum(duty for duty, _ in trials) / count
     mean_held = sum(held for _, held in trials) / count
@@ -60,7 +65,26 @@ def interpolate(trials, level):
     # a held value that falls with duty is a swapped integrator or a swapped record
     if gain <= 0:
         raise WaveformError(f"the held value falls with duty ({gain:.4g} V per unit duty)")
+    return mean_duty, mean_held, gain
+
+
+def interpolate(trials, level):
+    """Duty at which the held value meets level, from (duty, held) trials on a straight line."""
+    mean_duty, mean_held, gain = _line(trials)
     return mean_duty + (level - mean_held) / gain
+
+
+def borrowed(trial, trials, level):
+    """Duty at which the held value meets level, from one (duty, held) trial and the slope in duty of
+    other trials.
+
+    The trim current moves both ramps alike and leaves the held value's slope in duty within about
+    1% over the codes, so trials of one code after the same history give another code's slope.
+    """
+    _check(trial)
+    duty, held = trial
+    _, _, gain = _line(trials)
+    return duty + (level - held) / gain
 
 
 def _clip(duty):
@@ -77,13 +101,15 @@ def _checked(answers, asked):
     return answers
 
 
-def measure(run_round, predictions, level, confirm=None, groups=None):
+def measure(run_round, predictions, level, confirm=None, groups=None, riders=None):
     """Thresholds of every key from its predicted duty.
 
     run_round takes {key: [duties]} and returns {key: [(duty, bit, held)]} for exactly those
     trials. Keys in confirm (all by default) are confirmed; the others keep the interpolation only.
     groups lists tuples of two keys with one prediction that share the interpolation, the first
     taking the lower trial and the second the upper (one history each); any other key takes both.
+    riders ({key: [duties]}, keys of their own) ride along in the first confirming round, whose
+    answers hold them too; measure itself does not read them.
     """
     confirm = set(predictions) if confirm is None else set(confirm)
     groups = [tuple(group) for group in (groups or [])]
@@ -113,9 +139,14 @@ def measure(run_round, predictions, level, confirm=None, groups=None):
 
     pairs = {key: (_clip(results[key].interpolated - CONFIRM), _clip(results[key].interpolated + CONFIRM))
              for key in confirm}
+    riders = dict(riders or {})
+    if any(key in predictions for key in riders):
+        raise search.SearchError("a rider must be a key of its own")
     moved = set()
     while pairs:
         asked = {key: list(pair) for key, pair in pairs.items()}
+        asked.update(riders)
+        riders = {}
         answers = _checked(run_round(asked), asked)
         failed, again = {}, {}
         for key, (below, above) in pairs.items():

@@ -133,6 +133,18 @@ wrdata {wrfile} {vectors}
 """
 
 
+def session_deck(title, header_text, netlist_path, body, supply=None):
+    """A deck with no analysis of its own, for a transient that brodem.live drives."""
+    return f"""{title}
+{header_text}
+.include {netlist_path}
+.include {TOP}
+{fixture(supply=supply)}
+{body}
+.end
+"""
+
+
 def run(deck_text, folder, name="run"):
     """Write the deck and a .spiceinit into folder, run ngspice, fail on any error."""
     os.makedirs(folder, exist_ok=True)
@@ -160,4 +172,4 @@ def read_probes(path, probes=PROBES):
     return named
 
 
-__all__ = ["SimulationError", "WaveformError", "fixture", "code_pwl", "header_at", "transient_deck", "run", "read_probes", "PROBES", "ROOT", "TOP"]
+__all__ = ["SimulationError", "WaveformError", "fixture", "code_pwl", "session_deck", "header_at", "transient_deck", "run", "read_probes", "PROBES", "ROOT", "TOP"]

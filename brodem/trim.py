@@ -24,7 +24,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from . import deck, decode, stimulus
+from . import deck, decode, live, stimulus
 from .wave import WaveformError, crossings, slope
 
 TRIM_VDD = 1.2
@@ -35,11 +35,16 @@ MEASURED_CODES = (0, 1, 2, 4, 8)  # code 0 and each bit alone
 # third symbol so that the held value of its measured one is not touched by the next code's switch.
 MEASURED_AT = (1, 3, 4, 5, 6)
 HELD_AT = {0: 1, 8: 7}  # 50% symbols whose held values give the steering shift and the dead time
+# Code 8's first symbol, whose held value the code switch at its start leaves within about 0.1% of
+# duty, places the offset sweep while its second symbol plays, so the sweep needs no symbol to settle.
+EARLY_HELD_AT = {0: 1, 8: 6}
+EARLY_PAUSE = 0.47e-6  # after the falling edge that ends the slope symbols, inside the dump
 SLOPE_SYMBOLS = 8
 SWEEP_STEP = 0.005  # duty between offset symbols, about 3 mV of held value
 SWEEP_COUNT = 5  # offset symbols a sweep transient, centred on the prediction
 SWEEP_WIDENINGS = 3  # further sweeps of as many symbols outward, where the decision did not change
 START = 4e-6
+CODE_DELAY = 100e-9  # a code changes this long after the falling edge that opens its symbol, before the dump
 
 # slope windows, after the falling and rising 50% crossings of env
 DOWN_START = 1.0e-6
@@ -70,16 +75,16 @@ class Plan:
         return self.falls[-1] + STROBE_WINDOW
 
 
-def make_plan(range_):
-    """50% symbols: one to settle, code 0 twice, codes 1, 2 and 4, then code 8 twice."""
+def make_plan(range_, count=SLOPE_SYMBOLS):
+    """50% symbols: one to settle, code 0 twice, codes 1, 2 and 4, then code 8 twice (count cuts it short)."""
     period = period_of(range_)
-    symbols = [stimulus.Symbol(period, 0.5) for _ in range(SLOPE_SYMBOLS)]
+    symbols = [stimulus.Symbol(period, 0.5) for _ in range(count)]
     points, falls = stimulus.envelope_points(symbols, start=START)
 
-    # a code changes 100 ns after the falling edge that opens its symbol, before the dump
     schedule = [(0.0, MEASURED_CODES[0])]
     for index, code in zip(MEASURED_AT[1:], MEASURED_CODES[1:]):
-        schedule.append((falls[index] + 100e-9, code))
+        if index < count:
+            schedule.append((falls[index] + CODE_DELAY, code))
     return Plan(range_, period, symbols, points, falls, schedule)
 
 
@@ -110,15 +115,22 @@ def sweep_duties(centre, block=0):
     return [duty for duty in duties if 0.3 <= duty <= 0.7]
 
 
+def sweep_plan(range_, duties):
+    """A 50% symbol to settle, then offset symbols of these duties at code 8."""
+    period = period_of(range_)
+    if not duties:
+        raise WaveformError("an offset sweep needs at least one symbol")
+    symbols = [stimulus.Symbol(period, 0.5)] + [stimulus.Symbol(period, duty) for duty in duties]
+    points, falls = stimulus.envelope_points(symbols, start=START)
+    return Plan(range_, period, symbols, points, falls, [(0.0, CENTRE_CODE)], list(duties))
+
+
 def make_sweep(range_, centre, block=0):
     """A 50% symbol to settle, then one offset sweep at code 8."""
-    period = period_of(range_)
     duties = sweep_duties(centre, block)
     if not duties:
         raise WaveformError(f"the offset sweep runs out of the 30% to 70% range around {centre * 100:.2f}%")
-    symbols = [stimulus.Symbol(period, 0.5)] + [stimulus.Symbol(period, duty) for duty in duties]
-    points, falls = stimulus.envelope_points(symbols, start=START)
-    return Plan(range_, period, symbols, points, falls, [(0.0, CENTRE_CODE)], duties)
+    return sweep_plan(range_, duties)
 
 
 @dataclass
@@ -172,7 +184,7 @@ def check_waves(waves, plan):
     return falls, rises
 
 
-def analyse_slopes(waves, plan, vdd=TRIM_VDD):
+def analyse_slopes(waves, plan, vdd=TRIM_VDD, held_at=None):
     """Slopes of every code, the dead time and the steering shift, from the first transient."""
     falls, rises = check_waves(waves, plan)
     time = waves["time"]
@@ -188,7 +200,7 @@ def analyse_slopes(waves, plan, vdd=TRIM_VDD):
 
     # V_h - S_up t_h - S_down (T - t_h) = (S_down - S_up) t_s - S_down t_d, one row a code
     rows, sides = [], []
-    for code, index in HELD_AT.items():
+    for code, index in (held_at or HELD_AT).items():
         measured = MEASURED_CODES.index(code)
         up, down = measured_up[measured], measured_down[measured]
         held = decode.held_difference(waves, vdd, falls[index + 1], STROBE_WINDOW)
@@ -244,15 +256,20 @@ def sweep_centre(slope_up, slope_down, dead_time, period, shift=0.0):
     return float(predict(slope_up, slope_down, dead_time, 0.0, period, shift)[CENTRE_CODE])
 
 
-def find_offset(run_sweep, range_, centre):
+def find_offset(run_sweep, centre):
     """Offset from sweeps centred on centre, widened outward until the decisions change.
 
-    run_sweep takes a sweep plan and returns its waveforms.
+    run_sweep takes the duties of one sweep and returns (held value, decision) for each.
     """
     trials, block = [], 0
     for _ in range(SWEEP_WIDENINGS + 1):
-        plan = make_sweep(range_, centre, block)
-        trials += sweep_trials(run_sweep(plan), plan)
+        duties = sweep_duties(centre, block)
+        if not duties:
+            raise WaveformError(f"the offset sweep runs out of the 30% to 70% range around {centre * 100:.2f}%")
+        found = run_sweep(duties)
+        if len(found) != len(duties):
+            raise WaveformError(f"the offset sweep returned {len(found)} trials for {len(duties)} symbols")
+        trials += found
         block = next_block(trials, block)
         if block is None:
             offset, _ = decode.threshold_from_trials(trials)
@@ -264,37 +281,55 @@ def analyse(slope_waves, slope_plan, run_sweep, vdd=TRIM_VDD):
     """The chosen code and every code's predicted threshold, from the slope transient and the sweeps."""
     slope_up, slope_down, dead_time, shift = analyse_slopes(slope_waves, slope_plan, vdd)
     period = slope_plan.period
-    offset = find_offset(run_sweep, slope_plan.range_, sweep_centre(slope_up, slope_down, dead_time, period, shift))
+    offset = find_offset(run_sweep, sweep_centre(slope_up, slope_down, dead_time, period, shift))
     return choose(slope_up, slope_down, dead_time, offset, period, shift)
 
 
-def transient_body(plan, vdd=TRIM_VDD):
-    lines = [f"venv envs 0 pwl({stimulus.pwl_text(plan.points)})",
-             f"vrange ranges 0 {plan.range_ * vdd}",
-             "vpd pds 0 0"]
-    lines += [deck.code_pwl(f"trim{bit}", plan.schedule, vdd) for bit in range(4)]
-    return "\n".join(lines)
+def truncated(waves, stop):
+    keep = waves["time"] <= stop
+    return {name: values[keep] for name, values in waves.items()}
 
 
 def run_trim(header_text, netlist_path, range_, folder):
-    """Simulate the trim transients at 1.2 V and 27 C on this corner and sample, and analyse them."""
+    """Simulate the trim transient at 1.2 V and 27 C on this corner and sample, and analyse it.
+
+    The offset sweep plays on in the slope transient, after code 8's second symbol, which settles
+    it as the separate sweep transient's own first symbol did.
+    """
     header = deck.header_at(header_text, vdd=TRIM_VDD, temp=TRIM_TEMP)
-    slope_plan = make_plan(range_)
-    text = deck.transient_deck("* brodem trim slopes", header, netlist_path, transient_body(slope_plan),
-                               slope_plan.stop, wrfile="slopes.txt")
-    deck.run(text, folder, "slopes")
-    slope_waves = deck.read_probes(os.path.join(folder, "slopes.txt"))
-    sweeps = []
+    plan = make_plan(range_)
+    early = make_plan(range_, SLOPE_SYMBOLS - 1)
+    capacity = SLOPE_SYMBOLS + (SWEEP_WIDENINGS + 1) * (SWEEP_COUNT + 1)
+    session = live.Session(folder, "trim", header, netlist_path, plan.period, range_, TRIM_VDD, capacity,
+                           MEASURED_CODES[0], CODE_DELAY, start=START, switches=MEASURED_AT[1:])
+    for index, code in zip(MEASURED_AT, MEASURED_CODES):
+        session.set(index, 0.5, code)
 
-    def run_sweep(plan):
-        name = f"offset{len(sweeps) + 1}"
-        sweeps.append(name)
-        text = deck.transient_deck("* brodem trim offset", header, netlist_path, transient_body(plan), plan.stop,
-                                   wrfile=f"{name}.txt")
-        deck.run(text, folder, name)
-        return deck.read_probes(os.path.join(folder, f"{name}.txt"))
+    # pause in the dump that ends code 8's second symbol, where the pause cannot move a held value
+    # that is read, and place the sweep from its next symbol on; a later pause leaves that symbol to settle
+    session.run_to(plan.falls[SLOPE_SYMBOLS] + EARLY_PAUSE)
+    estimate = analyse_slopes(truncated(session.waves(), early.stop), early, held_at=EARLY_HELD_AT)
+    first = [SLOPE_SYMBOLS if session.duty_open(SLOPE_SYMBOLS) else SLOPE_SYMBOLS + 1]
 
-    return analyse(slope_waves, slope_plan, run_sweep)
+    def run_sweep(duties):
+        start = first[0]
+        for offset, duty in enumerate(duties):
+            session.set(start + offset, duty, CENTRE_CODE)
+        end = start + len(duties)
+        session.run_to(session.falls[end] + STROBE_WINDOW)
+        # the symbol after the sweep is already under way, so a wider sweep starts one later
+        first[0] = end + 1
+        waves = session.waves()
+        trials = []
+        for fall, instant, bit in decode.strobes(waves, session.falls[start + 1:end + 1], TRIM_VDD, STROBE_WINDOW):
+            if instant is None:
+                raise WaveformError(f"no decision after the sweep symbol ending at {fall:.4g} s")
+            trials.append((decode.held_difference(waves, TRIM_VDD, fall, STROBE_WINDOW), bit))
+        return trials
+
+    offset = find_offset(run_sweep, sweep_centre(*estimate[:3], plan.period, estimate[3]))
+    slope_up, slope_down, dead_time, shift = analyse_slopes(truncated(session.waves(), plan.stop), plan)
+    return choose(slope_up, slope_down, dead_time, offset, plan.period, shift)
 
 
 def main(argv=None):
@@ -312,11 +347,12 @@ def main(argv=None):
                 raise WaveformError("--waves needs the slope transient and at least one offset sweep")
             files = iter(args.waves[1:])
 
-            def run_sweep(plan):
+            def run_sweep(duties):
                 try:
-                    return deck.read_probes(next(files))
+                    waves = deck.read_probes(next(files))
                 except StopIteration:
                     raise WaveformError("the offset sweeps given do not reach a change of decision") from None
+                return sweep_trials(waves, sweep_plan(args.range, duties))
 
             result = analyse(deck.read_probes(args.waves[0]), make_plan(args.range), run_sweep)
         else:

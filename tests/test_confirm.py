@@ -152,3 +152,31 @@ def test_garbled_groups_fail(groups):
 def test_group_with_two_predictions_fails():
     with pytest.raises(search.SearchError):
         confirm.measure(macro({"a": 0.5, "b": 0.5}), {"a": 0.5, "b": 0.51}, 0.0, groups=[("a", "b")])
+
+
+def test_one_trial_takes_the_slope_of_another_codes_trials():
+    line = [(0.46, -6.4e-3), (0.48, 6.4e-3)]  # 0.64 V per unit duty
+    # 3.2 mV below the level at 50% means half a percent above it
+    assert confirm.borrowed((0.5, -3.2e-3), line, 0.0) == pytest.approx(0.505, abs=1e-9)
+    assert confirm.borrowed((0.5, -3.2e-3), line[::-1], 3.2e-3) == pytest.approx(0.51, abs=1e-9)
+    assert confirm.borrowed((0.5, 6.4e-3), line, 0.0) == pytest.approx(0.49, abs=1e-9)
+
+
+@pytest.mark.parametrize("trial, line", [((0.5, 1e-3), [(0.46, 6.4e-3), (0.48, -6.4e-3)]),
+                                         ((0.5, 1e-3), [(0.46, 1e-3)]),
+                                         ((0.5, math.nan), [(0.46, -6.4e-3), (0.48, 6.4e-3)]),
+                                         ((None, 1e-3), [(0.46, -6.4e-3), (0.48, 6.4e-3)])])
+def test_borrowed_slope_that_falls_or_is_missing_or_garbled_fails(trial, line):
+    with pytest.raises(WaveformError):
+        confirm.borrowed(trial, line, 0.0)
+
+
+def test_a_rider_plays_once_in_the_first_confirming_round():
+    log = []
+    thresholds = {"a": 0.4712, "b": 0.52}
+    results = confirm.measure(macro(thresholds, log=log), {"a": 0.475}, 0.0, riders={"b": [0.515]})
+    assert "b" not in log[0] and log[1]["b"] == [0.515]
+    assert all("b" not in asked for asked in log[2:])
+    assert set(results) == {"a"}
+    with pytest.raises(search.SearchError):
+        confirm.measure(macro(thresholds), {"a": 0.475}, 0.0, riders={"a": [0.5]})

@@ -1,10 +1,16 @@
+import numpy as np
 import pytest
 
-from benches.threshold import HISTORIES, SWITCH_DELAY, round_symbols, trim_schedule
-from brodem import stimulus
+from benches import threshold
+from benches.threshold import HISTORIES, SWITCH_DELAY, Rounds, round_slots
+from brodem import confirm, live, search
+from brodem.wave import WaveformError
+from tests import synthetic
 
-PERIOD = 16e-6
+FAST = 4e-6
 LATEST_STROBE = 0.69e-6  # the dump's end after env's fall at the slowest crossing run, later than valid at ss_cold
+SLOPE = 2e5  # V/s of outp - outn at code 8, either way
+STEP = 4e3  # V/s a code moves both ramps
 
 
 def asked_of(*codes):
@@ -16,51 +22,136 @@ def asked_of(*codes):
     return asked
 
 
-def trial_codes(kinds):
-    return {index: kind[0] for index, kind in enumerate(kinds) if kind is not None}
+class Context:
+    folder = "unused"
+    header = ""
+    netlist = "unused"
+    range_ = 1
+    vdd = synthetic.VDD
+
+
+class IdealSession(live.Session):
+    """A session whose transient is the ideal demodulator of tests/synthetic.py."""
+
+    made = []
+
+    def __init__(self, *args, **kwargs):
+        super().__init__(*args, **kwargs)
+        IdealSession.made.append(self)
+
+    def run_to(self, time):
+        if time > self.stop or (self.time is not None and time <= self.time):
+            raise WaveformError("out of order")
+        self.time = time
+
+    def waves(self, probes=None):
+        schedule = [(0.0, self.codes[0])]
+        schedule += [(self.falls[index] + self.switch_delay, code) for index, code in enumerate(self.codes)
+                     if index and code != self.codes[index - 1]]
+        up = [SLOPE + STEP * (code - 8) for code in range(16)]
+        down = [-SLOPE + STEP * (code - 8) for code in range(16)]
+        return synthetic.waves(self.envelope_points(), schedule, up, down, self.time + 1e-8)
+
+
+@pytest.fixture
+def ideal(monkeypatch):
+    IdealSession.made = []
+    monkeypatch.setattr(live, "Session", IdealSession)
+    return IdealSession.made
 
 
 @pytest.mark.parametrize("codes", [(7, 8), (8, 7), (3, 8, 12), (12, 3)])
-def test_each_code_opens_on_a_history_symbol_with_every_trial_on_its_side(codes):
-    symbols, kinds, switches = round_symbols(PERIOD, asked_of(*codes))
-    trials = trial_codes(kinds)
-    assert switches[0] == (0, min(codes))
-    assert [code for _, code in switches] == sorted(codes)
-    for index, code in switches[1:]:
-        # symbol index is the new code's first history symbol, and the one before it a trial of the old code
-        assert kinds[index] is None and kinds[index + 1][0] == code
-        assert kinds[index - 1] is not None and kinds[index - 1][0] < code
-        assert all(trial_code < code for position, trial_code in trials.items() if position < index)
-        assert all(trial_code >= code for position, trial_code in trials.items() if position > index)
+def test_each_code_opens_on_a_history_symbol_with_every_trial_after_its_own_code(codes):
+    slots = round_slots(asked_of(*codes))
+    assert [slot.code for slot in slots] == sorted(slot.code for slot in slots)
+    for index, slot in enumerate(slots):
+        if slot.trial is None:
+            assert slots[index + 1].trial is not None and slots[index + 1].code == slot.code
+            assert slot.duty == slots[index + 1].trial[1]
+        else:
+            assert slots[index - 1].trial is None and slot.trial[0] == slot.code and slot.duty == slot.trial[2]
+    assert len(slots) == 4 * len(codes)
 
 
 @pytest.mark.parametrize("period", [4e-6, 16e-6])
 def test_a_switch_falls_after_the_last_strobe_and_inside_the_history_symbol(period):
-    symbols, kinds, switches = round_symbols(period, asked_of(5, 8, 11))
-    _, falls = stimulus.envelope_points(symbols, start=4e-6)
-    schedule = trim_schedule(falls, switches)
-    assert schedule[0] == (0.0, 5)
-    assert [code for _, code in schedule] == [5, 8, 11]
-    for (instant, _), (index, _) in zip(schedule[1:], switches[1:]):
-        opened, closed = falls[index], falls[index + 1]
-        assert opened + LATEST_STROBE < instant < closed - period / 2
-        # the previous trial ended at the edge that opens the history symbol
-        assert kinds[index - 1] is not None
+    session = live.Session("unused", "rounds", "", "unused", period, 0, 1.2, 6, 5, SWITCH_DELAY)
+    for index, code in enumerate([5, 5, 8, 8, 11, 11]):
+        session.set(index, 0.5, code)
+    points = session.code_points(0)
+    switches = [(time, level) for (time, level), (_, before) in zip(points[1:], points) if level != before]
+    assert len(switches) == 2  # bit 0 goes 5 -> 8 -> 11: 1, 0, 1
+    for time, _ in switches:
+        index = max(i for i, fall in enumerate(session.falls) if fall < time)
+        assert session.falls[index] + LATEST_STROBE < time < session.falls[index + 1] - period / 2
     assert SWITCH_DELAY == pytest.approx(1e-6)
 
 
-def test_a_round_opens_with_a_settling_symbol_and_pairs_each_trial_with_its_history():
-    symbols, kinds, _ = round_symbols(PERIOD, asked_of(5, 8))
-    assert kinds[0] is None and symbols[0].duty == 0.5
-    assert len(symbols) == 1 + 2 * 4
-    for index in trial_codes(kinds):
-        _, history, duty = kinds[index]
-        assert symbols[index - 1].duty == history
-        assert symbols[index].duty == duty
+def test_a_slot_that_has_begun_cannot_change():
+    session = live.Session("unused", "rounds", "", "unused", FAST, 1, 1.2, 6, 8, SWITCH_DELAY)
+    session.time = session.falls[2] + 0.6e-6
+    with pytest.raises(WaveformError):
+        session.set(2, duty=0.45)  # its falling edge is over
+    session.set(2, code=9)  # its switch, 1 us after the edge, is still ahead
+    session.time = session.falls[2] + 1.2e-6
+    with pytest.raises(WaveformError):
+        session.set(2, code=10)
+    session.time = session.falls[2] + 0.4e-6
+    session.set(2, duty=0.45, code=9)
+    with pytest.raises(WaveformError):
+        session.set(0, code=3)
+    with pytest.raises(WaveformError):
+        session.set(6, duty=0.5)
 
 
-def test_one_code_switches_only_at_the_start():
-    symbols, _, switches = round_symbols(PERIOD, asked_of(9))
-    _, falls = stimulus.envelope_points(symbols, start=4e-6)
-    assert switches == [(0, 9)]
-    assert trim_schedule(falls, switches) == [(0.0, 9)]
+def test_rounds_play_on_in_one_transient_and_find_the_ideal_threshold(ideal):
+    rounds = Rounds(Context(), FAST, lookahead=(HISTORIES[0], 8))
+    keys = [(8, history) for history in HISTORIES]
+    found = confirm.measure(rounds, {key: 0.49 for key in keys}, 0.0, groups=[tuple(keys)])
+    assert rounds.transients == 1 and len(ideal) == 1
+    session = ideal[0]
+    # settle, two trials with their histories, then four confirming trials from the lookahead on
+    assert session.duties[0] == 0.5
+    assert session.duties[1] == 0.4 and session.duties[3] == 0.6 and session.duties[5] == 0.4
+    assert rounds.spare == 13
+    for key in keys:
+        assert found[key].confirmed and not found[key].searched
+        assert 0.45 < found[key].interpolated < 0.55
+        assert found[key].high - found[key].low == pytest.approx(0.005)
+    assert {key: len(trials) for key, trials in rounds.trials.items()} == {keys[0]: 3, keys[1]: 3}
+
+
+def test_a_round_that_opens_otherwise_starts_after_the_lookahead_symbol(ideal):
+    rounds = Rounds(Context(), FAST, lookahead=(HISTORIES[0], 8))
+    rounds({(8, 0.4): [0.49]})
+    assert rounds.spare == 3 and ideal[0].duties[3] == 0.4
+    rounds({(8, 0.6): [0.51]})  # opens with a 60% symbol, so the 40% one is passed by
+    session = ideal[0]
+    assert session.duties[3:6] == [0.4, 0.6, 0.51]
+    rounds({(8, 0.4): [0.5]})
+    assert session.duties[6:8] == [0.4, 0.5]  # the lookahead served as its history
+    rounds({(5, 0.4): [0.46]})
+    assert session.codes[9:11] == [5, 5] and session.codes[8] == 8
+
+
+def test_a_round_that_does_not_fit_opens_another_transient(ideal):
+    rounds = Rounds(Context(), FAST, capacity=8)
+    rounds({(8, 0.4): [0.48, 0.5]})
+    rounds({(8, 0.4): [0.49, 0.51]})
+    assert rounds.transients == 2 and len(ideal) == 2
+    with pytest.raises(search.SearchError):
+        rounds({(8, 0.4): [0.4, 0.45, 0.5, 0.55]})
+
+
+def test_untrimmed_threshold_from_one_trial_and_another_codes_slope(ideal):
+    rounds = Rounds(Context(), FAST, lookahead=(HISTORIES[0], 7))
+    [(duty, _, held)] = rounds({(8, 0.4): [0.5]})[(8, 0.4)]
+    rounds({(7, 0.4): [0.48, 0.5]})
+    line = [(duty, held) for duty, _, held in rounds.trials[(7, 0.4)]]
+    gains = np.diff([held for _, held in line]) / np.diff([duty for duty, _ in line])
+    borrowed = confirm.borrowed((duty, held), line, 0.0)
+    # against code 8's own two-trial line
+    rounds({(8, 0.4): [0.49, 0.51]})
+    own = confirm.interpolate([(duty, held) for duty, _, held in rounds.trials[(8, 0.4)]], 0.0)
+    assert borrowed == pytest.approx(own, abs=5e-4)  # the ideal transient keeps a 10 ns grid
+    assert gains[0] > 0

@@ -36,12 +36,16 @@ def cut_short(waves, stop):
 def analyse(up, down, rise_delay=100e-9, fall_delay=100e-9, offset=0.0, sweeps=None, **timing):
     """The trim transients of the ideal demodulator, analysed as the procedure does."""
     def run(plan):
-        if sweeps is not None:
-            sweeps.append(plan.sweep)
         return synthetic.waves(plan.points, plan.schedule, up, down, plan.stop, rise_delay, fall_delay, offset, **timing)
 
+    def run_sweep(duties):
+        if sweeps is not None:
+            sweeps.append(duties)
+        plan = trim.sweep_plan(FAST, duties)
+        return trim.sweep_trials(run(plan), plan)
+
     slope_plan = trim.make_plan(FAST)
-    return trim.analyse(run(slope_plan), slope_plan, run)
+    return trim.analyse(run(slope_plan), slope_plan, run_sweep)
 
 
 def test_known_slopes_give_the_plan_threshold_and_code():
@@ -121,8 +125,8 @@ def test_comparator_offset_of_either_sign_is_measured_and_predicted(offset):
     shifted = analyse(up, down, offset=offset, sweeps=sweeps)
     assert shifted.offset == pytest.approx(offset, abs=1.7e-3)
     # 15 mV lies beyond the first five symbols, so the sweep widens once towards it
-    assert len(sweeps) == 3 if abs(offset) > 10e-3 else len(sweeps) <= 3
-    assert all(len(sweep) == trim.SWEEP_COUNT for sweep in sweeps[1:])
+    assert len(sweeps) == 2 if abs(offset) > 10e-3 else len(sweeps) <= 2
+    assert all(len(sweep) == trim.SWEEP_COUNT for sweep in sweeps)
     # V_os / (2 S T) in duty, against the ideal demodulator's own threshold
     expected = truth(up, down, offset) * 100
     assert expected[8] - truth(up, down)[8] * 100 == pytest.approx(offset / (2 * SLOPE * PERIOD) * 100, rel=0.05)
