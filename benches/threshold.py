@@ -61,6 +61,7 @@ class Rounds:
         self.session = None
         self.spare = None  # the symbol after the last round
         self.trials = {}  # every (duty, bit, held) by key
+        self.histories = {}  # held values of the history symbols by (code, duty)
 
     def _place(self, slots):
         """First symbol of the round, in this transient or a new one."""
@@ -99,10 +100,12 @@ class Rounds:
         vdd = self.context.vdd
         answers = {key: [] for key in asked}
         for offset, slot in enumerate(slots):
+            fall = session.falls[start + offset + 1]
             if slot.trial is None:
+                held = decode.held_difference(waves, vdd, fall, bench.STROBE_WINDOW)
+                self.histories.setdefault((slot.code, slot.duty), []).append(held)
                 continue
             code, history, duty = slot.trial
-            fall = session.falls[start + offset + 1]
             [(_, instant, bit)] = bench.decisions(waves, [fall], vdd)
             if instant is None:
                 raise WaveformError(f"no decision for the {duty:.4f} trial at code {code} ending at {fall:.4g} s")
@@ -121,8 +124,10 @@ def main():
     trimmed = [(result.code, history) for history in HISTORIES]
     untrimmed = (trim.CENTRE_CODE, UNTRIMMED_HISTORY)
     predictions = {key: result.predicted_pct[key[0]] / 100 for key in trimmed}
-    # code 8 takes one trial, in the first confirming round, whose held value the trimmed code's
-    # slope after the same history interpolates
+    # Code 8 takes one trial, in the first confirming round, and its held value is interpolated with
+    # the slope in duty of the trimmed code's 40% and 60% history symbols at this corner. The 20%
+    # between them keeps the 0.5 mV that a held value moves with the solver's steps to under 1% of
+    # the slope, where two trials 0.5% apart let it move the slope by 15%.
     riders = {}
     if untrimmed not in predictions:
         riders[untrimmed] = [round(result.predicted_pct[trim.CENTRE_CODE] / 100, 6)]
@@ -145,8 +150,8 @@ def main():
         untrimmed_value = found[untrimmed].interpolated
     else:
         [(duty, _, held)] = rounds.trials[untrimmed]
-        same_history = [(duty, held) for duty, _, held in rounds.trials[(result.code, UNTRIMMED_HISTORY)]]
-        untrimmed_value = confirm.borrowed((duty, held), same_history, result.offset)
+        span = [(history, held) for history in HISTORIES for held in rounds.histories[(result.code, history)]]
+        untrimmed_value = confirm.borrowed((duty, held), span, result.offset)
     print(f"untrimmed_pct = {untrimmed_value * 100:.3f}")
     return 0
 

@@ -76,10 +76,10 @@ def interpolate(trials, level):
 
 def borrowed(trial, trials, level):
     """Duty at which the held value meets level, from one (duty, held) trial and the slope in duty of
-    other trials.
+    other (duty, held) points.
 
     The trim current moves both ramps alike and leaves the held value's slope in duty within about
-    1% over the codes, so trials of one code after the same history give another code's slope.
+    1% over the codes, so points of one code give another code's slope.
     """
     _check(trial)
     duty, held = trial

@@ -143,13 +143,14 @@ def test_a_round_that_does_not_fit_opens_another_transient(ideal):
         rounds({(8, 0.4): [0.4, 0.45, 0.5, 0.55]})
 
 
-def test_untrimmed_threshold_from_one_trial_and_another_codes_slope(ideal):
+def test_untrimmed_threshold_from_one_trial_and_another_codes_history_symbols(ideal):
     rounds = Rounds(Context(), FAST, lookahead=(HISTORIES[0], 7))
     [(duty, _, held)] = rounds({(8, 0.4): [0.5]})[(8, 0.4)]
-    rounds({(7, 0.4): [0.48, 0.5]})
-    line = [(duty, held) for duty, _, held in rounds.trials[(7, 0.4)]]
-    gains = np.diff([held for _, held in line]) / np.diff([duty for duty, _ in line])
-    borrowed = confirm.borrowed((duty, held), line, 0.0)
+    rounds({(7, 0.4): [0.48], (7, 0.6): [0.5]})
+    span = [(history, held) for history in HISTORIES for held in rounds.histories[(7, history)]]
+    assert len(span) == 2 and span[0][1] < 0 < span[1][1]
+    gains = np.diff([held for _, held in span]) / np.diff([duty for duty, _ in span])
+    borrowed = confirm.borrowed((duty, held), span, 0.0)
     # against code 8's own two-trial line
     rounds({(8, 0.4): [0.49, 0.51]})
     own = confirm.interpolate([(duty, held) for duty, _, held in rounds.trials[(8, 0.4)]], 0.0)
