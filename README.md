@@ -132,7 +132,7 @@ The residues are outp - outn 150 ns after the dump ends. About 11 to 12 mV is le
 
 ## Running it
 
-brodem needs `signoff`, the project's sign-off command, together with ngspice 45 and the SKY130 PDK under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means every failing item stands in signoff/pending with its reason.
+brodem needs `signoff`, the project's sign-off command, together with ngspice 45 with its shared library (libngspice, which the threshold, pattern and model benches drive through Python's ctypes) and the SKY130 PDK under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means every failing item stands in signoff/pending with its reason.
 
 Two commands do all the set-up themselves:
 

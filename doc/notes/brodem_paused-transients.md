@@ -1,0 +1,82 @@
+# Threshold and trim benches: one paused transient each
+
+A threshold run was four or five ngspice transients: the trim procedure's slope transient and
+offset sweep, then a round of trials for the interpolation, one for the confirmation and one for
+each moved pair. Each began with a load, an operating point, a 4 us lead and a 50% symbol to
+settle, and each depended on the one before, so it could not be written in advance. About 1.5
+symbols of the run's 35 went on every new start.
+
+## Design
+
+brodem/live.py runs a transient in ngspice's shared library (libngspice, installed with
+ngspice 45) and pauses it with `stop when time > t`. At a pause the bench reads the waveforms,
+decides the next symbols and alters the PWL sources of the envelope and the trim pins, then
+resumes. The sources hold a slot for every symbol from the start (capacity), so the number of
+points never changes.
+
+ngspice sets a PWL source's next breakpoint each time it passes one of the source's points, from
+the points it then holds. A pause may therefore change a symbol only while the next point
+ngspice will reach is still ahead of that symbol's changed points: a duty until the end of its
+falling edge, a code until its switch. live.Session refuses any other change.
+
+- The trim procedure runs the eight slope symbols and the offset sweep in one transient. It
+  pauses in the dump after code 8's second symbol (0.47 us after the falling edge, after that
+  symbol's sample), places the sweep from the next symbol on around a prediction that takes the
+  held value of code 8's first symbol, and predicts every code afterwards from the clean second
+  one as before. Only slots 3 to 6 carry a code switch.
+- The threshold and model benches play every round on in one transient. The symbol after a
+  round's last trial is under way before its decision is known, so it is played as the 40%
+  history at the code the next round most likely opens with; a round that opens otherwise starts
+  one symbol later. Every pause falls 1.5 us into that symbol, whose held value is not read.
+- Code 8, which is printed only, takes one trial after a 40% symbol in the first confirming
+  round, interpolated to the comparator's level with the held value's slope in duty from the
+  trimmed code's 40% and 60% history symbols at the same corner. The trim current moves both ramps
+  alike, so that slope differs by about 1% over the codes.
+
+A threshold run is now 8 + 5 slope and sweep symbols and 1 + 4 + 8 + 2 round symbols (13 where
+code 8 is trimmed), with two operating points, against 32 to 37 symbols and four or five
+operating points before.
+
+## Failures on the way
+
+- The first replay altered the envelope with one `alter @venv[pwl] = [ ... ]` command. ngspice
+  cut the 2 kB command line short without a message (209 of 400 values arrived, the last one
+  garbled), so the envelope stopped at the cut and a widened offset sweep at tt, fast range,
+  sample 3 found no falling edge. The points are now written into a vector a value at a time and
+  read back from the source after every alter and after the deck is loaded; a mismatch fails the
+  run. tests/test_live.py alters a 300-point PWL.
+- A pause restarts ngspice's step control, like a breakpoint. Replaying a nine-symbol round of the
+  CI run (tt, fast range, sample 2) with a pause 1.5 us after every falling edge moved the trials'
+  held values by up to 0.64 mV against the batch run, and by up to 0.18 mV with no pause but a code
+  switch in every slot. The first trim session paused 1.5 us into code 8's second symbol and gave
+  every slot a code switch; the dead time it fitted moved by up to 144 ns (tt, fast range,
+  sample 5), because the two held values that part the steering shift from the dead time have
+  nearly parallel rows. The pauses were therefore moved out of every symbol whose held value is
+  read, and only the slots that change code carry a switch.
+- Code 8's one trial first placed in the first round, right after the settling symbol, and
+  interpolated with the trimmed code's confirming trials, which lie 0.5% apart, came out up to 0.41%
+  from the two-trial figure (tt, fast range, sample 6, trial 1.4% from the threshold). Held values
+  move by about 0.5 mV with the solver's steps, and over 0.5% that moves a slope by 15%. Over the
+  20% between the history symbols the same samples agree with the two-trial figures of the CI run
+  on 764f5e8 within 0.15%.
+
+## Results
+
+`signoff sim signoff/brodem.toml threshold --corner tt --samples 8`, the fast range on 68c102a and
+the slow range on c271606 (which changed only code 8's slope), each range alone with two other
+simulations sharing the machine, against the same corner and samples in the CI run on 764f5e8:
+
+| Range | Codes | Trimmed threshold | Against the CI run | Run time, mean |
+|---|---|---|---|---|
+| slow | same on all 8 | 49.43% to 50.81% | within 0.11% on 7; sample 5 moved its pair and printed the other edge (49.50% against 50.41%) | 427 s (CI run 487 s) |
+| fast | same on 6 of 8 | 49.02% to 51.01% | within 0.04% on 5 of the 6 with the same code; sample 7 moved its pair and printed 49.12% against 49.50% | 345 s (CI run 382 s) |
+
+The slope analysis gave the same dead time and steering shift as the separate slope transient, to
+every printed digit, on all eight fast-range samples. The offset sweep now follows code 8's second
+symbol in place of an operating point and a settling symbol, and its offsets moved by up to
+0.45 mV. Samples 1 and 2 of the fast range lay at near ties of the prediction (49.22% at code 6
+and 50.76% at code 7; 50.69% at code 8 and 49.33% at code 7), and the choice turned over.
+
+The untrimmed threshold of the fast range, recomputed from the same runs with the history symbols'
+slope, lay within 0.08% of the CI run's two-trial figure on samples 1, 2, 3 and 8 and 0.15% on
+sample 6; the slow range on c271606 printed it within 0.1% on every sample.
