@@ -60,14 +60,20 @@ def average_power(waves, vdd, start, stop):
     return vdd * abs(current)
 
 
-def difference_after(waves, vdd, fall, window, vector, edge, plus, minus, settle):
-    """plus - minus, settle seconds after the first edge of vector that follows fall within window."""
-    need(waves, "time", vector, plus, minus)
+def edge_after(waves, vdd, fall, window, vector, edge):
+    """Time of the first edge of vector that follows fall within window."""
+    need(waves, "time", vector)
     edges = crossings(waves["time"], waves[vector], vdd / 2, edge)
     after = edges[(edges > fall) & (edges <= fall + window)]
     if len(after) == 0:
         raise WaveformError(f"no {edge} of {vector} after the falling edge at {fall:.4g} s")
-    instant = float(after[0]) + settle
+    return float(after[0])
+
+
+def difference_after(waves, vdd, fall, window, vector, edge, plus, minus, settle):
+    """plus - minus, settle seconds after the first edge of vector that follows fall within window."""
+    need(waves, "time", plus, minus)
+    instant = edge_after(waves, vdd, fall, window, vector, edge) + settle
     return value_at(waves["time"], waves[plus], instant) - value_at(waves["time"], waves[minus], instant)
 
 

@@ -113,20 +113,25 @@ class Session:
     def __init__(self, folder, name, header_text, netlist_path, period, range_, vdd, capacity, first_code,
                  switch_delay, start=4e-6, switches=None):
         self.folder, self.name = folder, name
-        self.period, self.vdd, self.switch_delay = period, vdd, switch_delay
+        self.period, self.vdd = period, vdd
         self.duties = [0.5] * capacity
         self.codes = [first_code] * capacity
         self.falls = [start + index * period for index in range(capacity + 1)]
         self.range_ = range_
-        # slots whose code may change; each carries a switch on the trim pins, which ngspice takes as breakpoints
-        self.switches = sorted(set(range(1, capacity) if switches is None else switches))
+        # slots whose code may change; each carries a switch on the trim pins, which ngspice takes as
+        # breakpoints. switch_delay is one delay for every slot, or a delay for each slot that switches.
+        if isinstance(switch_delay, dict):
+            self.delays = dict(switch_delay)
+        else:
+            self.delays = {index: switch_delay for index in (range(1, capacity) if switches is None else switches)}
+        self.switches = sorted(self.delays)
         if any(not 0 < index < capacity for index in self.switches):
             raise WaveformError("a code switch must lie in a slot after the first")
+        if any(delay + CODE_EDGE >= period - stimulus.EDGE for delay in self.delays.values()):
+            raise WaveformError("the code switch must end before the next falling edge")
         self.header_text, self.netlist_path = header_text, netlist_path
         self.time = None
         self.log = []
-        if switch_delay + CODE_EDGE >= period - stimulus.EDGE:
-            raise WaveformError("the code switch must end before the next falling edge")
 
     @property
     def capacity(self):
@@ -142,7 +147,7 @@ class Session:
         return self.time is None or self.time < self.falls[index] + stimulus.EDGE / 2
 
     def code_open(self, index):
-        return index in self.switches and (self.time is None or self.time < self.falls[index] + self.switch_delay)
+        return index in self.delays and (self.time is None or self.time < self.falls[index] + self.delays[index])
 
     def set(self, index, duty=None, code=None):
         """Give slot index its duty and code; fails where the transient has gone too far to change it."""
@@ -174,7 +179,7 @@ class Session:
             return self.vdd if (code >> bit) & 1 else 0.0
         points = [(0.0, level(self.codes[0]))]
         for index in self.switches:
-            switch = self.falls[index] + self.switch_delay
+            switch = self.falls[index] + self.delays[index]
             points += [(switch, level(self.codes[index - 1])), (switch + CODE_EDGE, level(self.codes[index]))]
         return points
 

@@ -31,20 +31,28 @@ TRIM_VDD = 1.2
 TRIM_TEMP = 27
 CENTRE_CODE = 8
 MEASURED_CODES = (0, 1, 2, 4, 8)  # code 0 and each bit alone
-# Symbol of the slope transient that measures each code. Symbol 0 has not settled. Code 0 runs a
-# third symbol so that the held value of its measured one is not touched by the next code's switch.
-MEASURED_AT = (1, 3, 4, 5, 6)
-HELD_AT = {0: 1, 8: 7}  # 50% symbols whose held values give the steering shift and the dead time
+# Symbol of the slope transient that measures each code. Symbol 0 has not settled.
+MEASURED_AT = (1, 2, 3, 4, 5)
+HELD_AT = {0: 1, 8: 6}  # 50% symbols whose held values give the steering shift and the dead time
 # Code 8's first symbol, whose held value the code switch at its start leaves within about 0.1% of
 # duty, places the offset sweep while its second symbol plays, so the sweep needs no symbol to settle.
-EARLY_HELD_AT = {0: 1, 8: 6}
+EARLY_HELD_AT = {0: 1, 8: 5}
 EARLY_PAUSE = 0.47e-6  # after the falling edge that ends the slope symbols, inside the dump
-SLOPE_SYMBOLS = 8
+SLOPE_SYMBOLS = 7
 SWEEP_STEP = 0.005  # duty between offset symbols, about 3 mV of held value
 SWEEP_COUNT = 5  # offset symbols a sweep transient, centred on the prediction
 SWEEP_WIDENINGS = 3  # further sweeps of as many symbols outward, where the decision did not change
 START = 4e-6
 CODE_DELAY = 100e-9  # a code changes this long after the falling edge that opens its symbol, before the dump
+# After a symbol whose held value is read, the code waits for that symbol's sample (310 to 430 ns
+# after the edge at 1.2 V and 27 C) and changes in the dump, 0.3 us ahead of the slope window.
+HELD_CODE_DELAY = 0.7e-6
+SAMPLE_MARGIN = 20e-9  # a held value's sample must fall this long before the next code switch
+
+
+def code_delay(index):
+    """Delay of the code switch that opens symbol index."""
+    return HELD_CODE_DELAY if index - 1 in HELD_AT.values() else CODE_DELAY
 
 # slope windows, after the falling and rising 50% crossings of env
 DOWN_START = 1.0e-6
@@ -84,7 +92,7 @@ def make_plan(range_, count=SLOPE_SYMBOLS):
     schedule = [(0.0, MEASURED_CODES[0])]
     for index, code in zip(MEASURED_AT[1:], MEASURED_CODES[1:]):
         if index < count:
-            schedule.append((falls[index] + CODE_DELAY, code))
+            schedule.append((falls[index] + code_delay(index), code))
     return Plan(range_, period, symbols, points, falls, schedule)
 
 
@@ -200,7 +208,11 @@ def analyse_slopes(waves, plan, vdd=TRIM_VDD, held_at=None):
 
     # V_h - S_up t_h - S_down (T - t_h) = (S_down - S_up) t_s - S_down t_d, one row a code
     rows, sides = [], []
+    switches = [time for time, _ in plan.schedule[1:]]
     for code, index in (held_at or HELD_AT).items():
+        sample = decode.edge_after(waves, vdd, falls[index + 1], STROBE_WINDOW, "sample", "fall")
+        if any(falls[index + 1] <= switch < sample + SAMPLE_MARGIN for switch in switches):
+            raise WaveformError(f"the code switched before the sample of the symbol ending at {falls[index + 1]:.4g} s")
         measured = MEASURED_CODES.index(code)
         up, down = measured_up[measured], measured_down[measured]
         held = decode.held_difference(waves, vdd, falls[index + 1], STROBE_WINDOW)
@@ -301,7 +313,7 @@ def run_trim(header_text, netlist_path, range_, folder):
     early = make_plan(range_, SLOPE_SYMBOLS - 1)
     capacity = SLOPE_SYMBOLS + (SWEEP_WIDENINGS + 1) * (SWEEP_COUNT + 1)
     session = live.Session(folder, "trim", header, netlist_path, plan.period, range_, TRIM_VDD, capacity,
-                           MEASURED_CODES[0], CODE_DELAY, start=START, switches=MEASURED_AT[1:])
+                           MEASURED_CODES[0], {index: code_delay(index) for index in MEASURED_AT[1:]}, start=START)
     for index, code in zip(MEASURED_AT, MEASURED_CODES):
         session.set(index, 0.5, code)
 

@@ -75,12 +75,15 @@ def waves(points, schedule, slope_up, slope_down, stop, rise_delay=100e-9, fall_
 
     sampling = window(SAMPLE)
     holds = np.where(sampling, diff, held_at)
+    # sample falls a grid step after the holds stop tracking, so a read just after its edge finds
+    # them held wherever the 10 ns grid lands against the edge
+    sample = window((SAMPLE[0], SAMPLE[1] + STEP))
     return {
         "time": time,
         "env": np.interp(time, fine, env_fine),
         "outp": 0.5 + diff / 2,
         "outn": 0.5 - diff / 2,
-        "sample": VDD * sampling,
+        "sample": VDD * sample,
         "holdp": 0.5 + holds / 2,
         "holdn": 0.5 - holds / 2,
         "data": VDD * bit_at,

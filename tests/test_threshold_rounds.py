@@ -46,7 +46,7 @@ class IdealSession(live.Session):
 
     def waves(self, probes=None):
         schedule = [(0.0, self.codes[0])]
-        schedule += [(self.falls[index] + self.switch_delay, code) for index, code in enumerate(self.codes)
+        schedule += [(self.falls[index] + self.delays[index], code) for index, code in enumerate(self.codes)
                      if index and code != self.codes[index - 1]]
         up = [SLOPE + STEP * (code - 8) for code in range(16)]
         down = [-SLOPE + STEP * (code - 8) for code in range(16)]

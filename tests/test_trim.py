@@ -107,13 +107,15 @@ def test_steering_shift_and_dead_time_are_parted_in_both_orders_of_size(steer, d
     result = analyse(up, down, steer_delay=steer, dump_end=dump_end)
     assert result.shift == pytest.approx(steer, abs=10e-9)
     assert result.dead_time == pytest.approx(dead, abs=15e-9)
-    expected = truth(up, down, shift=steer, dead=dead) * 100
+    # against the offset the sweep measured, which is known only to half its step
+    expected = truth(up, down, offset=result.offset, shift=steer, dead=dead) * 100
     assert np.allclose(result.predicted_pct, expected, atol=0.1)
+    assert abs(result.offset) < 2.5e-3
     assert abs(expected[result.code] - 50) <= np.min(np.abs(expected - 50)) + 0.2
 
     # one dead time fitted at code 8 alone would miss the far codes by I_t/I_r of the shift
     lumped = dead - 2 * steer
-    single = np.array(trim.predict(up, down, lumped, 0.0, PERIOD)) * 100
+    single = np.array(trim.predict(up, down, lumped, result.offset, PERIOD)) * 100
     assert abs(single[8] - expected[8]) < 0.1
     assert abs(single[15] - expected[15]) > 0.3 * steer / 300e-9
 
@@ -188,3 +190,14 @@ def test_sweep_that_turns_round_fails():
     assert trim.next_block([(1e-3, 0), (2e-3, 1)], 1) is None
     with pytest.raises(WaveformError):
         trim.next_block([(1e-3, 1), (2e-3, 1)], 1)
+
+
+def test_a_code_switch_before_a_held_symbols_sample_fails():
+    up, down = plan_slopes()
+    plan = trim.make_plan(FAST)
+    # code 1 follows code 0's held symbol, so it must wait for that symbol's sample
+    assert plan.schedule[1][0] - plan.falls[2] == pytest.approx(trim.HELD_CODE_DELAY)
+    plan.schedule[1] = (plan.falls[2] + trim.CODE_DELAY, plan.schedule[1][1])
+    waves = synthetic.waves(plan.points, plan.schedule, up, down, plan.stop)
+    with pytest.raises(WaveformError):
+        trim.analyse_slopes(waves, plan)
