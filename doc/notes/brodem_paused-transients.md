@@ -19,11 +19,17 @@ the points it then holds. A pause may therefore change a symbol only while the n
 ngspice will reach is still ahead of that symbol's changed points: a duty until the end of its
 falling edge, a code until its switch. live.Session refuses any other change.
 
-- The trim procedure runs the eight slope symbols and the offset sweep in one transient. It
-  pauses in the dump after code 8's second symbol (0.47 us after the falling edge, after that
-  symbol's sample), places the sweep from the next symbol on around a prediction that takes the
-  held value of code 8's first symbol, and predicts every code afterwards from the clean second
-  one as before. Only slots 3 to 6 carry a code switch.
+- The trim procedure runs its slope symbols and the offset sweep in one transient. It pauses in
+  the dump after code 8's second symbol (0.47 us after the falling edge, after that symbol's
+  sample), places the sweep from the next symbol on around a prediction that takes the held value
+  of code 8's first symbol, and predicts every code afterwards from the clean second one as
+  before. Only the slots that change code carry a switch.
+- The slope symbols are seven in place of eight. Code 0 had a third symbol only so that code 1's
+  switch, 100 ns after the falling edge, would not kick the held value that code 0's second symbol
+  was still sampling. Code 1 now switches 0.7 us after that edge, in the dump after the sample
+  (which fell 310 to 430 ns after the edge at 1.2 V and 27 C on the tt and ff samples of the
+  earlier runs), 0.3 us before its down-slope window opens. The analysis fails where a code
+  switches less than 20 ns after a read held value's sample.
 - The threshold and model benches play every round on in one transient. The symbol after a
   round's last trial is under way before its decision is known, so it is played as the 40%
   history at the code the next round most likely opens with; a round that opens otherwise starts
@@ -33,9 +39,9 @@ falling edge, a code until its switch. live.Session refuses any other change.
   trimmed code's 40% and 60% history symbols at the same corner. The trim current moves both ramps
   alike, so that slope differs by about 1% over the codes.
 
-A threshold run is now 8 + 5 slope and sweep symbols and 1 + 4 + 8 + 2 round symbols (13 where
+A threshold run is now 7 + 5 slope and sweep symbols and 1 + 4 + 8 + 2 round symbols (13 where
 code 8 is trimmed), with two operating points, against 32 to 37 symbols and four or five
-operating points before.
+operating points before. The pattern bench's trim procedure is the same 12 symbols.
 
 ## Failures on the way
 
@@ -80,3 +86,21 @@ and 50.76% at code 7; 50.69% at code 8 and 49.33% at code 7), and the choice tur
 The untrimmed threshold of the fast range, recomputed from the same runs with the history symbols'
 slope, lay within 0.08% of the CI run's two-trial figure on samples 1, 2, 3 and 8 and 0.15% on
 sample 6; the slow range on c271606 printed it within 0.1% on every sample.
+
+### Seven slope symbols
+
+`signoff sim signoff/brodem.toml threshold --corner tt --samples 8` in both ranges on the
+seven-symbol procedure (f513aad, run on its files just before the commit),
+against the eight-symbol batch transients of the earlier runs on af8e966:
+
+| Range | Dead time moved | Steering shift moved | Code | Trimmed threshold |
+|---|---|---|---|---|
+| slow | at most 6 ns | at most 3 ns | same on 7 of 8 | 49.02% to 50.53% |
+| fast | at most 52 ns | at most 22 ns | same on 6 of 8 | 48.82% to 50.69% |
+
+In the slow range sample 3 moved from code 9 to code 8, because its offset moved by 0.66 mV
+(-10.25 mV to -9.59 mV) and its prediction lay near a tie. In the fast range samples 2 and 5
+moved to code 7, both at near ties. The fast range's dead time and steering shift move more than the
+slow range's for the same reason as above: the 0.1 to 0.3 mV that the held values of codes 0 and 8
+move with the breakpoints around them is amplified by the two nearly parallel rows. The chosen
+code's threshold is confirmed by decisions either way.
