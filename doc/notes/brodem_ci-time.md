@@ -12,6 +12,7 @@ step, so the work is counted in simulated symbols.
 | d1b61e3 | about 32 symbols a run: two trials interpolated to the comparator's level, confirmed by a decision either side; five-symbol offset sweep | about 5,100 s until brodem's verdict (brodem_core not reached); eight slow-range runs fell back to the search at 20 to 26 minutes each |
 | d6a038b | the model bench's comparator sweep mended | over 7,200 s, cut off in brodem_core after brodem's verdict; five threshold runs gave no value |
 | 764f5e8 | a round switches the trim code 1 us into the new code's first history symbol, so no switching kick lands on a held value that is read (the note on the code switch's kick) | 4,417 s, every row met, no slow-range run in the search |
+| d009aee | the trim procedure (seven slope symbols and the offset sweep) in one paused transient and every round of a threshold run in a second (brodem/live.py); code 8 one trial; the trim bench 42 symbols in place of 54 | 4,392 s: specification check 3,636 s, faults 739 s |
 
 A cheaper trim bench was tried on ab6e47b and dropped before CI: two symbols a code in place of
 three (35 symbols in place of 54, which would have cut the trim fault's run, the longest fault,
@@ -20,7 +21,7 @@ largest step read 1.45% and 1.53% in two runs that differed only in the number o
 symbols, against 1.37% with a settling symbol a code, so the trial right after a switch is not
 good to 0.1% and the settling symbol stays.
 
-## Where the 4,417 s went
+## Where the 4,417 s went on 764f5e8
 
 From the file times of the CI run on 764f5e8:
 
@@ -30,8 +31,10 @@ From the file times of the CI run on 764f5e8:
   symbol costs about 10 CPU-s and a slow one about 13 CPU-s there, against 7.7 and 11.1 assumed
   when the 36-symbol budget was set. The other benches ran in the threshold bench's tail, and the
   model bench's six runs (330 to 455 s) started last and ended the check.
-- brodem's three faults, 614 s, one after another: the calibration bench, the function bench at
-  tt (3.5 minutes) and the trim bench at tt (6.5 minutes).
+- brodem's three faults, 614 s: the calibration bench, the function bench at tt (3.5 minutes)
+  and the trim bench at tt (6.5 minutes). This note first said they ran one after another; the
+  CI run on d009aee shows all three fault folders started in the same second, so they run side by
+  side and the longest sets the time.
 - brodem_core, pytest and the layout script, under half a minute together.
 
 One fast-range round of five symbols (tt, sample 2, round 1 of the CI run, 25.5 us), run alone
@@ -46,17 +49,48 @@ but the held value of its first trial moved from -3.57 mV to -2.93 mV (0.1% of d
 settling symbol's from +28.5 mV to -5.2 mV, so the start-up path depends on it; it was not
 taken, and the first trial's dependence on the solver stands in signoff/pending, not yet traced.
 
+## Where the 4,392 s went on d009aee
+
+From the file times of the CI run on d009aee:
+
+- brodem's specification check, 3,636 s. The threshold bench's 48 runs took 280 CPU-minutes
+  (36 minutes of the machine), a fifth less than the 354 before, with means of 420 s and 277 s at
+  tt, 485 s and 290 s at ss_cold and 397 s and 227 s at ff_hot (slow and fast range). A run is now
+  12 trim symbols and 15 round symbols with two operating points; 37 runs confirmed in their second
+  round, 10 moved a pair once and one searched.
+- signoff starts the benches in the order of the locked rows, so the model bench (model_agreement
+  is the fifteenth row) started 46 to 49 minutes into the check, and its six runs took 352 to
+  635 s. From minute 51 the machine was no longer full, and the last model run (ss_cold, slow
+  range, whose pair after the 60% symbol fell back to the search) ran alone for its last four
+  minutes: about 46 core-minutes idle, close to six minutes of the check.
+- The three faults, 739 s side by side: the trim bench's slow range under the trim-leg fault took
+  736 s and its fast range 523 s, with only four simulations on the machine, where the same deck
+  without the fault took 596 s and 424 s in the specification check with all eight cores busy, and
+  a helper's run of the faulted deck had taken 454 s. That difference was not traced. The function
+  bench under its fault took 334 s.
+
+The cut in the threshold bench (about 74 CPU-minutes, over nine minutes of the machine) was
+mostly lost to the model bench's tail and the slower fault run, so the whole run fell by only 25 s.
+
 ## What is left
 
-The budget needs about 14 minutes more. The parts that remain, each measured only as above:
+The budget needs about 13 minutes more on this run's figures. The parts that remain:
 
-- The trim fault's run (6.5 minutes, two cores busy): a trim bench that reads one trial a code
-  and takes the held value's slope in duty once, since the trim current raises one ramp and
-  lowers the other and leaves their sum, which sets that slope, nearly unchanged; or a cheaper row
-  for the fault to fail, if one the fault really moves exists.
-- The threshold bench: code 8's two trials (four symbols of round 1) where the trimmed code is
-  not 8, the settling symbol and start of the offset sweep's own transient, which could open
-  round 1, and the repeated trial of a moved pair (the pair's inner trial is the outer one of the
-  pair before). Together about 3 to 5 symbols a run, some 10% of the bench.
-- A bench that drives ngspice through its shared library and stops a transient once the
-  decisions it needs are known, which would end most rounds early.
+- The model bench's tail: its runs start last and run alone. Its block decks take 230 to 300 s a
+  run before its rounds start (timing 65 to 87 s, core about 110 s, four decision-block sweeps
+  about 100 s); comparator sweeps played in one paused transient, and rounds that move fewer
+  pairs, would shorten the longest runs.
+- The faults: the trim bench's slow range is the longest fault, and why it ran slower under the
+  fault than in the specification check is not known.
+- The threshold bench: an offset sweep that stops once its decisions change (about two symbols a
+  run), and at tt a rounds transient that plays on from the trim transient (one operating point
+  and one settling symbol on 16 runs).
+- Device bypass, which took a quarter off a round but moved held values (above).
+
+## Leads taken
+
+After the run on 764f5e8 this note listed three leads: a trim bench with one trial a code and the
+held value's slope in duty taken once, fewer threshold symbols (code 8's second trial, the offset
+sweep's own transient, the rounds' settling symbols), and a bench that drives ngspice through its
+shared library. All three went into d009aee (doc/notes/brodem_trim-bench-symbols.md,
+doc/notes/brodem_paused-transients.md).
