@@ -112,37 +112,32 @@ def header_at(header_text, vdd=None, temp=None):
     return text
 
 
-def transient_deck(title, header_text, netlist_path, body, stop, step="10n", maxstep="10n", wrfile="wave.txt",
-                   probes=PROBES, supply=None):
-    """A complete deck: header, leaf cells, top level, fixture and stimulus, transient, wrdata."""
-    vectors = " ".join(probes.values())
+def session_deck(title, header_text, netlist_path, body, supply=None, control=""):
+    """A deck with no analysis of its own, for a transient that brodem.live drives, or with the
+    control section given."""
     return f"""{title}
 {header_text}
 .include {netlist_path}
 .include {TOP}
 {fixture(supply=supply)}
 {body}
-.control
+{control}.end
+"""
+
+
+def transient_deck(title, header_text, netlist_path, body, stop, step="10n", maxstep="10n", wrfile="wave.txt",
+                   probes=PROBES, supply=None):
+    """A complete deck: header, leaf cells, top level, fixture and stimulus, transient, wrdata."""
+    vectors = " ".join(probes.values())
+    control = f""".control
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
 tran {step} {stop:.9g} 0 {maxstep}
 wrdata {wrfile} {vectors}
 .endc
-.end
 """
-
-
-def session_deck(title, header_text, netlist_path, body, supply=None):
-    """A deck with no analysis of its own, for a transient that brodem.live drives."""
-    return f"""{title}
-{header_text}
-.include {netlist_path}
-.include {TOP}
-{fixture(supply=supply)}
-{body}
-.end
-"""
+    return session_deck(title, header_text, netlist_path, body, supply, control)
 
 
 def run(deck_text, folder, name="run"):
