@@ -43,6 +43,11 @@ A threshold run is now 7 + 5 slope and sweep symbols and 1 + 4 + 8 + 2 round sym
 code 8 is trimmed), with two operating points, against 32 to 37 symbols and four or five
 operating points before. The pattern bench's trim procedure is the same 12 symbols.
 
+At the first pause after the operating point ngspice reports "Too many iterations without
+convergence" where later pauses report "pause requested"; the transient resumes from the pause
+either way. The session takes an error, a step too small or a singular matrix in ngspice's output
+as a failed run, and checks that every pause stopped just past the time asked for.
+
 ## Failures on the way
 
 - The first replay altered the envelope with one `alter @venv[pwl] = [ ... ]` command. ngspice
