@@ -110,7 +110,7 @@ def test_steering_shift_and_dead_time_are_parted_in_both_orders_of_size(steer, d
     # against the offset the sweep measured, which is known only to half its step
     expected = truth(up, down, offset=result.offset, shift=steer, dead=dead) * 100
     assert np.allclose(result.predicted_pct, expected, atol=0.1)
-    assert abs(result.offset) < 2.5e-3
+    assert abs(result.offset) < 1.7e-3  # the same bound as the offset test
     assert abs(expected[result.code] - 50) <= np.min(np.abs(expected - 50)) + 0.2
 
     # one dead time fitted at code 8 alone would miss the far codes by I_t/I_r of the shift
