@@ -65,7 +65,8 @@ def duties_of(bits):
 
 
 def control(stop):
-    return f""".tran 10n {stop} 0 10n
+    return f"""{deck.save_line(deck.PROBES)}
+.tran 10n {stop} 0 10n
 .control
 set wr_singlescale
 set wr_vecnames

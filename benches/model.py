@@ -5,8 +5,8 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from benches.threshold import HISTORIES, Rounds  # noqa: E402
-from brodem import bench, blocks, confirm, decode, deck, model, search  # noqa: E402
+from benches.threshold import CAPACITY, HISTORIES, SWITCH_DELAY, Rounds  # noqa: E402
+from brodem import bench, blocks, confirm, decode, deck, live, model, search  # noqa: E402
 from brodem.wave import WaveformError  # noqa: E402
 
 COARSE = [level * 4e-3 for level in range(-5, 6)]  # comparator levels, V
@@ -42,18 +42,36 @@ def comparator_level(context, common, ramp, sample_delay, name):
     return decode.threshold_from_trials(trials)
 
 
+def macro_session(context):
+    """The whole macro's transient: 50% symbols at the measured codes, paused after the strobe of
+    the last, with room for the rounds of trials to play on in it."""
+    period, falls, codes = blocks.core_plan(context.range_)
+    delays = {index: blocks.CODE_DELAY for index in range(1, len(codes)) if codes[index] != codes[index - 1]}
+    # the slot after the last is under way at the pause; the rounds switch codes from the one after it
+    first_round = len(codes) + 1
+    delays.update({index: SWITCH_DELAY for index in range(first_round, first_round + CAPACITY)})
+    session = live.Session(os.path.join(context.folder, "macro"), "macro", context.header, context.netlist, period,
+                           context.range_, context.vdd, first_round + CAPACITY, codes[0], delays, start=blocks.SETTLE,
+                           probes=blocks.MACRO_PROBES)
+    for index, code in enumerate(codes):
+        session.set(index, 0.5, code)
+    for index in range(first_round, session.capacity):
+        session.set(index, code=codes[-1])  # slots with a switch of their own hold code 8 until set
+    session.run_to(falls[-1] + blocks.STROBE_WINDOW)
+    return session
+
+
 def measure(context):
-    """Parameters of the model at this corner and range, each from its block bench."""
+    """Parameters of the model at this corner and range, each from its block bench, and the whole
+    macro's transient, paused, in which the transistors' thresholds are measured after."""
     range_ = context.range_
     period = blocks.period_of(range_)
 
-    _, points, falls, rises = blocks.timing_plan(range_)
-    folder, _ = run(context, "timing", blocks.timing_deck(context.header, context.netlist, range_, context.vdd))
-    timing = blocks.analyse_timing(blocks.read(folder, "timing.txt", blocks.TIMING_PROBES), falls, rises, context.vdd)
-
+    session = macro_session(context)
+    waves = session.waves()
+    timing = blocks.analyse_timing(waves, *blocks.timing_edges(range_), context.vdd, skip=0)
     delay = timing["sample_fall_s"] - timing["slicer_fall_s"]
-    folder, _ = run(context, "core", blocks.core_deck(context.header, context.netlist, range_, context.vdd))
-    core = blocks.analyse_core(blocks.read(folder, "core.txt", blocks.CORE_PROBES), range_, context.vdd)
+    core = blocks.analyse_core(waves, range_, context.vdd)
 
     ramp = core["sample_slope"]
     common = 0.5 + timing["output_cm_error_v"]
@@ -81,7 +99,7 @@ def measure(context):
         comparator_vref_v=comparator_vref,
         output_cm_error_v=timing["output_cm_error_v"],
         noise_sigma_v=sigma,
-    )
+    ), session
 
 
 def report(params):
@@ -102,12 +120,14 @@ def report(params):
     print(f"model_noise_pct = {model.sigma_duty(params, blocks.CENTRE_CODE) * 100:.4f}")
 
 
-def transistor_thresholds(context, params, codes):
+def transistor_thresholds(context, params, codes, session=None):
     """Threshold of the whole macro at each code after a 40% and a 60% symbol, interpolated from
-    held values to the comparator's level and confirmed by a decision either side."""
+    held values to the comparator's level and confirmed by a decision either side; the rounds play
+    on in the macro's transient where it is given."""
     period = blocks.period_of(context.range_)
     predictions = {(code, history): model.threshold(params, code) for code in codes for history in HISTORIES}
-    rounds = Rounds(context, period, lookahead=(HISTORIES[0], min(codes)))
+    spare = None if session is None else len(blocks.MACRO_CODES)  # the slot under way at the pause
+    rounds = Rounds(context, period, lookahead=(HISTORIES[0], min(codes)), session=session, spare=spare)
     groups = [tuple((code, history) for history in HISTORIES) for code in codes]
     found = confirm.measure(rounds, predictions, params.comparator_v, groups=groups)
     print(f"rounds = {rounds.count}")
@@ -116,13 +136,13 @@ def transistor_thresholds(context, params, codes):
 
 def main():
     context = bench.Context()
-    params = measure(context)
+    params, session = measure(context)
     with open(os.path.join(context.folder, "model_params.txt"), "w") as handle:
         handle.write(model.dumps(params))
     report(params)
 
     codes = sorted({blocks.CENTRE_CODE} | {int(code) for code in os.environ.get("MODEL_CODES", "8").split(",")})
-    found = transistor_thresholds(context, params, codes)
+    found = transistor_thresholds(context, params, codes, session)
     with open(os.path.join(context.folder, "transistor.txt"), "w") as handle:
         for (code, history), threshold in sorted(found.items()):
             tag = f"transistor_code{code}_after{int(history * 100)}"

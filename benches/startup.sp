@@ -40,6 +40,7 @@ vtrim3 trims3 0 pwl(0 0 1e-05 {vdd})
 vtrim2 trims2 0 0
 vtrim1 trims1 0 0
 vtrim0 trims0 0 0
+.save v(env) v(xdut.outp) v(xdut.outn) v(xdut.sample) v(xdut.xdecide.holdp) v(xdut.xdecide.holdn) v(xdut.dump) v(xdut.capture) v(xdut.xdecide.cmpp) v(xdut.xdecide.cmpn) v(data) v(valid) i(vmeas)
 .tran 10n {3.15e-05+26*(16u-12u*range)} 0 10n
 .control
 set wr_singlescale

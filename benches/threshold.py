@@ -51,15 +51,17 @@ class Rounds:
     where the next round opens otherwise, it starts one symbol later.
     """
 
-    def __init__(self, context, period, lookahead=None, capacity=CAPACITY):
+    def __init__(self, context, period, lookahead=None, capacity=CAPACITY, session=None, spare=None):
         self.context = context
         self.period = period
         self.lookahead = lookahead
         self.capacity = capacity
         self.count = 0
-        self.transients = 0
-        self.session = None
-        self.spare = None  # the symbol after the last round
+        # a transient already under way at this corner (the trim's, at 1.2 V and 27 C) may be given,
+        # with its slot under way as the spare, so the first round needs no start of its own
+        self.transients = 0 if session is None else 1
+        self.session = session
+        self.spare = spare  # the symbol after the last round
         self.trials = {}  # every (duty, bit, held) by key
         self.histories = {}  # held values of the history symbols by (code, duty)
 
@@ -118,8 +120,17 @@ class Rounds:
 def main():
     context = bench.Context()
     period = trim.period_of(context.range_)
-    result = trim.run_trim(context.header, context.netlist, context.range_, os.path.join(context.folder, "trim"))
+    folder = os.path.join(context.folder, "trim")
+    # where the corner is the trim's own supply and temperature (tt), the rounds play on in the trim's transient
+    at_trim = context.vdd == trim.TRIM_VDD and \
+        deck.header_at(context.header, vdd=trim.TRIM_VDD, temp=trim.TRIM_TEMP) == context.header
+    if at_trim:
+        result, session, spare = trim.run_trim(context.header, context.netlist, context.range_, folder,
+                                               follow=(CAPACITY, SWITCH_DELAY))
+    else:
+        result, session, spare = trim.run_trim(context.header, context.netlist, context.range_, folder), None, None
     print(result.report())
+    print(f"rounds_in_trim_transient = {int(at_trim)}")
 
     trimmed = [(result.code, history) for history in HISTORIES]
     untrimmed = (trim.CENTRE_CODE, UNTRIMMED_HISTORY)
@@ -131,7 +142,8 @@ def main():
     riders = {}
     if untrimmed not in predictions:
         riders[untrimmed] = [round(result.predicted_pct[trim.CENTRE_CODE] / 100, 6)]
-    rounds = Rounds(context, period, lookahead=(HISTORIES[0], min(result.code, trim.CENTRE_CODE)))
+    rounds = Rounds(context, period, lookahead=(HISTORIES[0], min(result.code, trim.CENTRE_CODE)), session=session,
+                    spare=spare)
 
     # the trimmed code's two trials take one history each and share one interpolation
     found = confirm.measure(rounds, predictions, result.offset, confirm=trimmed, groups=[tuple(trimmed)],

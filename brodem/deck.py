@@ -112,15 +112,22 @@ def header_at(header_text, vdd=None, temp=None):
     return text
 
 
-def session_deck(title, header_text, netlist_path, body, supply=None, control=""):
+def save_line(probes):
+    """ngspice keeps only these vectors: a transient of the whole macro that keeps every node ran
+    7% longer (51.0 s against 54.7 s for one 28 us record alone, the same time points)."""
+    return ".save " + " ".join(probes.values())
+
+
+def session_deck(title, header_text, netlist_path, body, supply=None, control="", probes=PROBES):
     """A deck with no analysis of its own, for a transient that brodem.live drives, or with the
-    control section given."""
+    control section given; it keeps the vectors of probes."""
     return f"""{title}
 {header_text}
 .include {netlist_path}
 .include {TOP}
 {fixture(supply=supply)}
 {body}
+{save_line(probes)}
 {control}.end
 """
 
@@ -137,7 +144,7 @@ tran {step} {stop:.9g} 0 {maxstep}
 wrdata {wrfile} {vectors}
 .endc
 """
-    return session_deck(title, header_text, netlist_path, body, supply, control)
+    return session_deck(title, header_text, netlist_path, body, supply, control, probes)
 
 
 def run(deck_text, folder, name="run"):

@@ -111,8 +111,9 @@ class Session:
     """One transient of symbols of one period, each with a duty and a trim code, played as they are set."""
 
     def __init__(self, folder, name, header_text, netlist_path, period, range_, vdd, capacity, first_code,
-                 switch_delay, start=4e-6, switches=None):
+                 switch_delay, start=4e-6, switches=None, probes=deck.PROBES):
         self.folder, self.name = folder, name
+        self.probes = dict(probes)  # the vectors ngspice keeps, written at each pause
         self.period, self.vdd = period, vdd
         self.duties = [0.5] * capacity
         self.codes = [first_code] * capacity
@@ -221,7 +222,8 @@ class Session:
             raise WaveformError(f"the session is already at {self.time:.4g} s")
         if self.time is None:
             os.makedirs(self.folder, exist_ok=True)
-            text = deck.session_deck(f"* brodem {self.name}", self.header_text, self.netlist_path, self.body())
+            text = deck.session_deck(f"* brodem {self.name}", self.header_text, self.netlist_path, self.body(),
+                                     probes=self.probes)
             path = os.path.join(self.folder, f"{self.name}.sp")
             with open(path, "w") as handle:
                 handle.write(text)
@@ -244,13 +246,13 @@ class Session:
         if reached < time or reached >= self.stop:
             raise deck.SimulationError(f"the transient stopped at {reached:.6g} s, not just after {time:.6g} s")
         self.time = reached
-        vectors = " ".join(deck.PROBES.values())
+        vectors = " ".join(self.probes.values())
         self._command(f"wrdata {os.path.join(self.folder, 'wave.txt')} {vectors}")
         self._write_log()
 
-    def waves(self, probes=deck.PROBES):
+    def waves(self, probes=None):
         named = {"time": engine().vector("time")}
-        for short, probe in probes.items():
+        for short, probe in (self.probes if probes is None else probes).items():
             named[short] = engine().vector(vector_name(probe))
         return named
 

@@ -3,8 +3,8 @@
 The first transient gives the differential ramp slopes of codes 0, 1, 2, 4 and 8, and the held
 values of a 50% symbol at code 0 and at code 8. The trim bits switch currents into the virtual
 grounds of the integrator, so every other code's slope is code 0's plus the step of each of its
-bits. The second gives the comparator offset from the decisions of a sweep of symbols around the
-code-8 threshold that the first predicts. For code c, with slopes S_up(c) > 0 and S_down(c) < 0 of
+bits. The same transient then gives the comparator offset from the decisions of symbols at code 8
+around the code-8 threshold that the slopes predict, placed one at a time as decisions come in. For code c, with slopes S_up(c) > 0 and S_down(c) < 0 of
 outp - outn, a symbol of period T and high time t_h is held at
 
     V_h = S_up (t_h - t_s) + S_down (T - t_h + t_s - t_d)
@@ -33,15 +33,20 @@ CENTRE_CODE = 8
 MEASURED_CODES = (0, 1, 2, 4, 8)  # code 0 and each bit alone
 # Symbol of the slope transient that measures each code. Symbol 0 has not settled.
 MEASURED_AT = (1, 2, 3, 4, 5)
-HELD_AT = {0: 1, 8: 6}  # 50% symbols whose held values give the steering shift and the dead time
+# 50% symbols whose held values give the steering shift and the dead time. No pause falls in them:
+# taken from the first offset symbol, with the early pause in its dump, code 8's held value moved the
+# fitted dead time by up to 259 ns (tt, fast range, sample 6), because the two rows are nearly parallel.
+HELD_AT = {0: 1, 8: 6}
 # Code 8's first symbol, whose held value the code switch at its start leaves within about 0.1% of
-# duty, places the offset sweep while its second symbol plays, so the sweep needs no symbol to settle.
+# duty, places the offset symbols while its second symbol plays, so they need no symbol to settle.
 EARLY_HELD_AT = {0: 1, 8: 5}
 EARLY_PAUSE = 0.47e-6  # after the falling edge that ends the slope symbols, inside the dump
 SLOPE_SYMBOLS = 7
-SWEEP_STEP = 0.005  # duty between offset symbols, about 3 mV of held value
-SWEEP_COUNT = 5  # offset symbols a sweep transient, centred on the prediction
-SWEEP_WIDENINGS = 3  # further sweeps of as many symbols outward, where the decision did not change
+OFFSET_FIRST = SLOPE_SYMBOLS  # first offset symbol; one later where the pause came too late for it
+SWEEP_STEP = 0.005  # grid of the offset symbols' duties, about 3 mV of held value
+# Most offset symbols: the first two bracket the prediction, and each later one steps 3 mV further
+# out, so 16 reach offsets of about 40 mV (the largest seen on the eight samples was 12 mV).
+SWEEP_TRIALS = 16
 START = 4e-6
 CODE_DELAY = 100e-9  # a code changes this long after the falling edge that opens its symbol, before the dump
 # After a symbol whose held value is read, the code waits for that symbol's sample (310 to 430 ns
@@ -103,42 +108,59 @@ def every_code(measured):
     return [base + sum(step for bit, step in enumerate(steps) if code >> bit & 1) for code in range(16)]
 
 
-def sweep_duties(centre, block=0):
-    """Duties of one offset sweep on a fixed grid around the predicted code-8 threshold.
+def first_duties(centre):
+    """The two offset symbols that open the search: the grid points either side of centre."""
+    lower = round(np.floor(round(centre / SWEEP_STEP, 6)) * SWEEP_STEP, 4)
+    duties = [float(lower), float(round(lower + SWEEP_STEP, 4))]
+    if not all(0.3 <= duty <= 0.7 for duty in duties):
+        raise WaveformError(f"the offset search starts outside the 30% to 70% range at {centre * 100:.2f}%")
+    return duties
 
-    Block 0 is centred on the prediction; block k > 0 lies next beyond block k - 1 above it, and
-    block -k likewise below.
+
+def search_done(decided):
+    """Whether the decisions change between neighbouring grid points (or overlap in a band)."""
+    zeros = [duty for duty, _, bit in decided if bit == 0]
+    ones = [duty for duty, _, bit in decided if bit == 1]
+    return bool(zeros) and bool(ones) and min(ones) - max(zeros) <= SWEEP_STEP * 1.001
+
+
+def next_duty(decided, pending):
+    """The offset symbol to place next, from the decided (duty, held, bit) and the duties still pending.
+
+    Where every decision so far is a one the threshold lies below every symbol placed, and the next
+    steps one grid point below them; every decision a zero steps above. Where both came but not on
+    neighbouring points, the next halves the gap. A symbol is placed before the decision of the one
+    ahead of it is known, so pending duties count as placed.
     """
-    middle = round(centre / SWEEP_STEP) * SWEEP_STEP
-    half = SWEEP_COUNT // 2
-    if block == 0:
-        steps = range(-half, half + 1)
-    elif block > 0:
-        first = half + 1 + (block - 1) * SWEEP_COUNT
-        steps = range(first, first + SWEEP_COUNT)
+    zeros = [duty for duty, _, bit in decided if bit == 0]
+    ones = [duty for duty, _, bit in decided if bit == 1]
+    placed = [duty for duty, _, _ in decided] + list(pending)
+    if not zeros and not ones:
+        raise WaveformError("the offset search has no decision to go on")
+    if not zeros:
+        duty = min(placed) - SWEEP_STEP
+    elif not ones:
+        duty = max(placed) + SWEEP_STEP
     else:
-        last = -half - 1 - (-block - 1) * SWEEP_COUNT
-        steps = range(last - SWEEP_COUNT + 1, last + 1)
-    duties = [round(middle + SWEEP_STEP * step, 4) for step in steps]
-    return [duty for duty in duties if 0.3 <= duty <= 0.7]
+        low, high = max(zeros), min(ones)
+        inside = [round(low + SWEEP_STEP * step, 4) for step in range(1, int(round((high - low) / SWEEP_STEP)))]
+        free = [duty for duty in inside if all(abs(duty - other) > 1e-6 for other in placed)]
+        # nothing free: the pending symbol between them will close the bracket, and this one is not read
+        duty = free[len(free) // 2] if free else pending[-1]
+    duty = float(round(duty, 4))
+    if not 0.3 <= duty <= 0.7:
+        raise WaveformError(f"the offset search runs out of the 30% to 70% range at {duty * 100:.2f}%")
+    return duty
 
 
 def sweep_plan(range_, duties):
-    """A 50% symbol to settle, then offset symbols of these duties at code 8."""
+    """A 50% symbol to settle, then offset symbols of these duties at code 8 (a transient of its own)."""
     period = period_of(range_)
     if not duties:
         raise WaveformError("an offset sweep needs at least one symbol")
     symbols = [stimulus.Symbol(period, 0.5)] + [stimulus.Symbol(period, duty) for duty in duties]
     points, falls = stimulus.envelope_points(symbols, start=START)
     return Plan(range_, period, symbols, points, falls, [(0.0, CENTRE_CODE)], list(duties))
-
-
-def make_sweep(range_, centre, block=0):
-    """A 50% symbol to settle, then one offset sweep at code 8."""
-    duties = sweep_duties(centre, block)
-    if not duties:
-        raise WaveformError(f"the offset sweep runs out of the 30% to 70% range around {centre * 100:.2f}%")
-    return sweep_plan(range_, duties)
 
 
 @dataclass
@@ -245,18 +267,6 @@ def analyse_offset(waves, plan, vdd=TRIM_VDD):
     return offset
 
 
-def next_block(trials, block):
-    """The sweep block to run next, or None once the decisions change within the trials."""
-    bits = {bit for _, bit in trials}
-    if bits == {0, 1}:
-        return None
-    # every symbol a one means the threshold lies lower
-    step = -1 if bits == {1} else 1
-    if block != 0 and (block > 0) != (step > 0):
-        raise WaveformError("the offset sweep's decisions turned round between sweeps")
-    return block + step
-
-
 def choose(slope_up, slope_down, dead_time, offset, period, shift=0.0):
     theta = predict(slope_up, slope_down, dead_time, offset, period, shift)
     code = int(np.argmin(np.abs(theta - 0.5)))
@@ -268,32 +278,102 @@ def sweep_centre(slope_up, slope_down, dead_time, period, shift=0.0):
     return float(predict(slope_up, slope_down, dead_time, 0.0, period, shift)[CENTRE_CODE])
 
 
-def find_offset(run_sweep, centre):
-    """Offset from sweeps centred on centre, widened outward until the decisions change.
+def find_offset(player, centre):
+    """Offset from offset symbols placed one at a time around centre until the decisions change.
 
-    run_sweep takes the duties of one sweep and returns (held value, decision) for each.
+    player.place(duty) places the next symbol at code 8; player.result() gives (held value,
+    decision) of the oldest placed symbol not yet decided. A decision comes only during the symbol
+    after its own, so one symbol is always placed ahead of the last decision.
     """
-    trials, block = [], 0
-    for _ in range(SWEEP_WIDENINGS + 1):
-        duties = sweep_duties(centre, block)
-        if not duties:
-            raise WaveformError(f"the offset sweep runs out of the 30% to 70% range around {centre * 100:.2f}%")
-        found = run_sweep(duties)
-        if len(found) != len(duties):
-            raise WaveformError(f"the offset sweep returned {len(found)} trials for {len(duties)} symbols")
-        trials += found
-        block = next_block(trials, block)
-        if block is None:
-            offset, _ = decode.threshold_from_trials(trials)
+    pending = first_duties(centre)
+    for duty in pending:
+        player.place(duty)
+    decided = []
+    while True:
+        duty = pending.pop(0)
+        held, bit = player.result()
+        if bit not in (0, 1):
+            raise WaveformError(f"the offset symbol at {duty * 100:.2f}% has no decision")
+        decided.append((duty, held, bit))
+        if search_done(decided):
+            offset, _ = decode.threshold_from_trials([(held, bit) for _, held, bit in decided])
             return offset
-    raise WaveformError(f"the offset sweep found no change of decision within {SWEEP_WIDENINGS} widenings")
+        if len(decided) + len(pending) >= SWEEP_TRIALS:
+            raise WaveformError(f"the offset search found no change of decision in {SWEEP_TRIALS} symbols")
+        duty = next_duty(decided, pending)
+        player.place(duty)
+        pending.append(duty)
 
 
-def analyse(slope_waves, slope_plan, run_sweep, vdd=TRIM_VDD):
-    """The chosen code and every code's predicted threshold, from the slope transient and the sweeps."""
+class SessionSweep:
+    """Offset symbols played on in a paused transient, from slot first on, at code 8."""
+
+    def __init__(self, session, first, vdd=TRIM_VDD):
+        self.session, self.slot, self.vdd = session, first, vdd
+        self.falls = session.falls
+        self.queue = []
+
+    def place(self, duty):
+        self.session.set(self.slot, duty, CENTRE_CODE)
+        self.queue.append(self.slot)
+        self.slot += 1
+
+    def result(self):
+        if not self.queue:
+            raise WaveformError("no offset symbol is placed")
+        fall = self.falls[self.queue.pop(0) + 1]
+        self.run_to(fall + STROBE_WINDOW)
+        return strobe_trial(self.waves(), fall, self.vdd)
+
+    def run_to(self, time):
+        self.session.run_to(time)
+
+    def waves(self):
+        return self.session.waves()
+
+
+class RecordedSweep(SessionSweep):
+    """The same symbols read back from a recorded trim transient; each placed duty must be the one recorded."""
+
+    def __init__(self, waves, plan, first, vdd=TRIM_VDD):
+        self.recorded, self.falls = waves, plan.falls
+        self.slot, self.vdd, self.queue = first, vdd, []
+
+    def place(self, duty):
+        falls = self.falls
+        if self.slot + 1 >= len(falls):
+            raise WaveformError("the recorded transient has no slot left for the offset search")
+        time, env = self.recorded["time"], self.recorded["env"]
+        level = (stimulus.LOW + stimulus.HIGH) / 2
+        rises = crossings(time, env, level, "rise")
+        inside = rises[(rises > falls[self.slot]) & (rises < falls[self.slot + 1])]
+        period = falls[self.slot + 1] - falls[self.slot]
+        if len(inside) != 1 or abs((falls[self.slot + 1] - inside[0]) / period - duty) > 2e-3:
+            raise WaveformError(f"the recorded symbol in slot {self.slot} is not the {duty * 100:.2f}% one the search places")
+        self.queue.append(self.slot)
+        self.slot += 1
+
+    def run_to(self, time):
+        if self.recorded["time"][-1] < time:
+            raise WaveformError(f"the recorded transient ends before {time:.4g} s")
+
+    def waves(self):
+        return self.recorded
+
+
+def strobe_trial(waves, fall, vdd=TRIM_VDD):
+    """(held value, decision) of the symbol that ends at fall."""
+    [(_, instant, bit)] = decode.strobes(waves, [fall], vdd, STROBE_WINDOW)
+    if instant is None:
+        raise WaveformError(f"no decision after the offset symbol ending at {fall:.4g} s")
+    return decode.held_difference(waves, vdd, fall, STROBE_WINDOW), bit
+
+
+def analyse(slope_waves, slope_plan, player, vdd=TRIM_VDD):
+    """The chosen code and every code's predicted threshold, from the slope transient and the offset search."""
     slope_up, slope_down, dead_time, shift = analyse_slopes(slope_waves, slope_plan, vdd)
     period = slope_plan.period
-    offset = find_offset(run_sweep, sweep_centre(slope_up, slope_down, dead_time, period, shift))
+    offset = find_offset(player, sweep_centre(slope_up, slope_down, dead_time, period, shift))
     return choose(slope_up, slope_down, dead_time, offset, period, shift)
 
 
@@ -302,46 +382,69 @@ def truncated(waves, stop):
     return {name: values[keep] for name, values in waves.items()}
 
 
-def run_trim(header_text, netlist_path, range_, folder):
+def run_trim(header_text, netlist_path, range_, folder, follow=None):
     """Simulate the trim transient at 1.2 V and 27 C on this corner and sample, and analyse it.
 
-    The offset sweep plays on in the slope transient, after code 8's second symbol, which settles
-    it as the separate sweep transient's own first symbol did.
+    The offset symbols play on in the slope transient after code 8's second symbol, which settles
+    them as a separate transient's own first symbol would. With follow = (slots,
+    switch_delay) the transient keeps that many slots more, each of which may switch code
+    switch_delay after its falling edge, and (result, session, slot under way) is returned, so that
+    a bench at 1.2 V and 27 C plays on in it.
     """
     header = deck.header_at(header_text, vdd=TRIM_VDD, temp=TRIM_TEMP)
     plan = make_plan(range_)
-    early = make_plan(range_, SLOPE_SYMBOLS - 1)
-    capacity = SLOPE_SYMBOLS + (SWEEP_WIDENINGS + 1) * (SWEEP_COUNT + 1)
+    capacity = OFFSET_FIRST + SWEEP_TRIALS + 3
+    delays = {index: code_delay(index) for index in MEASURED_AT[1:]}
+    if follow is not None:
+        slots, switch_delay = follow
+        delays.update({index: switch_delay for index in range(OFFSET_FIRST + 1, capacity + slots)})
+        capacity += slots
     session = live.Session(folder, "trim", header, netlist_path, plan.period, range_, TRIM_VDD, capacity,
-                           MEASURED_CODES[0], {index: code_delay(index) for index in MEASURED_AT[1:]}, start=START)
+                           MEASURED_CODES[0], delays, start=START)
     for index, code in zip(MEASURED_AT, MEASURED_CODES):
         session.set(index, 0.5, code)
+    for index in range(OFFSET_FIRST + 1, capacity):
+        session.set(index, code=CENTRE_CODE)  # slots with a switch of their own hold code 8 until set
 
     # pause in the dump that ends code 8's second symbol, where the pause cannot move a held value
-    # that is read, and place the sweep from its next symbol on; a later pause leaves that symbol to settle
-    session.run_to(plan.falls[SLOPE_SYMBOLS] + EARLY_PAUSE)
-    estimate = analyse_slopes(truncated(session.waves(), early.stop), early, held_at=EARLY_HELD_AT)
-    first = [SLOPE_SYMBOLS if session.duty_open(SLOPE_SYMBOLS) else SLOPE_SYMBOLS + 1]
+    # that is read, and place the offset symbols from the next symbol on (one later where the pause
+    # overran that symbol's falling edge)
+    session.run_to(session.falls[OFFSET_FIRST] + EARLY_PAUSE)
+    early_waves = session.waves()
+    first = OFFSET_FIRST if session.duty_open(OFFSET_FIRST) else OFFSET_FIRST + 1
+    player = SessionSweep(session, first)
+    result = analyse_session(early_waves, plan, player, session.waves)
+    return result if follow is None else (result, session, player.slot - 1)
 
-    def run_sweep(duties):
-        start = first[0]
-        for offset, duty in enumerate(duties):
-            session.set(start + offset, duty, CENTRE_CODE)
-        end = start + len(duties)
-        session.run_to(session.falls[end] + STROBE_WINDOW)
-        # the symbol after the sweep is already under way, so a wider sweep starts one later
-        first[0] = end + 1
-        waves = session.waves()
-        trials = []
-        for fall, instant, bit in decode.strobes(waves, session.falls[start + 1:end + 1], TRIM_VDD, STROBE_WINDOW):
-            if instant is None:
-                raise WaveformError(f"no decision after the sweep symbol ending at {fall:.4g} s")
-            trials.append((decode.held_difference(waves, TRIM_VDD, fall, STROBE_WINDOW), bit))
-        return trials
 
-    offset = find_offset(run_sweep, sweep_centre(*estimate[:3], plan.period, estimate[3]))
-    slope_up, slope_down, dead_time, shift = analyse_slopes(truncated(session.waves(), plan.stop), plan)
+def analyse_session(early_waves, plan, player, final_waves):
+    """The trim from one transient: the early slopes centre the offset search, and the final record
+    (taken once the search is over) gives the slopes, the dead time and the shift."""
+    early = make_plan(plan.range_, SLOPE_SYMBOLS - 1)
+    estimate = analyse_slopes(truncated(early_waves, early.stop), early, held_at=EARLY_HELD_AT)
+    offset = find_offset(player, sweep_centre(*estimate[:3], plan.period, estimate[3]))
+    slope_up, slope_down, dead_time, shift = analyse_slopes(truncated(final_waves(), plan.stop), plan)
     return choose(slope_up, slope_down, dead_time, offset, plan.period, shift)
+
+
+def session_plan(range_):
+    """The slope plan with the falling edges of every slot the trim transient can hold."""
+    plan = make_plan(range_)
+    plan.falls = [START + index * plan.period for index in range(OFFSET_FIRST + SWEEP_TRIALS + 4)]
+    return plan
+
+
+def replay(waves, range_):
+    """The trim from a recorded trim transient, whose offset symbols start in either slot the live
+    procedure can start them in; the record must follow the search."""
+    failures = []
+    for first in (OFFSET_FIRST, OFFSET_FIRST + 1):
+        try:
+            player = RecordedSweep(waves, session_plan(range_), first)
+            return analyse_session(waves, make_plan(range_), player, lambda: waves)
+        except WaveformError as error:
+            failures.append(f"from slot {first}: {error}")
+    raise WaveformError("the record does not follow the offset search (" + "; ".join(failures) + ")")
 
 
 def main(argv=None):
@@ -350,23 +453,12 @@ def main(argv=None):
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--range", type=int, default=int(float(os.environ.get("SIGNOFF_RANGE", "0"))))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
-    parser.add_argument("--waves", nargs="+", metavar="FILE",
-                        help="analyse these wrdata files (the slope transient, then each offset sweep) instead of simulating")
+    parser.add_argument("--waves", metavar="FILE",
+                        help="analyse the wrdata file of a trim transient (its wave.txt) instead of simulating")
     args = parser.parse_args(argv)
     try:
         if args.waves:
-            if len(args.waves) < 2:
-                raise WaveformError("--waves needs the slope transient and at least one offset sweep")
-            files = iter(args.waves[1:])
-
-            def run_sweep(duties):
-                try:
-                    waves = deck.read_probes(next(files))
-                except StopIteration:
-                    raise WaveformError("the offset sweeps given do not reach a change of decision") from None
-                return sweep_trials(waves, sweep_plan(args.range, duties))
-
-            result = analyse(deck.read_probes(args.waves[0]), make_plan(args.range), run_sweep)
+            result = replay(deck.read_probes(args.waves), args.range)
         else:
             if not args.header or not args.netlist:
                 raise WaveformError("no header or netlist given")

@@ -33,19 +33,30 @@ def cut_short(waves, stop):
     return {name: values[keep] for name, values in waves.items()}
 
 
-def analyse(up, down, rise_delay=100e-9, fall_delay=100e-9, offset=0.0, sweeps=None, **timing):
+class SyntheticSweep:
+    """Offset symbols of the ideal demodulator, each simulated after a 50% symbol as it is placed."""
+
+    def __init__(self, run, placed):
+        self.run, self.placed, self.queue = run, placed, []
+
+    def place(self, duty):
+        self.placed.append(duty)
+        self.queue.append(duty)
+
+    def result(self):
+        plan = trim.sweep_plan(FAST, [self.queue.pop(0)])
+        [trial] = trim.sweep_trials(self.run(plan), plan)
+        return trial
+
+
+def analyse(up, down, rise_delay=100e-9, fall_delay=100e-9, offset=0.0, placed=None, **timing):
     """The trim transients of the ideal demodulator, analysed as the procedure does."""
     def run(plan):
         return synthetic.waves(plan.points, plan.schedule, up, down, plan.stop, rise_delay, fall_delay, offset, **timing)
 
-    def run_sweep(duties):
-        if sweeps is not None:
-            sweeps.append(duties)
-        plan = trim.sweep_plan(FAST, duties)
-        return trim.sweep_trials(run(plan), plan)
-
     slope_plan = trim.make_plan(FAST)
-    return trim.analyse(run(slope_plan), slope_plan, run_sweep)
+    player = SyntheticSweep(run, [] if placed is None else placed)
+    return trim.analyse(run(slope_plan), slope_plan, player)
 
 
 def test_known_slopes_give_the_plan_threshold_and_code():
@@ -120,15 +131,22 @@ def test_steering_shift_and_dead_time_are_parted_in_both_orders_of_size(steer, d
     assert abs(single[15] - expected[15]) > 0.3 * steer / 300e-9
 
 
-@pytest.mark.parametrize("offset", [6e-3, -6e-3, 15e-3, -15e-3])
+HELD_STEP = 2 * SLOPE * PERIOD * trim.SWEEP_STEP  # held value between neighbouring offset symbols, 3.2 mV
+
+
+@pytest.mark.parametrize("offset", [0.5e-3, 6e-3, -6e-3, 15e-3, -15e-3])
 def test_comparator_offset_of_either_sign_is_measured_and_predicted(offset):
     up, down = plan_slopes()
-    sweeps = []
-    shifted = analyse(up, down, offset=offset, sweeps=sweeps)
+    placed = []
+    shifted = analyse(up, down, offset=offset, placed=placed)
     assert shifted.offset == pytest.approx(offset, abs=1.7e-3)
-    # 15 mV lies beyond the first five symbols, so the sweep widens once towards it
-    assert len(sweeps) == 2 if abs(offset) > 10e-3 else len(sweeps) <= 2
-    assert all(len(sweep) == trim.SWEEP_COUNT for sweep in sweeps)
+    # two symbols bracket the prediction, then one a grid step further out towards the offset, and
+    # the last placed is the one under way when the decisions change
+    assert len(placed) <= 3 + int(np.ceil(abs(offset) / HELD_STEP))
+    assert len(placed) >= 2 + int(abs(offset) / HELD_STEP) - 1
+    assert all(abs(duty / trim.SWEEP_STEP - round(duty / trim.SWEEP_STEP)) < 1e-6 for duty in placed)
+    outward = placed[2:]
+    assert all((later - earlier) * offset > 0 for earlier, later in zip(outward, outward[1:]))
     # V_os / (2 S T) in duty, against the ideal demodulator's own threshold
     expected = truth(up, down, offset) * 100
     assert expected[8] - truth(up, down)[8] * 100 == pytest.approx(offset / (2 * SLOPE * PERIOD) * 100, rel=0.05)
@@ -148,7 +166,7 @@ def test_truncated_records_fail():
     waves = synthetic.waves(slope_plan.points, slope_plan.schedule, up, down, slope_plan.stop)
     with pytest.raises(WaveformError):
         trim.analyse_slopes(cut_short(waves, slope_plan.falls[-3]), slope_plan)
-    sweep_plan = trim.make_sweep(FAST, 0.48)
+    sweep_plan = trim.sweep_plan(FAST, [0.47, 0.475, 0.48, 0.485, 0.49])
     waves = synthetic.waves(sweep_plan.points, sweep_plan.schedule, up, down, sweep_plan.stop)
     with pytest.raises(WaveformError):
         trim.analyse_offset(cut_short(waves, sweep_plan.falls[-1] + 300e-9), sweep_plan)
@@ -156,7 +174,7 @@ def test_truncated_records_fail():
 
 def test_garbled_sweep_fails():
     up, down = plan_slopes()
-    plan = trim.make_sweep(FAST, 0.48)
+    plan = trim.sweep_plan(FAST, [0.47, 0.475, 0.48, 0.485, 0.49])
     waves = synthetic.waves(plan.points, plan.schedule, up, down, plan.stop)
     # a strobe that never comes leaves a symbol undecided
     waves["valid"] = np.zeros_like(waves["valid"])
@@ -173,23 +191,83 @@ def test_missing_probe_fails():
         trim.analyse_slopes(waves, plan)
 
 
-def test_sweep_is_centred_on_the_prediction_and_widens_outward_in_reach():
-    first = trim.sweep_duties(0.461)
-    assert len(first) == trim.SWEEP_COUNT and first[trim.SWEEP_COUNT // 2] == pytest.approx(0.46)
-    above, below = trim.sweep_duties(0.461, 1), trim.sweep_duties(0.461, -1)
-    assert min(above) == pytest.approx(max(first) + trim.SWEEP_STEP)
-    assert max(below) == pytest.approx(min(first) - trim.SWEEP_STEP)
-    assert len(above) == len(below) == trim.SWEEP_COUNT
-    assert min(trim.sweep_duties(0.31)) >= 0.3
-    assert trim.sweep_duties(0.31, -2) == []
-
-
-def test_sweep_that_turns_round_fails():
-    assert trim.next_block([(1e-3, 0), (2e-3, 0)], 0) == 1
-    assert trim.next_block([(1e-3, 1), (2e-3, 1)], 0) == -1
-    assert trim.next_block([(1e-3, 0), (2e-3, 1)], 1) is None
+def test_offset_search_opens_on_the_grid_points_either_side_of_the_prediction():
+    assert trim.first_duties(0.461) == [pytest.approx(0.46), pytest.approx(0.465)]
+    assert trim.first_duties(0.465) == [pytest.approx(0.465), pytest.approx(0.47)]
     with pytest.raises(WaveformError):
-        trim.next_block([(1e-3, 1), (2e-3, 1)], 1)
+        trim.first_duties(0.702)
+
+
+def test_offset_search_steps_towards_the_threshold_in_both_directions():
+    # every decision a one: below everything placed, the pending symbol included
+    assert trim.next_duty([(0.46, 1e-3, 1)], [0.465]) == pytest.approx(0.455)
+    assert trim.next_duty([(0.46, 1e-3, 1), (0.465, 4e-3, 1)], [0.455]) == pytest.approx(0.45)
+    # every decision a zero: above everything placed
+    assert trim.next_duty([(0.46, -1e-3, 0)], [0.465]) == pytest.approx(0.47)
+    assert trim.next_duty([(0.465, -1e-3, 0), (0.46, -4e-3, 0)], [0.47]) == pytest.approx(0.475)
+    # both, but a gap between them: halved, skipping a point already placed
+    assert trim.next_duty([(0.45, -6e-3, 0), (0.47, 6e-3, 1)], []) == pytest.approx(0.46)
+    assert trim.next_duty([(0.45, -6e-3, 0), (0.47, 6e-3, 1)], [0.46]) in (pytest.approx(0.455), pytest.approx(0.465))
+    with pytest.raises(WaveformError):
+        trim.next_duty([(0.3, 6e-3, 1)], [0.305])
+    with pytest.raises(WaveformError):
+        trim.next_duty([], [0.46, 0.465])
+
+
+def test_offset_search_ends_on_neighbouring_points_or_an_overlap_and_not_before():
+    assert not trim.search_done([(0.46, -1e-3, 0), (0.465, -0.5e-3, 0)])
+    assert not trim.search_done([(0.45, -6e-3, 0), (0.47, 6e-3, 1)])
+    assert trim.search_done([(0.46, -1e-3, 0), (0.465, 2e-3, 1)])
+    assert trim.search_done([(0.465, 2e-3, 1), (0.46, -1e-3, 0)])
+    # a one below a zero (a band that history moves) also closes it, and the offset lies in the band
+    assert trim.search_done([(0.46, 1e-3, 1), (0.465, 2e-3, 0)])
+
+
+class ScriptedSweep:
+    """Decisions given in advance, to drive the search without a waveform."""
+
+    def __init__(self, bits):
+        self.bits, self.placed, self.taken = list(bits), [], 0
+
+    def place(self, duty):
+        self.placed.append(duty)
+
+    def result(self):
+        duty = self.placed[self.taken]
+        self.taken += 1
+        return (duty - 0.5) * 0.6, self.bits.pop(0)
+
+
+def test_offset_search_fails_without_a_change_of_decision_or_with_a_garbled_one():
+    with pytest.raises(WaveformError):
+        trim.find_offset(ScriptedSweep([0] * 40), 0.5)
+    with pytest.raises(WaveformError):
+        trim.find_offset(ScriptedSweep([0, None]), 0.5)
+    # decisions that change at once give the midpoint of the two held values
+    assert trim.find_offset(ScriptedSweep([0, 1]), 0.501) == pytest.approx(0.0015, abs=1e-9)
+
+
+@pytest.mark.parametrize("first", [trim.OFFSET_FIRST, trim.OFFSET_FIRST + 1])
+def test_a_recorded_transient_replays_the_search_and_one_off_the_search_fails(first):
+    up, down = plan_slopes()
+    placed = []
+    live = analyse(up, down, offset=6e-3, placed=placed)
+
+    def record(duties):
+        plan = trim.session_plan(FAST)
+        # the offset symbols after code 8's second symbol, or one later after another 50% symbol
+        symbols = plan.symbols + [trim.stimulus.Symbol(PERIOD, 0.5)] * (first - len(plan.symbols)) + \
+            [trim.stimulus.Symbol(PERIOD, duty) for duty in duties]
+        points, falls = trim.stimulus.envelope_points(symbols, start=trim.START)
+        return synthetic.waves(points, plan.schedule, up, down, falls[-1] + trim.STROBE_WINDOW, offset=6e-3)
+
+    replayed = trim.replay(record(placed), FAST)
+    assert replayed.offset == pytest.approx(live.offset, abs=0.5e-3)
+    assert replayed.code == live.code
+    with pytest.raises(WaveformError):
+        trim.replay(record([placed[0] + trim.SWEEP_STEP] + placed[1:]), FAST)
+    with pytest.raises(WaveformError):
+        trim.replay(record(placed[:-2]), FAST)
 
 
 def test_a_code_switch_before_a_held_symbols_sample_fails():

@@ -124,3 +124,27 @@ Wall time of the slow-range run, from the run folders' file times on a shared ma
 
 The side-by-side pair gives 24% less, close to the 22% fewer symbols. The fault's slow-range run
 took 454 s.
+
+## Short symbols before the trials (tried, dropped)
+
+In a 28 us fast-range record of the extracted macro at tt (sample 1, run alone) the quiet ramps
+took the 10 ns maximum step, 100 time points a microsecond, and each falling edge with its strobes
+about 450 points within half a microsecond; a 16 us slow-range symbol therefore spends about two
+thirds of its time points on the quiet ramps. The slow-range run under the planted trim-leg fault was the longest
+fault run of the CI run on d009aee (736 s). We tried playing the 45% symbols before the trials and
+the four start-up symbols shorter than the period in the slow range, with a 45% symbol also ahead
+of the 55% trials of codes 0 and 15, so that every trial follows the same short symbol (44 symbols,
+20 of them 16 us long). The fast range was unchanged but for those two symbols.
+`signoff sim signoff/brodem.toml trim --corner tt` on the working tree of 53968d0, against the
+42-symbol deck in the CI run on d009aee:
+
+| Short symbol | Code 7 to 8 step | Every other step | Thresholds | Slow-range run |
+|---|---|---|---|---|
+| 4 us | +0.078% | within 0.02% | up to +0.12% (code 8) | 442 s, three simulations on the machine |
+| 8 us | +0.027% | within 0.016% | up to +0.05% (code 9) | 529 s, nine simulations on the machine |
+
+The fast range moved by 0.011% or less. The code switch comes 1 us into the short symbol, and the
+slow range's trim currents, four times smaller than the fast range's, had not settled after the
+four bits switched at code 8 within the 3 us or 7 us left. The deck that reads the settled step
+stays: 529 s against 596 s for the 42-symbol deck under full load saved about a tenth, not enough
+to carry a bias of the largest-switching step.
