@@ -1,11 +1,12 @@
-"""Trim procedure: short transients at 1.2 V and 27 C, then the code whose predicted threshold is nearest 50%.
+"""Trim procedure: one short transient at 1.2 V and 27 C, then the code whose predicted threshold is nearest 50%.
 
-The first transient gives the differential ramp slopes of codes 0, 1, 2, 4 and 8, and the held
+The transient first gives the differential ramp slopes of codes 0, 1, 2, 4 and 8, and the held
 values of a 50% symbol at code 0 and at code 8. The trim bits switch currents into the virtual
 grounds of the integrator, so every other code's slope is code 0's plus the step of each of its
 bits. The same transient then gives the comparator offset from the decisions of symbols at code 8
-around the code-8 threshold that the slopes predict, placed one at a time as decisions come in. For code c, with slopes S_up(c) > 0 and S_down(c) < 0 of
-outp - outn, a symbol of period T and high time t_h is held at
+around the code-8 threshold that the slopes predict, placed one at a time as decisions come in.
+For code c, with slopes S_up(c) > 0 and S_down(c) < 0 of outp - outn, a symbol of period T and high
+time t_h is held at
 
     V_h = S_up (t_h - t_s) + S_down (T - t_h + t_s - t_d)
 
@@ -448,7 +449,7 @@ def replay(waves, range_):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Pick the brodem trim code from short transients.")
+    parser = argparse.ArgumentParser(description="Pick the brodem trim code from one short transient.")
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--range", type=int, default=int(float(os.environ.get("SIGNOFF_RANGE", "0"))))

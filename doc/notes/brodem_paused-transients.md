@@ -109,3 +109,60 @@ moved to code 7, both at near ties. The fast range's dead time and steering shif
 slow range's for the same reason as above: the 0.1 to 0.3 mV that the held values of codes 0 and 8
 move with the breakpoints around them is amplified by the two nearly parallel rows. The chosen
 code's threshold is confirmed by decisions either way.
+
+## Offset symbols one at a time; rounds on in an earlier transient
+
+After the CI run on d009aee the transients were cut further:
+
+- The trim procedure places its offset symbols one at a time. The first two lie on the 0.5% grid
+  either side of the predicted code-8 threshold; each later one steps a grid point further out on
+  the side the decisions point to (or halves a gap between a zero and a one), and the search ends
+  once a zero and a one lie on neighbouring grid points, with the offset midway between their held
+  values, as before. A decision comes during the symbol after its own, so one symbol is always
+  placed ahead of the last decision and is not read. The sweep had played five symbols (ten where
+  it widened, on 10 of the 48 runs of the CI run); the search places two where the offset is
+  within about 1.5 mV and one more for every 3.2 mV beyond. tests/test_trim.py drives it with
+  offsets of 0.5 to 15 mV of either sign, with decisions given in advance, and replays a recorded
+  transient, which must follow the search slot by slot.
+- At tt, whose supply and temperature are the trim's own, the threshold bench's rounds play on in
+  the trim transient from the slot after the one under way when the search ends: no operating
+  point, lead or settling symbol of their own. The trim transient then gives every slot after
+  code 8's second symbol a code switch 1 us after its falling edge, as the rounds' transients do.
+- The model bench measures the slicer and strobe timing and the core's slopes, lag, residue and
+  settling in one transient of the whole macro (50% symbols: two to settle, one a measured code and
+  a second at code 8), in place of a timing deck of the whole macro and a core deck with envd
+  driven ideally through the delay stage. The transient pauses after the last strobe; the
+  comparator and noise decks run as separate ngspice processes while it waits (one simulation
+  computing at a time), and the model's rounds then play on in it.
+- Every deck of the whole macro keeps only the vectors it reads (`.save`). A 28 us record of the
+  extracted macro (tt, fast range, sample 1, run alone) took 51.0 s against 54.7 s keeping every
+  node, with the same 7,396 time points and 29,475 iterations.
+
+### Failure: code 8's held value from the first offset symbol
+
+A first cut also let the first offset symbol stand in for code 8's second 50% symbol, whose held
+value the slope analysis reads, pausing 0.47 us into it (in its dump) to place it. On
+`signoff sim signoff/brodem.toml threshold --corner tt --samples 8 --at range=1` (working tree of
+53968d0) the fitted dead time moved by up to 259 ns against the CI run on d009aee (762.81 to
+1021.36 ns, sample 6) and the chosen code turned over on samples 1 and 5: the two held values that
+part the steering shift from the dead time have nearly parallel rows, as in the failure above, and
+the pause in that symbol and its other duty moved code 8's held value. Code 8's second symbol is
+kept at 50% with no pause in it, and the search starts after it. With that layout the same command
+gave the CI run's dead time and steering shift to every printed digit on all eight samples.
+
+### Results
+
+`signoff sim signoff/brodem.toml threshold --corner tt --samples 8 --at range=1` on 78bdb5b's
+tree (the rounds in the trim transient; nine simulations on the machine), against the CI run on
+d009aee: the same code on all eight samples, the same dead time and steering shift, offsets within
+0.16 mV and trimmed thresholds within 0.11% (48.78% to 50.66%), every run in two rounds; 262 s a
+run on average against 277 s. The same command at ss_cold in the slow range (eight simulations
+on the machine): the same code, dead time and steering shift on all eight samples, offsets within
+0.13 mV, trimmed thresholds within 0.02% (49.44% to 51.22%) with the same rounds as the CI run
+(sample 7 searched in both), and 371 s a run on average against 485 s.
+
+`signoff sim signoff/brodem.toml model --corner tt` on the same tree (three simulations on the
+machine): model_agreement 0.310% (slow) and 0.263% (fast) against 0.362% and 0.275%, and the
+interpolated threshold 0.060% and 0.013% from the model's against 0.112% and 0.025%; 350 s and
+267 s a run. The residue read after the second code-8 symbol, which no switch opens, is 1.60 mV
+in the slow range against 0.63 mV after the single code-8 symbol of the core deck.
