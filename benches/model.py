@@ -43,35 +43,36 @@ def comparator_level(context, common, ramp, sample_delay, name):
 
 
 def macro_session(context):
-    """The whole macro's transient: 50% symbols at the measured codes, paused after the strobe of
-    the last, with room for the rounds of trials to play on in it."""
-    period, falls, codes = blocks.core_plan(context.range_)
-    delays = {index: blocks.CODE_DELAY for index in range(1, len(codes)) if codes[index] != codes[index - 1]}
-    # the slot after the last is under way at the pause; the rounds switch codes from the one after it
-    first_round = len(codes) + 1
-    delays.update({index: SWITCH_DELAY for index in range(first_round, first_round + CAPACITY)})
-    session = live.Session(os.path.join(context.folder, "macro"), "macro", context.header, context.netlist, period,
-                           context.range_, context.vdd, first_round + CAPACITY, codes[0], delays, start=blocks.SETTLE,
-                           probes=blocks.MACRO_PROBES)
-    for index, code in enumerate(codes):
-        session.set(index, 0.5, code)
-    for index in range(first_round, session.capacity):
-        session.set(index, code=codes[-1])  # slots with a switch of their own hold code 8 until set
+    """The whole macro's transient: 50% symbols at code 8 for the slicer and strobe timing, paused
+    after the strobe of the last, with room for the rounds of trials to play on in it."""
+    _, _, falls, _ = blocks.timing_plan(context.range_)
+    count = blocks.TIMING_SYMBOLS
+    # the slot under way at the pause is already the first round's first history symbol, and codes
+    # switch from the one after it
+    delays = {index: SWITCH_DELAY for index in range(count + 1, count + 1 + CAPACITY)}
+    session = live.Session(os.path.join(context.folder, "macro"), "macro", context.header, context.netlist,
+                           blocks.period_of(context.range_), context.range_, context.vdd, count + 1 + CAPACITY,
+                           blocks.CENTRE_CODE, delays, start=blocks.TIMING_START, probes=blocks.MACRO_PROBES)
+    session.set(count, HISTORIES[0], blocks.CENTRE_CODE)
+    for index in range(count + 1, session.capacity):
+        session.set(index, code=blocks.CENTRE_CODE)  # slots with a switch of their own hold code 8 until set
     session.run_to(falls[-1] + blocks.STROBE_WINDOW)
     return session
 
 
 def measure(context):
     """Parameters of the model at this corner and range, each from its block bench, and the whole
-    macro's transient, paused, in which the transistors' thresholds are measured after."""
+    macro's transient, paused after the timing symbols, in which the transistors' thresholds are
+    measured after."""
     range_ = context.range_
     period = blocks.period_of(range_)
 
+    _, _, falls, rises = blocks.timing_plan(range_)
     session = macro_session(context)
-    waves = session.waves()
-    timing = blocks.analyse_timing(waves, *blocks.timing_edges(range_), context.vdd, skip=0)
+    timing = blocks.analyse_timing(session.waves(), falls, rises, context.vdd)
     delay = timing["sample_fall_s"] - timing["slicer_fall_s"]
-    core = blocks.analyse_core(waves, range_, context.vdd)
+    folder, _ = run(context, "core", blocks.core_deck(context.header, context.netlist, range_, context.vdd))
+    core = blocks.analyse_core(blocks.read(folder, "core.txt", blocks.CORE_PROBES), range_, context.vdd)
 
     ramp = core["sample_slope"]
     common = 0.5 + timing["output_cm_error_v"]
@@ -126,7 +127,7 @@ def transistor_thresholds(context, params, codes, session=None):
     on in the macro's transient where it is given."""
     period = blocks.period_of(context.range_)
     predictions = {(code, history): model.threshold(params, code) for code in codes for history in HISTORIES}
-    spare = None if session is None else len(blocks.MACRO_CODES)  # the slot under way at the pause
+    spare = None if session is None else blocks.TIMING_SYMBOLS  # the slot under way at the pause
     rounds = Rounds(context, period, lookahead=(HISTORIES[0], min(codes)), session=session, spare=spare)
     groups = [tuple((code, history) for history in HISTORIES) for code in codes]
     found = confirm.measure(rounds, predictions, params.comparator_v, groups=groups)

@@ -18,6 +18,7 @@ MEASURED_CODES = (0, 1, 2, 4, 8)  # code 0 and each bit alone; the others add up
 assert MEASURED_CODES[-1] == CENTRE_CODE  # the code whose settling is read comes last (core_plan)
 SETTLE = 4e-6  # first falling edge of envd in the core bench
 EDGE = 5e-9  # driven strobe edges
+SLICER_EDGE = 2.5e-9  # envd's edge at tt
 FIT_FROM = 0.5  # slopes are fitted over the later half of each phase
 FIT_GUARD = 20e-9  # and stop short of the next edge
 
@@ -90,6 +91,20 @@ TIMING_PROBES = {
     "data": "v(data)",
     "valid": "v(valid)",
 }
+# what the whole macro's transient keeps for the timing and for the rounds of trials after it
+MACRO_PROBES = dict(deck.PROBES, **TIMING_PROBES)
+# 50% symbols at code 8 that open the whole macro's transient; the first one settles, and the
+# model bench's rounds of trials play on after them
+TIMING_SYMBOLS = 3
+TIMING_START = 4e-6  # first falling edge of env
+
+
+def timing_plan(range_):
+    period = period_of(range_)
+    symbols = [stimulus.Symbol(period, 0.5) for _ in range(TIMING_SYMBOLS)]
+    points, falls = stimulus.envelope_points(symbols, start=TIMING_START)
+    rises = [fall - period / 2 for fall in falls[1:]]
+    return symbols, points, falls, rises
 
 
 def first_after(times, instant, window):
@@ -137,37 +152,45 @@ def analyse_timing(waves, falls, rises, vdd, skip=1):
 
 # INTEGRATOR CORE WITH ITS STROBES
 
-CORE_PROBES = {"envd": "v(xdut.envd)", "envdel": "v(xdut.envdel)", "dump": "v(xdut.dump)", "sample": "v(xdut.sample)",
-               "outp": "v(xdut.outp)", "outn": "v(xdut.outn)"}
-# what the whole macro's transient keeps for the timing, the core and the rounds after them
-MACRO_PROBES = dict(deck.PROBES, **TIMING_PROBES)
+CORE_PROBES = {"envd": "v(envd)", "envdel": "v(envdel)", "dump": "v(dump)", "sample": "v(sample)", "outp": "v(outp)", "outn": "v(outn)"}
 CORE_SETTLE = 2  # 50% symbols before the first measured code
-CODE_DELAY = 100e-9  # a code changes this long after the falling edge that opens its symbol
-ENVD_WINDOW = 1e-6  # envd falls within this of env's 50% crossing (the slicer's fall delay, 190 ns at tt)
-# the codes of the macro transient: two to settle, one symbol a measured code, and a second
-# symbol at code 8, which no switch opens and whose strobes give the timing and the settling
-MACRO_CODES = [MEASURED_CODES[0]] * CORE_SETTLE + list(MEASURED_CODES) + [CENTRE_CODE]
-TIMING_AT = (len(MACRO_CODES) - 2, len(MACRO_CODES) - 1)  # the two code-8 symbols
 
 
 def core_plan(range_):
-    """env's falling edges and the code of each 50% symbol of the whole macro's transient.
+    """envd's falling edges and the code of each symbol: settling symbols, then one per measured code.
 
-    The code changes CODE_DELAY after the falling edge that opens its symbol, before the previous
-    symbol is sampled, so the bits' switching kick lands on that sample. Only the last symbol's
-    sample is read (code 8, for the settling at sample), and no switch opens that symbol.
+    The code changes 100 ns after the falling edge that opens its symbol, before the previous
+    symbol is sampled, so the bits' switching kick lands on that sample. Only the last code's
+    sample is read (code 8, for the settling at sample), and no switch follows it.
     """
     period = period_of(range_)
-    codes = list(MACRO_CODES)
+    codes = [MEASURED_CODES[0]] * CORE_SETTLE + list(MEASURED_CODES)
     falls = [SETTLE + period * index for index in range(len(codes) + 1)]
     return period, falls, codes
 
 
-def timing_edges(range_):
-    """The falls and rises of env around the code-8 symbols, as analyse_timing takes them (skip 0)."""
-    period, falls, _ = core_plan(range_)
-    first, last = TIMING_AT
-    return falls[first:last + 2], [fall - period / 2 for fall in falls[first + 1:last + 2]]
+def core_deck(header, netlist, range_, vdd):
+    """Bias, core, pulse generator, decision block and the steering delay, with envd driven as the
+    slicer drives it; the core's steering cells see envd through the delay stage, as in the macro."""
+    period, falls, codes = core_plan(range_)
+    envd_changes = []
+    for fall in falls:
+        envd_changes += [(fall - period / 2, 1), (fall, 0)]
+    envd_changes = [change for change in envd_changes if change[0] > 0]
+    schedule = [(0.0, codes[0])] + [(fall + 100e-9, code) for fall, code in zip(falls[1:], codes[1:])]
+    trims = [deck.code_pwl(f"trim{bit}", schedule, vdd).replace(f"trims{bit}", f"trim{bit}") for bit in range(4)]
+    body = references(vdd) + "\n".join([
+        f"vrange range 0 {range_ * vdd}",
+        pwl_source("venvd", "envd", "0", logic_points(envd_changes, vdd, 1, edge=SLICER_EDGE)),
+        *trims,
+        "xbias iref range pd pdb ibp_ota ibn_ota ibp_ramp ibn_ramp ibp_trim ibn_trim ibp_sl ibp_cmp ibp_pg ibn_pg vdd 0 brodem_bias",
+        "xcore envdel trim0 trim1 trim2 trim3 sump sumn outp outn outp outn vref dump dump_b pd pdb pd pdb "
+        "ibp_ramp ibn_ramp ibp_trim ibn_trim ibp_ota ibn_ota vdd 0 brodem_core",
+        "xpulse envd pd pdb ibp_pg ibn_pg sample sample_b dump dump_b capture capture_b valid resolve vdd 0 brodem_pulsegen",
+        "xdecide outp outn sample sample_b capture capture_b resolve pd pdb ibp_cmp data vdd 0 brodem_decide",
+        "xenvdelay envd range ibp_pg ibn_pg envdel vdd 0 brodem_envdelay",
+    ])
+    return block_deck("* brodem model core", header, netlist, body, falls[-1] + STROBE_WINDOW, CORE_PROBES, "core.txt")
 
 
 def line_fit(time, value, start, stop):
@@ -183,7 +206,7 @@ def analyse_core(waves, range_, vdd):
 
     Each symbol releases the integrator into a down ramp, turns it up at the steering input's rise
     (envdel, envd through the delay stage) and down again at its fall, and sample falls shortly
-    after. A code's slopes come from its last symbol. Settled, a ramp of slope S that starts at t0
+    after. Settled, a ramp of slope S that starts at t0
     follows S (t - t0 - tau), so the settled lines either side of the code-8 turn up give the lag
     tau, the settled down line after the release at t_r gives V_res = L_d(t_r) + S_d tau, and the
     output's distance at sample's fall from the settled line after the turn down is V_s.
@@ -201,7 +224,7 @@ def analyse_core(waves, range_, vdd):
     up, down, lines = {}, {}, {}
     for index in range(CORE_SETTLE, len(codes)):
         code = codes[index]
-        opened = first_after(envd_falls, falls[index] - 50e-9, ENVD_WINDOW)
+        opened = first_after(envd_falls, falls[index] - 50e-9, 0.2e-6)
         release = first_after(releases, opened, STROBE_WINDOW)
         rise = first_after(steer_rises, release, period)
         closed = first_after(steer_falls, rise, period)

@@ -19,14 +19,7 @@ def logic(time, edges, start):
 # TIMING
 
 def timing_waves(fall_delay, rise_delay, sample_delay, dump_delay, common, range_=1, stage=(4e-9, 4e-9)):
-    """The macro transient's 50% symbols at code 8 as the bench reads them: env's edges, the slicer's
-    output (envd), the delay stage's (envdel), the strobes and a fixed output common mode."""
-    falls, rises = blocks.timing_edges(range_)
-    half = (falls[1] - falls[0]) / 2
-    points = [(0.0, 0.8), (falls[0] - 0.5e-6, 0.8), (falls[0] + 0.5e-6, 0.2)]
-    for fall in falls[1:]:
-        # 1 us edges centred on each 50% crossing: up in the middle of the symbol, down at its end
-        points += [(fall - half - 0.5e-6, 0.2), (fall - half + 0.5e-6, 0.8), (fall - 0.5e-6, 0.8), (fall + 0.5e-6, 0.2)]
+    _, points, falls, rises = blocks.timing_plan(range_)
     time = np.arange(0.0, falls[-1] + 2e-6, STEP)
     envd_edges = sorted([fall + fall_delay for fall in falls] + [rise + rise_delay for rise in rises])
     steer_edges = sorted([fall + fall_delay + stage[0] for fall in falls] + [rise + rise_delay + stage[1] for rise in rises])
@@ -44,7 +37,7 @@ def timing_waves(fall_delay, rise_delay, sample_delay, dump_delay, common, range
 
 def test_timing_gives_known_delays():
     waves, falls, rises = timing_waves(180e-9, 120e-9, 380e-9, 580e-9, -3e-3)
-    found = blocks.analyse_timing(waves, falls, rises, VDD, skip=0)
+    found = blocks.analyse_timing(waves, falls, rises, VDD)
     assert found["slicer_fall_s"] == pytest.approx(180e-9, abs=3e-9)
     assert found["slicer_rise_s"] == pytest.approx(120e-9, abs=3e-9)
     assert found["sample_fall_s"] == pytest.approx(380e-9, abs=3e-9)
@@ -55,7 +48,7 @@ def test_timing_gives_known_delays():
 @pytest.mark.parametrize("stage", [(5e-9, 220e-9), (220e-9, 5e-9)])
 def test_timing_gives_the_delay_stage_apart_from_the_slicer(stage):
     waves, falls, rises = timing_waves(180e-9, 120e-9, 380e-9, 580e-9, 0.0, stage=stage)
-    found = blocks.analyse_timing(waves, falls, rises, VDD, skip=0)
+    found = blocks.analyse_timing(waves, falls, rises, VDD)
     assert found["delay_fall_s"] == pytest.approx(stage[0], abs=3e-9)
     assert found["delay_rise_s"] == pytest.approx(stage[1], abs=3e-9)
     assert found["slicer_fall_s"] == pytest.approx(180e-9, abs=3e-9)
@@ -64,7 +57,7 @@ def test_timing_gives_the_delay_stage_apart_from_the_slicer(stage):
 
 def test_timing_swapped_slicer_edges_swap_the_delays():
     waves, falls, rises = timing_waves(120e-9, 180e-9, 380e-9, 580e-9, 0.0)
-    found = blocks.analyse_timing(waves, falls, rises, VDD, skip=0)
+    found = blocks.analyse_timing(waves, falls, rises, VDD)
     assert found["slicer_fall_s"] - found["slicer_rise_s"] == pytest.approx(-60e-9, abs=4e-9)
 
 
@@ -72,14 +65,14 @@ def test_timing_without_a_probe_fails():
     waves, falls, rises = timing_waves(180e-9, 120e-9, 380e-9, 580e-9, 0.0)
     del waves["dump"]
     with pytest.raises(WaveformError):
-        blocks.analyse_timing(waves, falls, rises, VDD, skip=0)
+        blocks.analyse_timing(waves, falls, rises, VDD)
 
 
 def test_timing_without_a_strobe_fails():
     waves, falls, rises = timing_waves(180e-9, 120e-9, 380e-9, 580e-9, 0.0)
     waves["sample"][:] = 0.0
     with pytest.raises(WaveformError):
-        blocks.analyse_timing(waves, falls, rises, VDD, skip=0)
+        blocks.analyse_timing(waves, falls, rises, VDD)
 
 
 # CORE

@@ -128,12 +128,11 @@ After the CI run on d009aee the transients were cut further:
   the trim transient from the slot after the one under way when the search ends: no operating
   point, lead or settling symbol of their own. The trim transient then gives every slot after
   code 8's second symbol a code switch 1 us after its falling edge, as the rounds' transients do.
-- The model bench measures the slicer and strobe timing and the core's slopes, lag, residue and
-  settling in one transient of the whole macro (50% symbols: two to settle, one a measured code and
-  a second at code 8), in place of a timing deck of the whole macro and a core deck with envd
-  driven ideally through the delay stage. The transient pauses after the last strobe; the
-  comparator and noise decks run as separate ngspice processes while it waits (one simulation
-  computing at a time), and the model's rounds then play on in it.
+- The model bench's transient of the whole macro, which measures the slicer and strobe timing
+  on 50% symbols at code 8 (three in place of five, the first to settle), pauses after the last
+  strobe with the first round's 40% symbol under way; the core, comparator and noise decks run as
+  separate ngspice processes while it waits (one simulation computing at a time), and the model's
+  rounds then play on in it, with no operating point, lead or settling symbol of their own.
 - Every deck of the whole macro keeps only the vectors it reads (`.save`). A 28 us record of the
   extracted macro (tt, fast range, sample 1, run alone) took 51.0 s against 54.7 s keeping every
   node, with the same 7,396 time points and 29,475 iterations.
@@ -161,8 +160,25 @@ on the machine): the same code, dead time and steering shift on all eight sample
 0.13 mV, trimmed thresholds within 0.02% (49.44% to 51.22%) with the same rounds as the CI run
 (sample 7 searched in both), and 371 s a run on average against 485 s.
 
-`signoff sim signoff/brodem.toml model --corner tt` on the same tree (three simulations on the
-machine): model_agreement 0.310% (slow) and 0.263% (fast) against 0.362% and 0.275%, and the
-interpolated threshold 0.060% and 0.013% from the model's against 0.112% and 0.025%; 350 s and
-267 s a run. The residue read after the second code-8 symbol, which no switch opens, is 1.60 mV
-in the slow range against 0.63 mV after the single code-8 symbol of the core deck.
+### The core in the whole macro (tried, dropped)
+
+A first cut also measured the core (slopes of codes 0, 1, 2, 4 and 8, lag, residue and settling)
+in the whole macro's transient, with the slicer driving envd, in place of the core deck, whose envd
+is an ideal source: eight 50% symbols in place of the timing deck's five and the core deck's seven.
+`signoff sim signoff/brodem.toml model` on the working tree of 78bdb5b, against the CI run on
+d009aee:
+
+| Corner | model_agreement, slow / fast | Interpolated threshold from the model's | Residue, slow / fast |
+|---|---|---|---|
+| tt (three simulations on the machine) | 0.310% / 0.263% (CI run 0.362% / 0.275%) | 0.060% / 0.013% (0.112% / 0.025%) | 1.60 / 0.84 mV (0.63 / 0.67 mV) |
+| ff_hot (one simulation) | 0.378% / 0.350% (CI run 0.261% / 0.280%) | 0.128% / 0.100% (0.011% / 0.030%) | 2.68 / 1.82 mV |
+
+The residue, read after a second code-8 symbol in place of one after code 4, moved by a millivolt
+or two, and the agreement got better at tt and worse at ff_hot. The specification takes the model's
+inputs from block benches, so the core deck stays, and only the timing moved into the transient
+that the rounds play on in. With that layout the same command at ff_hot (two simulations on the
+machine, 325 s and 254 s a run) gave
+model_agreement 0.263% and 0.279% (CI run 0.261% and 0.280%), the interpolated threshold 0.013%
+and 0.029% from the model's, and the same residue to every printed digit; the output common mode
+at sample, now averaged over two symbols in place of four, read 2.41 and -19.32 mV against 3.67
+and -17.22 mV.
