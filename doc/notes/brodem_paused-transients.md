@@ -177,8 +177,7 @@ The residue, read after a second code-8 symbol in place of one after code 4, mov
 or two, and the agreement got better at tt and worse at ff_hot. The specification takes the model's
 inputs from block benches, so the core deck stays, and only the timing moved into the transient
 that the rounds play on in. With that layout the same command at ff_hot (two simulations on the
-machine, 325 s and 254 s a run) gave
-model_agreement 0.263% and 0.279% (CI run 0.261% and 0.280%), the interpolated threshold 0.013%
-and 0.029% from the model's, and the same residue to every printed digit; the output common mode
-at sample, now averaged over two symbols in place of four, read 2.41 and -19.32 mV against 3.67
-and -17.22 mV.
+machine, 325 s and 254 s a run) gave model_agreement 0.263% and 0.279% (CI run 0.261% and
+0.280%), the interpolated threshold 0.013% and 0.029% from the model's, and the same residue to
+every printed digit; the output common mode at sample, now averaged over two symbols in place of
+four, read 2.41 and -19.32 mV against 3.67 and -17.22 mV.
