@@ -134,6 +134,22 @@ def test_a_round_that_opens_otherwise_starts_after_the_lookahead_symbol(ideal):
     assert session.codes[9:11] == [5, 5] and session.codes[8] == 8
 
 
+@pytest.mark.parametrize("spare_duty, first", [(0.4, 5), (0.53, 6)])
+def test_rounds_play_on_in_a_transient_already_under_way(ideal, spare_duty, first):
+    # a transient of an earlier stage, paused with slot 5 under way: a 40% symbol at code 8 serves as
+    # the first round's history, any other symbol is passed by
+    session = IdealSession("unused", "trim", "", "unused", FAST, 1, synthetic.VDD, 30, 8, SWITCH_DELAY)
+    session.set(5, spare_duty, 8)
+    session.run_to(session.falls[5] + 1.5e-6)
+    rounds = Rounds(Context(), FAST, lookahead=(HISTORIES[0], 8), session=session, spare=5)
+    keys = [(8, history) for history in HISTORIES]
+    found = confirm.measure(rounds, {key: 0.49 for key in keys}, 0.0, groups=[tuple(keys)])
+    assert rounds.transients == 1 and len(ideal) == 1
+    assert session.duties[first:first + 4] == [0.4, pytest.approx(0.484), 0.6, pytest.approx(0.496)]
+    for key in keys:
+        assert found[key].confirmed and 0.45 < found[key].interpolated < 0.55
+
+
 def test_a_round_that_does_not_fit_opens_another_transient(ideal):
     rounds = Rounds(Context(), FAST, capacity=8)
     rounds({(8, 0.4): [0.48, 0.5]})
