@@ -87,6 +87,49 @@ The budget needs about 13 minutes more on this run's figures. The parts that rem
   and one settling symbol on 16 runs).
 - Device bypass, which took a quarter off a round but moved held values (above).
 
+## Measured after the run on d009aee
+
+- Where a symbol's time goes. In a 28 us fast-range record of the extracted macro (tt, sample 1,
+  run alone, 5,865 accepted and 1,531 rejected time points) the quiet ramps took the 10 ns
+  maximum step, 100 points a microsecond, and each falling edge with its strobes (slicer, sample,
+  comparator, dump, capture) about 450 points in half a microsecond, at a median step of 0.35 to
+  0.45 ns. The slow-range trim deck at tt took 86,820 accepted points for its 677 us, 128 a
+  microsecond, so about three quarters of a slow symbol's points are the 10 ns floor.
+- Parts of the netlist. The same record took 55 s with the extracted core, 46 s without its 1,507
+  wiring capacitors, 47 s without its 52 dummy transistors (drain, gate and source on one net) and
+  40 s with the schematic core; none of these is a change to make, but they place the cost in the
+  devices and the wiring the layout draws.
+- Keeping only the read vectors (`.save`) took 51.0 s against 54.7 s for that record, with the same
+  time points; every deck of the whole macro now does so.
+- Device bypass (`.option bypass=1`) took 38.2 s against 50.2 s, but the held values moved by 25 mV
+  in the first symbol after the operating point, 1.9 mV in the second and 0.13 to 0.32 mV in the
+  three after, so it stays out, as before.
+- ngspice's iteration limit (`.option itl4=30`) left the iterations and time points unchanged: the
+  rejected points fail the truncation-error test, not Newton's.
+- The trim-leg fault does not slow the trim deck. Its slow-range deck and the unfaulted one, run
+  side by side on the CI run's netlists, took 456 s and 446 s with 287,063 and 287,264 iterations;
+  the 736 s of the fault run against 596 s in the specification check came from the machine.
+- A replay of the CI run's schedule (each run's time from its files, started in the CI run's
+  order on eight workers) gives the check's 3,633 s against the 3,636 s measured, so the order of
+  the locked rows and each run's length set the check's time.
+
+## Cuts after the run on d009aee
+
+- The trim procedure's offset symbols are placed one at a time (doc/notes/brodem_paused-transients.md):
+  two where the offset is within about 1.5 mV and one more for each 3.2 mV beyond, against five
+  (ten where the sweep widened).
+- At tt the threshold bench's rounds play on in the trim transient.
+- The model bench's transient of the whole macro measures the timing on three symbols in place of
+  a five-symbol deck, and its rounds play on in it with the first history already under way.
+- Every deck of the whole macro keeps only the vectors it reads.
+- Tried and dropped: short symbols before the trim bench's trials (a bias of the code 7 to 8 step,
+  doc/notes/brodem_trim-bench-symbols.md) and the model's core measured in the whole macro (its
+  inputs must come from block benches, doc/notes/brodem_paused-transients.md).
+
+`signoff sim` of the threshold bench with eight samples (eight or nine simulations on the machine,
+as in CI) took 262 s a run on average at tt in the fast range, against 277 s in the CI run on
+d009aee, and 371 s at ss_cold in the slow range, against 485 s, with the same codes and fits.
+
 ## Leads taken
 
 After the run on 764f5e8 this note listed three leads: a trim bench with one trial a code and the
