@@ -158,8 +158,8 @@ project covers it now. A cover marked pending has no run or test yet and stands 
    * - R29
      - The planned threshold run came to about 44 symbols.
      - serious
-     - An offset sweep of five symbols, widened outward only when its decisions do not change.
-     - trim procedure tests (widening); CI time in the README
+     - An offset sweep of five symbols, widened outward only when its decisions do not change; then offset symbols placed one at a time, two either side of the prediction and one a grid step further out for each decision that does not change.
+     - trim procedure tests (offsets of either sign and size, a replayed record that must follow the search); CI time in the README
    * - R30
      - A confirmation 0.15% either side would miss in about half the runs.
      - serious
