@@ -128,7 +128,7 @@ project covers it now. A cover marked pending has no run or test yet and stands 
    * - R23
      - The CI run on dc9508f took 7,575 s, and a run past 120 minutes does not land. A symbol of the extracted macro costs about 8.5 CPU-s whatever the step, and the threshold bench spent about 70 symbols a run.
      - fatal
-     - The threshold at a code from the held values of two trials interpolated to the comparator's level and confirmed by a decision 0.25% either side after each history, with the bracketing search as fallback; about 32 symbols a run. The trim bench at three symbols a code. A round switched the trim code onto a held value that was read, which sent slow-range runs to the search or stopped them; the code now switches 1 us into its first history symbol. The trim procedure and every round of a threshold run now play in two paused transients (ngspice's shared library), 27 symbols a run, and the trim bench at 42 symbols. The CI run on d009aee took 4,392 s with every row met, over the 60-minute budget, which stays pending.
+     - The threshold at a code from the held values of two trials interpolated to the comparator's level and confirmed by a decision 0.25% either side after each history, with the bracketing search as fallback; about 32 symbols a run. The trim bench at three symbols a code. A round switched the trim code onto a held value that was read, which sent slow-range runs to the search or stopped them; the code now switches 1 us into its first history symbol. The trim procedure and every round of a threshold run now play in two paused transients (ngspice's shared library), one at tt, the offset symbols placed one at a time, and the trim bench at 42 symbols; every macro deck keeps only the vectors it reads. The CI run on e0b64d3 took 2,982 s with every row met, inside the 60-minute budget; the aim of 45 minutes and the specification's 30 stay pending.
      - CI time in the README; threshold_trimmed at every corner and sample; pending ci-time; tests of the rounds' trim schedule
    * - R24
      - Code 8 sat at 44.5% (tt), 42.5% (ss_cold) and 46.3% (ff_hot) in the fast range on the nominal die, and three samples ran out of trim at code 15.

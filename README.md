@@ -38,13 +38,13 @@ The strobe at the first falling edge after power-up, a pd release or a continuou
 
 ## Results
 
-Every figure below comes from one run of .ci/run (`make test`) on a clean clone of commit d009aee (the CI run), with `signoff run` on signoff/brodem.toml over tt, ss_cold and ff_hot in both ranges and eight fixed-seed mismatch samples where the row asks for them, then on signoff/brodem_core.toml. The integrator core is simulated from its drawn and extracted layout (C only) in every macro bench; the bias, slicer, steering delay, pulse generator and decision blocks are schematics. The run ended SIGNOFF PASS for brodem (every row of the specification met, its three planted faults caught) and SIGNOFF PASS for brodem_core, and took 4,392 s. doc/datasheet.md gives the figures of the same run by corner and range.
+Every figure below comes from one run of .ci/run (`make test`) on a clean clone of commit e0b64d3 (the CI run), with `signoff run` on signoff/brodem.toml over tt, ss_cold and ff_hot in both ranges and eight fixed-seed mismatch samples where the row asks for them, then on signoff/brodem_core.toml. The integrator core is simulated from its drawn and extracted layout (C only) in every macro bench; the bias, slicer, steering delay, pulse generator and decision blocks are schematics. The run ended SIGNOFF PASS for brodem (every row of the specification met, its three planted faults caught) and SIGNOFF PASS for brodem_core, and took 2,982 s. doc/datasheet.md gives the figures of the same run by corner and range.
 
 | Row | Limit | Worst figure | Corner, range | Status |
 |---|---|---|---|---|
-| threshold_trimmed | 47 to 53% | 48.82% to 51.78% in all 48 runs | tt fast sample 1 (48.82%), ss_cold fast sample 6 (51.78%) | met |
-| threshold_untrimmed (printed) | none | 47.51% to 57.55% | ss_cold fast | printed |
-| threshold_trimmed_tight (stretch) | 48.5 to 51.5% | 3 of 48 runs outside, at most 51.78% | ss_cold fast samples 6 (51.78%) and 8 (51.62%); ff_hot fast sample 7 (51.67%) | missed, stretch |
+| threshold_trimmed | 47 to 53% | 48.78% to 51.77% in all 48 runs | tt fast sample 1 (48.78%), ss_cold fast sample 6 (51.77%) | met |
+| threshold_untrimmed (printed) | none | 47.36% to 57.54% | ss_cold fast | printed |
+| threshold_trimmed_tight (stretch) | 48.5 to 51.5% | 3 of 48 runs outside, at most 51.77% | ss_cold fast samples 6 (51.77%) and 8 (51.63%); ff_hot fast sample 7 (51.69%) | missed, stretch |
 | trim_min_step | 0% or more | 1.131% | tt slow | met |
 | trim_max_step | 1.5% or less | 1.345% | tt fast | met |
 | trim_span | 16% or more | 17.80% | tt slow | met |
@@ -57,7 +57,7 @@ Every figure below comes from one run of .ci/run (`make test`) on a clean clone 
 | power_slow_range | 1.2 uW or less | 1.078 uW | tt | met |
 | power_fast_range | 3.5 uW or less | 3.445 uW | tt | met |
 | threshold_noise (stretch, a .noise estimate) | 0.5% rms or less | 0.174% | ff_hot fast | met |
-| model_agreement | 1% or less | 0.425% (interpolated 0.011% to 0.175%) | ss_cold slow | met |
+| model_agreement | 1% or less | 0.404% (interpolated 0.013% to 0.154%) | ss_cold slow | met |
 | cal_bench_failures | 0 cases | 0 | logic | met |
 | cal_reset_unknowns | 0 bits | 0 | logic, Icarus | met |
 | cal_setup_slack | 0 ns or more | 143.17 ns | routed logic, slow view | met |
@@ -65,11 +65,11 @@ Every figure below comes from one run of .ci/run (`make test`) on a clean clone 
 | cal_route_violations | 0 | 0 | routed logic | met |
 | core_ota_phase_margin (brodem_core) | 55 deg or more | 69.5 deg | ff_hot fast, extracted core alone | met |
 
-The macro's three planted faults were all caught in the same run (739 s; the three run side by side, and the trim bench's slow range under the trim-leg fault was the longest at 736 s), and the core's layout fault by LVS. doc/trim_table.md and .csv hold every run's code and thresholds, made by benches/trim_table.py from that run's threshold runs.
+The macro's three planted faults were all caught in the same run (450 s; the three run side by side, and the trim bench's slow range under the trim-leg fault was the longest at 449 s), and the core's layout fault by LVS. doc/trim_table.md and .csv hold every run's code and thresholds, made by benches/trim_table.py from that run's threshold runs.
 
-Every one of the 48 threshold runs gave a value: 37 confirmed the interpolated threshold in their second round, 10 after moving the confirming pair once, and one (ss_cold slow sample 7) fell back to the bracketing search. A threshold run now plays its trim procedure (seven slope symbols and the offset sweep) in one transient and all its rounds of trials in a second, each paused between rounds in ngspice's shared library while the bench decides the next symbols (doc/notes/brodem_paused-transients.md). Code 8, printed only, takes one trial and the slope in duty of the trimmed code's history symbols.
+Every one of the 48 threshold runs gave a value: 39 confirmed the interpolated threshold in their second round, 8 after moving the confirming pair once, and one (ss_cold slow sample 7) fell back to the bracketing search. A threshold run plays its trim procedure (seven slope symbols, then offset symbols placed one at a time as their decisions come in) in one transient and all its rounds of trials in a second, each paused between rounds in ngspice's shared library while the bench decides the next symbols; at tt, whose supply and temperature are the trim's own, the rounds play on in the trim transient (doc/notes/brodem_paused-transients.md). Code 8, printed only, takes one trial and the slope in duty of the trimmed code's history symbols.
 
-The fast range is centred in the circuit. With the steering delay, code 8 sits at 50.24% (slow) and 50.49% (fast) on the nominal die at tt in the trim bench of the CI run, and at 47.51% to 57.55% over every corner and sample; the trim procedure's predictions put 50% at least 4.5% inside the span of codes 0 to 15 in every run. The drift of code 8 to the corners was measured for the delay and for a range-selected trim leg, and the leg drifts less (doc/notes/brodem_envdelay-centring.md), so that choice stays open. The slicer's skew spread over the eight samples at tt fell from 75 to 56 ns rms against an aim of 30 ns (doc/notes/brodem_slicer-skew-mismatch.md). The OTA's output common mode stays within 51 mV of vref at rest on eight samples at every corner with one feed path and a start-up aid (doc/notes/brodem_ota-common-mode-range.md). These three aims stand in signoff/pending.
+The fast range is centred in the circuit. With the steering delay, code 8 sits at 50.24% (slow) and 50.49% (fast) on the nominal die at tt in the trim bench of the CI run, and at 47.36% to 57.54% over every corner and sample; the trim procedure's predictions put 50% at least 4.5% inside the span of codes 0 to 15 in every run. The drift of code 8 to the corners was measured for the delay and for a range-selected trim leg, and the leg drifts less (doc/notes/brodem_envdelay-centring.md), so that choice stays open. The slicer's skew spread over the eight samples at tt fell from 75 to 56 ns rms against an aim of 30 ns (doc/notes/brodem_slicer-skew-mismatch.md). The OTA's output common mode stays within 51 mV of vref at rest on eight samples at every corner with one feed path and a start-up aid (doc/notes/brodem_ota-common-mode-range.md). These three aims stand in signoff/pending.
 
 ## Layout
 
@@ -83,18 +83,18 @@ Each block's shortest bench was run once outside CI at the crossings the specifi
 
 ## Model
 
-brodem/model.py builds the decision threshold from its parts. A symbol's held value is the up ramp over its high time plus the down ramp over the rest, less the dead time between sample's fall and the dump's end, the slicer's fall-minus-rise delay and the OTA's lag, plus the dump's residue and the output's distance from its settled line when sample falls. The threshold is where that value meets the comparator's decision level, and noise held with the .noise estimate's sigma gives the error probability against duty. The model bench (benches/model.py) measures each part at the corner on the macro's own netlist: the slicer, steering-delay and strobe timing from a run of the whole macro, ramp slopes of codes 0, 1, 2, 4 and 8 with the lag, residue and settling from the core with its bias, pulse generator, decision block and steering delay driven only by envd (the lag is read at the steering input, so the delay is not taken for lag), the comparator's level from the decision block behind the pulse generator at the output common mode the CMFB holds and at vref, and sigma from the noise deck. The steering delay enters as an edge term, the delay stage's fall less rise delay over the period. The bench then finds the transistors' threshold at code 8 as the threshold bench does: two trials 1.2% apart around the model's value, the lower after a 40% symbol and the upper after a 60% symbol, interpolated to the comparator's level, then confirmed by a decision 0.25% either side after each history. It prints the interpolated difference and, as threshold_error_pct, the distance from the model to the confirmed bracket's edge farther from it, so the row holds for every transistor threshold inside the bracket.
+brodem/model.py builds the decision threshold from its parts. A symbol's held value is the up ramp over its high time plus the down ramp over the rest, less the dead time between sample's fall and the dump's end, the slicer's fall-minus-rise delay and the OTA's lag, plus the dump's residue and the output's distance from its settled line when sample falls. The threshold is where that value meets the comparator's decision level, and noise held with the .noise estimate's sigma gives the error probability against duty. The model bench (benches/model.py) measures each part at the corner on the macro's own netlist: the slicer, steering-delay and strobe timing from the first three symbols of a transient of the whole macro, in which the bench's rounds of trials later play on, ramp slopes of codes 0, 1, 2, 4 and 8 with the lag, residue and settling from the core with its bias, pulse generator, decision block and steering delay driven only by envd (the lag is read at the steering input, so the delay is not taken for lag), the comparator's level from the decision block behind the pulse generator at the output common mode the CMFB holds and at vref, and sigma from the noise deck. The steering delay enters as an edge term, the delay stage's fall less rise delay over the period. The bench then finds the transistors' threshold at code 8 as the threshold bench does: two trials 1.2% apart around the model's value, the lower after a 40% symbol and the upper after a 60% symbol, interpolated to the comparator's level, then confirmed by a decision 0.25% either side after each history. It prints the interpolated difference and, as threshold_error_pct, the distance from the model to the confirmed bracket's edge farther from it, so the row holds for every transistor threshold inside the bracket.
 
 | Corner | Range | Model, code 8 | Transistors, code 8 (interpolated) | Confirmed bracket | Difference | Row figure |
 |---|---|---|---|---|---|---|
 | tt | slow | 50.38% | 50.27% | 50.02% to 50.52% | 0.11% | 0.36% |
-| tt | fast | 50.53% | 50.51% | 50.26% to 50.76% | 0.02% | 0.27% |
-| ss_cold | slow | 49.90% | 50.08% | 49.83% to 50.33% (after 40%), 49.78% to 50.08% (after 60%) | 0.18% | 0.43% |
-| ss_cold | fast | 50.93% | 50.82% | 50.57% to 51.07% | 0.11% | 0.36% |
+| tt | fast | 50.52% | 50.49% | 50.24% to 50.74% | 0.02% | 0.27% |
+| ss_cold | slow | 49.94% | 50.09% | 49.84% to 50.34% | 0.15% | 0.40% |
+| ss_cold | fast | 50.84% | 50.76% | 50.51% to 51.01% | 0.08% | 0.33% |
 | ff_hot | slow | 51.36% | 51.35% | 51.10% to 51.60% | 0.01% | 0.26% |
-| ff_hot | fast | 51.72% | 51.69% | 51.44% to 51.94% | 0.03% | 0.28% |
+| ff_hot | fast | 51.73% | 51.70% | 51.45% to 51.95% | 0.03% | 0.28% |
 
-These come from the model bench of the CI run, nominal die, extracted core; each transistor threshold was confirmed in the bench's second round, except at ss_cold in the slow range, where the pair after the 60% symbol moved once and then fell back to the bracketing search. The row's figure (threshold_error_pct) is the distance from the model to the confirmed bracket's edge farther from it, so it holds for every transistor threshold inside the bracket. The largest terms are the OTA's lag (-3.5% to -4.4%), the steering delay in the fast range (+4.1% to +7.5%) against the fast range's dead time (-1.5% to -3.6%), and, in the slow range, the settling at sample (+3.4% to +5.1%), which nearly cancels the lag there because the OTA has not caught up with the turn when sample falls. The first core bench, with ideal 500 ns dumps, put the residue 4 mV off (doc/notes/brodem_model-core-bench-strobes.md). The model's block decks still hold only part of the macro, so on a mismatch sample they would draw another die; the bench runs on the nominal die only (signoff/pending).
+These come from the model bench of the CI run, nominal die, extracted core; each transistor threshold was confirmed in the bench's second round. The row's figure (threshold_error_pct) is the distance from the model to the confirmed bracket's edge farther from it, so it holds for every transistor threshold inside the bracket. The largest terms are the OTA's lag (-3.5% to -4.4%), the steering delay in the fast range (+4.1% to +7.5%) against the fast range's dead time (-1.5% to -3.6%), and, in the slow range, the settling at sample (+3.4% to +5.1%), which nearly cancels the lag there because the OTA has not caught up with the turn when sample falls. The first core bench, with ideal 500 ns dumps, put the residue 4 mV off (doc/notes/brodem_model-core-bench-strobes.md). The model's block decks still hold only part of the macro, so on a mismatch sample they would draw another die; the bench runs on the nominal die only (signoff/pending).
 
 `make sweep` runs the same bench with transistor searches at codes 0, 8 and 15 and writes doc/threshold_sweep.csv, doc/threshold_sweep.md (its run), doc/threshold_vs_code.png and doc/error_probability.png. In its run (simulated in the working copy at commit 4b3b2b1, where every corner exited 0) the model stayed within 0.75% of the transistors at codes 0 and 15 (tt fast range at code 15 and ff_hot fast range at code 0 were the farthest), and in the slow range the code-8 search after a 60% symbol came 0.3% lower than in the code-8-only run, because its trials follow other symbols, which put the difference there at 0.45%.
 
@@ -143,7 +143,7 @@ Two commands do all the set-up themselves:
 
 `signoff sim signoff/brodem.toml BENCH --corner tt` runs one bench at one corner while working. The Python packages are numpy, pytest, matplotlib and klayout (requirements.txt).
 
-The CI run took 4,392 s on 8 cores (73 minutes) from `make test` to the last verdict: brodem's specification check 3,636 s, its three faults 739 s and brodem_core with the set-up under half a minute. That is inside CI's 120 minutes but over the budget of 60 minutes (and the specification's aim of 30), which stand in signoff/pending. The threshold bench's 48 runs took 280 CPU-minutes (36 minutes of the 8 cores), against 354 in the CI run on 764f5e8, with mean run times of 420 s and 277 s at tt (slow and fast range), 485 s and 290 s at ss_cold and 397 s and 227 s at ff_hot. A run is 12 trim symbols and 15 round symbols (13 where code 8 is trimmed) with two operating points, and four more symbols for each moved pair. signoff runs the benches in the order of the locked rows, so the model bench's six runs (352 to 635 s) started last and ran on alone for the last 8.5 minutes of the check, with about 46 core-minutes of the machine idle. The three faults run side by side, so their time is that of the longest, the trim bench's slow range under the trim-leg fault (736 s, with four simulations on the machine, against 596 s for the same deck without the fault in the specification check with all eight cores busy; that difference was not traced). doc/notes/brodem_ci-time.md has every attempt and what is left.
+The CI run took 2,982 s on 8 cores (50 minutes) from `make test` to the last verdict: brodem's specification check 2,517 s, its three faults 450 s side by side and brodem_core with the set-up under half a minute. That is inside the budget of 60 minutes; the aim of 45 and the specification's 30 stand in signoff/pending. The check's runs took 19,384 CPU-s in all (26,497 in the CI run on d009aee), the threshold bench's 48 runs 13,216 of them (220 CPU-minutes against 280), with mean run times of 287 s and 217 s at tt (slow and fast range), 386 s and 223 s at ss_cold and 319 s and 220 s at ff_hot. A threshold run is seven slope symbols, two to six offset symbols, 12 history and trial symbols for the trimmed code, two more for code 8 where it is not the trimmed code and four more for each moved pair; at ss_cold and ff_hot its rounds open a second transient with an operating point and a settling symbol, at tt they play on in the first. Every deck of the whole macro keeps only the vectors it reads, which took about a quarter off the startup bench under full load (1,503 CPU-s against 2,022), whose deck did not change otherwise. signoff runs the benches in the order of the locked rows, so the model bench's six runs (243 to 326 s) started last, and the machine was no longer full for the check's last three minutes. The faults' time is that of the trim bench's slow range under the trim-leg fault (449 s). doc/notes/brodem_ci-time.md has every attempt and what is left.
 
 ## Files
 

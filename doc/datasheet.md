@@ -4,7 +4,7 @@ brodem is the forward-link PWM demodulator of a passive UHF RFID tag, a SKY130 m
 
 ## Sources of the figures
 
-Unless another run is named beside it, every figure below whose source is "extracted core", "core alone" or "model" comes from one run of .ci/run (`make test`) on a clean clone of commit d009aee (the CI run), with `signoff run` on signoff/brodem.toml and signoff/brodem_core.toml. The run ended SIGNOFF PASS for both. The "logic" and "routed logic" figures come from the same run, and are the same as in the runs before it, as rtl/ and flow/ did not change.
+Unless another run is named beside it, every figure below whose source is "extracted core", "core alone" or "model" comes from one run of .ci/run (`make test`) on a clean clone of commit e0b64d3 (the CI run), with `signoff run` on signoff/brodem.toml and signoff/brodem_core.toml. The run ended SIGNOFF PASS for both. The "logic" and "routed logic" figures come from the same run, and are the same as in the runs before it, as rtl/ and flow/ did not change.
 
 | Source | What was simulated |
 |---|---|
@@ -59,15 +59,15 @@ The table holds every row of the specification's locked limits for brodem and br
 
 | Row | Limit | Corner | Slow range | Fast range | Status | Source |
 |---|---|---|---|---|---|---|
-| threshold_trimmed | 47 to 53% | tt | 49.02 (49.02 to 50.53) | 48.82 (48.82 to 50.69) | met | extracted core |
-|  |  | ss_cold | 51.23 (49.42 to 51.23) | 51.78 (49.34 to 51.78) | met | extracted core |
-|  |  | ff_hot | 50.91 (49.47 to 50.91) | 51.67 (49.62 to 51.67) | met | extracted core |
+| threshold_trimmed | 47 to 53% | tt | 49.02 (49.02 to 50.53) | 48.78 (48.78 to 50.66) | met | extracted core |
+|  |  | ss_cold | 51.22 (49.44 to 51.22) | 51.77 (49.31 to 51.77) | met | extracted core |
+|  |  | ff_hot | 50.91 (49.48 to 50.91) | 51.69 (49.58 to 51.69) | met | extracted core |
 | threshold_untrimmed (code 8) | none, printed | tt | 53.29 (49.27 to 53.29) | 55.43 (47.76 to 55.43) | printed | extracted core |
-|  |  | ss_cold | 53.25 (48.82 to 53.25) | 57.55 (47.51 to 57.55) | printed | extracted core |
-|  |  | ff_hot | 54.14 (50.06 to 54.14) | 55.62 (49.57 to 55.62) | printed | extracted core |
-| threshold_trimmed_tight (stretch) | 48.5 to 51.5% | tt | 49.02 (49.02 to 50.53) | 48.82 (48.82 to 50.69) | met | extracted core |
-|  |  | ss_cold | 51.23 (49.42 to 51.23) | 51.78 (49.34 to 51.78) | missed, 2 of 16 | extracted core |
-|  |  | ff_hot | 50.91 (49.47 to 50.91) | 51.67 (49.62 to 51.67) | missed, 1 of 16 | extracted core |
+|  |  | ss_cold | 53.25 (48.85 to 53.25) | 57.54 (47.36 to 57.54) | printed | extracted core |
+|  |  | ff_hot | 54.14 (50.07 to 54.14) | 55.51 (49.56 to 55.51) | printed | extracted core |
+| threshold_trimmed_tight (stretch) | 48.5 to 51.5% | tt | 49.02 (49.02 to 50.53) | 48.78 (48.78 to 50.66) | met | extracted core |
+|  |  | ss_cold | 51.22 (49.44 to 51.22) | 51.77 (49.31 to 51.77) | missed, 2 of 16 | extracted core |
+|  |  | ff_hot | 50.91 (49.48 to 50.91) | 51.69 (49.58 to 51.69) | missed, 1 of 16 | extracted core |
 | trim_min_step | 0% or more | tt | 1.131% | 1.175% | met | extracted core |
 | trim_max_step | 1.5% or less | tt | 1.273% | 1.345% | met | extracted core |
 | trim_span | 16% or more | tt | 17.80% | 19.05% | met | extracted core |
@@ -87,9 +87,9 @@ The table holds every row of the specification's locked limits for brodem and br
 | cmfb_phase_margin | 45 deg or more | tt | 84.2 deg | 76.0 deg | met | extracted core |
 |  |  | ss_cold | 84.6 deg | 76.1 deg | met | extracted core |
 |  |  | ff_hot | 83.9 deg | 76.1 deg | met | extracted core |
-| model_agreement | 1% or less | tt | 0.362% | 0.275% | met | model |
-|  |  | ss_cold | 0.425% | 0.358% | met | model |
-|  |  | ff_hot | 0.261% | 0.280% | met | model |
+| model_agreement | 1% or less | tt | 0.361% | 0.274% | met | model |
+|  |  | ss_cold | 0.404% | 0.334% | met | model |
+|  |  | ff_hot | 0.263% | 0.279% | met | model |
 | threshold_noise (stretch, a .noise estimate) | 0.5% rms or less | tt | 0.113% | 0.146% | met | extracted core |
 |  |  | ss_cold | 0.097% | 0.122% | met | extracted core |
 |  |  | ff_hot | 0.135% | 0.174% | met | extracted core |
@@ -104,7 +104,7 @@ The table holds every row of the specification's locked limits for brodem and br
 
 Power is the supply power averaged over the pattern bench at tt. valid_delay runs from the 50% falling crossing of env that ends a symbol to the rising edge of valid. signoff's table for brodem_core gives only the worst figure and the spread of its row.
 
-threshold_trimmed is met in all 48 runs. Every run gave a value: 37 confirmed the interpolated threshold in their second round, 10 after moving the confirming pair once, and one (ss_cold, slow range, sample 7) fell back to the bracketing search. The stretch row, 50 +/- 1.5%, is missed by 0.12% to 0.28% on three fast-range runs (ss_cold samples 6 and 8, ff_hot sample 7). Code 8 takes one trial after a 40% symbol, interpolated with the held value's slope in duty from the trimmed code's 40% and 60% history symbols (doc/notes/brodem_paused-transients.md).
+threshold_trimmed is met in all 48 runs. Every run gave a value: 39 confirmed the interpolated threshold in their second round, 8 after moving the confirming pair once, and one (ss_cold, slow range, sample 7) fell back to the bracketing search. The stretch row, 50 +/- 1.5%, is missed by 0.13% to 0.27% on three fast-range runs (ss_cold samples 6 and 8, ff_hot sample 7). Code 8 takes one trial after a 40% symbol, interpolated with the held value's slope in duty from the trimmed code's 40% and 60% history symbols (doc/notes/brodem_paused-transients.md).
 
 The noise figure is an estimate from .noise of the integrator, weighted by the reset integrator's window, not a periodic noise analysis.
 
@@ -115,13 +115,13 @@ The untrimmed threshold is the one at code 8. The offset is the threshold less 5
 | Corner | Range | Code 8 | Offset at code 8 | Trimmed | Offset after trim | Codes |
 |---|---|---|---|---|---|---|
 | tt | slow | 49.27 to 53.29% | -0.73 to +3.29 | 49.02 to 50.53% | -0.98 to +0.53 | 5 to 8 |
-| tt | fast | 47.76 to 55.43% | -2.24 to +5.43 | 48.82 to 50.69% | -1.18 to +0.69 | 4 to 10 |
-| ss_cold | slow | 48.82 to 53.25% | -1.18 to +3.25 | 49.42 to 51.23% | -0.58 to +1.23 | 6 to 9 |
-| ss_cold | fast | 47.51 to 57.55% | -2.49 to +7.55 | 49.34 to 51.78% | -0.66 to +1.78 | 3 to 10 |
-| ff_hot | slow | 50.06 to 54.14% | +0.06 to +4.14 | 49.47 to 50.91% | -0.53 to +0.91 | 5 to 8 |
-| ff_hot | fast | 49.57 to 55.62% | -0.43 to +5.62 | 49.62 to 51.67% | -0.38 to +1.67 | 4 to 9 |
+| tt | fast | 47.76 to 55.43% | -2.24 to +5.43 | 48.78 to 50.66% | -1.22 to +0.66 | 4 to 10 |
+| ss_cold | slow | 48.85 to 53.25% | -1.15 to +3.25 | 49.44 to 51.22% | -0.56 to +1.22 | 6 to 9 |
+| ss_cold | fast | 47.36 to 57.54% | -2.64 to +7.54 | 49.31 to 51.77% | -0.69 to +1.77 | 3 to 10 |
+| ff_hot | slow | 50.07 to 54.14% | +0.07 to +4.14 | 49.48 to 50.91% | -0.52 to +0.91 | 5 to 8 |
+| ff_hot | fast | 49.56 to 55.51% | -0.44 to +5.51 | 49.58 to 51.69% | -0.42 to +1.69 | 4 to 9 |
 
-Over all 48 runs the offset is -2.49 to +7.55 before trim and -1.18 to +1.78 after it. The steering delay moves time from the up ramp to the down ramp in the fast range and cancels most of the strobes' dead time there, so both ranges start near 50% and every trimmed code lies between 3 and 10, well inside the trim's reach. The trimmed threshold is the edge of the confirmed bracket farther from 50%, so each figure holds for every threshold inside the bracket.
+Over all 48 runs the offset is -2.64 to +7.54 before trim and -1.22 to +1.77 after it. The steering delay moves time from the up ramp to the down ramp in the fast range and cancels most of the strobes' dead time there, so both ranges start near 50% and every trimmed code lies between 3 and 10, well inside the trim's reach. The trimmed threshold is the edge of the confirmed bracket farther from 50%, so each figure holds for every threshold inside the bracket.
 
 ## Model
 
@@ -130,13 +130,13 @@ The error-and-noise model (brodem/model.py) puts the threshold at 50% plus one t
 | Corner | Range | Ramp ratio | Dead time | OTA lag | Slicer | Steering delay | Comparator | CMFB | Residue | Settling | Threshold | Transistors |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | tt | slow | +0.01 | -0.62 | -3.61 | +0.38 | -0.00 | +0.01 | -0.00 | -0.10 | +4.31 | 50.38 | 50.27 |
-| tt | fast | +0.28 | -2.52 | -4.00 | +1.07 | +5.28 | +0.01 | +0.00 | -0.11 | +0.52 | 50.53 | 50.51 |
-| ss_cold | slow | +0.31 | -0.89 | -3.64 | +0.50 | -0.00 | +0.28 | -0.07 | -0.03 | +3.44 | 49.90 | 50.08 |
-| ss_cold | fast | +0.22 | -3.58 | -4.35 | +1.53 | +7.52 | -0.14 | +0.07 | +0.24 | -0.57 | 50.93 | 50.82 |
+| tt | fast | +0.28 | -2.52 | -4.00 | +1.07 | +5.27 | +0.01 | +0.00 | -0.11 | +0.52 | 50.52 | 50.49 |
+| ss_cold | slow | +0.31 | -0.89 | -3.64 | +0.50 | -0.00 | +0.25 | +0.00 | -0.03 | +3.44 | 49.94 | 50.09 |
+| ss_cold | fast | +0.22 | -3.59 | -4.35 | +1.53 | +7.50 | -0.14 | +0.00 | +0.24 | -0.57 | 50.84 | 50.76 |
 | ff_hot | slow | +0.02 | -0.38 | -3.54 | +0.36 | -0.00 | +0.02 | +0.00 | -0.18 | +5.06 | 51.36 | 51.35 |
-| ff_hot | fast | -0.02 | -1.54 | -4.03 | +0.97 | +4.05 | +0.04 | +0.00 | -0.15 | +2.39 | 51.72 | 51.69 |
+| ff_hot | fast | -0.02 | -1.53 | -4.03 | +0.97 | +4.06 | +0.04 | +0.00 | -0.15 | +2.39 | 51.73 | 51.70 |
 
-The OTA's lag is the largest term that lowers the threshold, in both ranges. In the slow range the output has not yet turned when sample falls, so the settling term gives it back, while in the fast range the steering delay does. The transistors' threshold at code 8, interpolated from two trials and confirmed by a decision 0.25% either side after a 40% and after a 60% symbol, came within 0.01% to 0.18% of the model; the row's figure is the distance to the confirmed bracket's far edge, 0.26% to 0.43%. The model bench runs on the nominal die only: its block decks hold only part of the macro, so on a mismatch sample they would draw another die (signoff/pending). The model's noise, from the .noise estimate, is 0.10% to 0.16% rms. doc/threshold_vs_code.png and doc/error_probability.png come from the earlier run of `make sweep` recorded in doc/threshold_sweep.md, before the steering delay and the merged slicer and OTA changes; they are not brought up to date.
+The OTA's lag is the largest term that lowers the threshold, in both ranges. In the slow range the output has not yet turned when sample falls, so the settling term gives it back, while in the fast range the steering delay does. The transistors' threshold at code 8, interpolated from two trials and confirmed by a decision 0.25% either side after a 40% and after a 60% symbol, came within 0.01% to 0.15% of the model; the row's figure is the distance to the confirmed bracket's far edge, 0.26% to 0.40%. The model bench runs on the nominal die only: its block decks hold only part of the macro, so on a mismatch sample they would draw another die (signoff/pending). The model's noise, from the .noise estimate, is 0.10% to 0.16% rms. doc/threshold_vs_code.png and doc/error_probability.png come from the earlier run of `make sweep` recorded in doc/threshold_sweep.md, before the steering delay and the merged slicer and OTA changes; they are not brought up to date.
 
 ## Calibration logic
 
@@ -189,7 +189,7 @@ The probability of a wrong decision against the envelope's duty, from the model.
 
 signoff/pending holds every open item with its reason and its run; in short:
 
-- CI takes 73 minutes on 8 cores against a budget of 60 (and the specification's 30).
+- CI takes 50 minutes on 8 cores, inside the budget of 60 but over the aim of 45 and the specification's 30.
 - Only the integrator core is drawn. The pulse generator's layout is next; the bias, slicer, steering delay and decision blocks are schematics.
 - Whether a range-selected trim leg should replace or join the steering delay is open: the leg drifted code 8 less to the corners when both were measured.
 - The slicer has about 2 mV of hysteresis against the plan's 30 to 50 mV, an input offset sigma of 12.4 mV against 4 mV, and a fall-minus-rise skew that spreads 56 ns rms over the eight samples at tt against 30 ns.

@@ -1,4 +1,4 @@
-# CI time: over the 60-minute budget
+# CI time: inside the 60-minute budget, over the aim of 45
 
 .ci/run must end inside CI's 120 minutes to land, and the budget is 60 minutes on 8 cores (the
 specification aims at 30). A symbol of the extracted macro costs the same whatever the maximum
@@ -13,6 +13,7 @@ step, so the work is counted in simulated symbols.
 | d6a038b | the model bench's comparator sweep mended | over 7,200 s, cut off in brodem_core after brodem's verdict; five threshold runs gave no value |
 | 764f5e8 | a round switches the trim code 1 us into the new code's first history symbol, so no switching kick lands on a held value that is read (the note on the code switch's kick) | 4,417 s, every row met, no slow-range run in the search |
 | d009aee | the trim procedure (seven slope symbols and the offset sweep) in one paused transient and every round of a threshold run in a second (brodem/live.py); code 8 one trial; the trim bench 42 symbols in place of 54 | 4,392 s: specification check 3,636 s, faults 739 s |
+| e0b64d3 | offset symbols placed one at a time; at tt the rounds on in the trim transient; the model bench's rounds on in its timing transient; every macro deck keeps only the vectors it reads (section Cuts after the run on d009aee) | 2,982 s: specification check 2,517 s, faults 450 s, every row met |
 
 A cheaper trim bench was tried on ab6e47b and dropped before CI: two symbols a code in place of
 three (35 symbols in place of 54, which would have cut the trim fault's run, the longest fault,
@@ -72,63 +73,39 @@ From the file times of the CI run on d009aee:
 The cut in the threshold bench (about 74 CPU-minutes, over nine minutes of the machine) was
 mostly lost to the model bench's tail and the slower fault run, so the whole run fell by only 25 s.
 
+## Where the 2,982 s went on e0b64d3
+
+From the file times of the CI run on e0b64d3:
+
+- brodem's specification check, 2,517 s, for 19,384 CPU-s of runs (26,497 on d009aee): threshold
+  13,216 (17,508), model 1,691 (2,877), pattern 1,687 (2,465), startup 1,503 (2,022), trim 819
+  (1,020), function 349 (457), the rest 118. The threshold bench's mean run times were 287 s and
+  217 s at tt (slow and fast range), 386 s and 223 s at ss_cold and 319 s and 220 s at ff_hot.
+  The startup bench, whose deck changed only by its save list, took a quarter less: keeping every
+  node cost more under full load than the 7% measured alone.
+- Every threshold run gave a value: 39 confirmed in their second round, 8 after one moved pair and
+  one (ss_cold, slow range, sample 7) searched, as in the run on d009aee. The model bench's six
+  runs took 243 to 326 s and confirmed every threshold in their second round; they started last,
+  and the machine was no longer full for the check's last three minutes.
+- The faults, 450 s side by side, set by the trim bench's slow range under the trim-leg fault
+  (449 s); the function bench under its fault took 204 s.
+
 ## What is left
 
-The budget needs about 13 minutes more on this run's figures. The parts that remain:
+CI is inside the budget of 60 minutes, by ten minutes on this run, and over the plan's aim of 45
+and the specification's 30. The parts that remain:
 
-- The model bench's tail: its runs start last and run alone. Its block decks take 230 to 300 s a
-  run before its rounds start (timing 65 to 87 s, core about 110 s, four decision-block sweeps
-  about 100 s); comparator sweeps played in one paused transient, and rounds that move fewer
-  pairs, would shorten the longest runs.
-- The faults: the trim bench's slow range is the longest fault, and why it ran slower under the
-  fault than in the specification check is not known.
-- The threshold bench: an offset sweep that stops once its decisions change (about two symbols a
-  run), and at tt a rounds transient that plays on from the trim transient (one operating point
-  and one settling symbol on 16 runs).
-- Device bypass, which took a quarter off a round but moved held values (above).
-
-## Measured after the run on d009aee
-
-- Where a symbol's time goes. In a 28 us fast-range record of the extracted macro (tt, sample 1,
-  run alone, 5,865 accepted and 1,531 rejected time points) the quiet ramps took the 10 ns
-  maximum step, 100 points a microsecond, and each falling edge with its strobes (slicer, sample,
-  comparator, dump, capture) about 450 points in half a microsecond, at a median step of 0.35 to
-  0.45 ns. The slow-range trim deck at tt took 86,820 accepted points for its 677 us, 128 a
-  microsecond, so about three quarters of a slow symbol's points are the 10 ns floor.
-- Parts of the netlist. The same record took 55 s with the extracted core, 46 s without its 1,507
-  wiring capacitors, 47 s without its 52 dummy transistors (drain, gate and source on one net) and
-  40 s with the schematic core; none of these is a change to make, but they place the cost in the
-  devices and the wiring the layout draws.
-- Keeping only the read vectors (`.save`) took 51.0 s against 54.7 s for that record, with the same
-  time points; every deck of the whole macro now does so.
-- Device bypass (`.option bypass=1`) took 38.2 s against 50.2 s, but the held values moved by 25 mV
-  in the first symbol after the operating point, 1.9 mV in the second and 0.13 to 0.32 mV in the
-  three after, so it stays out, as before.
-- ngspice's iteration limit (`.option itl4=30`) left the iterations and time points unchanged: the
-  rejected points fail the truncation-error test, not Newton's.
-- The trim-leg fault does not slow the trim deck. Its slow-range deck and the unfaulted one, run
-  side by side on the CI run's netlists, took 456 s and 446 s with 287,063 and 287,264 iterations;
-  the 736 s of the fault run against 596 s in the specification check came from the machine.
-- A replay of the CI run's schedule (each run's time from its files, started in the CI run's
-  order on eight workers) gives the check's 3,633 s against the 3,636 s measured, so the order of
-  the locked rows and each run's length set the check's time.
-
-## Cuts after the run on d009aee
-
-- The trim procedure's offset symbols are placed one at a time (doc/notes/brodem_paused-transients.md):
-  two where the offset is within about 1.5 mV and one more for each 3.2 mV beyond, against five
-  (ten where the sweep widened).
-- At tt the threshold bench's rounds play on in the trim transient.
-- The model bench's transient of the whole macro measures the timing on three symbols in place of
-  a five-symbol deck, and its rounds play on in it with the first history already under way.
-- Every deck of the whole macro keeps only the vectors it reads.
-- Tried and dropped: short symbols before the trim bench's trials (a bias of the code 7 to 8 step,
-  doc/notes/brodem_trim-bench-symbols.md) and the model's core measured in the whole macro (its
-  inputs must come from block benches, doc/notes/brodem_paused-transients.md).
-
-`signoff sim` of the threshold bench with eight samples (eight or nine simulations on the machine,
-as in CI) took 262 s a run on average at tt in the fast range, against 277 s in the CI run on
-d009aee, and 371 s at ss_cold in the slow range, against 485 s, with the same codes and fits.
+- The threshold bench, two thirds of the check's CPU time, is near the floor of its method: seven
+  slope symbols, two to six offset symbols and 12 to 15 round symbols a run. Fewer symbols would
+  mean a different method (fewer confirming trials, or code 8 without its own history symbol),
+  which the plan does not allow.
+- A slow-range symbol spends about three quarters of its time points on the 10 ns maximum step in
+  its quiet ramps, which the simulation settings fix.
+- The faults' time is the trim bench's slow range; short symbols before its trials were tried and
+  biased the largest-switching step (doc/notes/brodem_trim-bench-symbols.md).
+- The time of one commit's CI differs from machine to machine: CI's own measurements of the runs
+  on 764f5e8 and d009aee were 4,043 s and 5,817 s, against 4,417 s and 4,392 s here, so ten
+  minutes under the budget here is not a margin everywhere.
 
 ## Leads taken
 
@@ -137,3 +114,8 @@ held value's slope in duty taken once, fewer threshold symbols (code 8's second 
 sweep's own transient, the rounds' settling symbols), and a bench that drives ngspice through its
 shared library. All three went into d009aee (doc/notes/brodem_trim-bench-symbols.md,
 doc/notes/brodem_paused-transients.md).
+
+After the run on d009aee it listed the model bench's tail, the faults, an offset sweep that stops
+once its decisions change and tt rounds played on from the trim transient. The last two went into
+e0b64d3 with the model bench's rounds in its timing transient; the faults' time fell with the
+machine's load rather than the deck (section Measured after the run on d009aee).
