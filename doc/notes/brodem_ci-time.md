@@ -117,5 +117,7 @@ doc/notes/brodem_paused-transients.md).
 
 After the run on d009aee it listed the model bench's tail, the faults, an offset sweep that stops
 once its decisions change and tt rounds played on from the trim transient. The last two went into
-e0b64d3 with the model bench's rounds in its timing transient; the faults' time fell with the
-machine's load rather than the deck (section Measured after the run on d009aee).
+e0b64d3 with the model bench's rounds in its timing transient. The faults' time fell to 449 s
+with the same trim deck, close to the 446 s it took outside CI side by side with the unfaulted
+deck, so the 736 s of the run on d009aee came from the machine (section Measured after the run
+on d009aee).
