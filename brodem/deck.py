@@ -115,7 +115,8 @@ def header_at(header_text, vdd=None, temp=None):
 def save_line(probes):
     """ngspice keeps only these vectors: a transient of the whole macro that keeps every node ran
     7% longer alone (54.7 s against 51.0 s for one 28 us record, the same time points), and the
-    startup bench, eight at a time in CI, took 2,022 CPU-s keeping every node against 1,503."""
+    startup bench in CI, with eight simulations on the machine, took 2,022 CPU-s keeping every node
+    (run on d009aee) against 1,503 (on e0b64d3)."""
     return ".save " + " ".join(probes.values())
 
 
