@@ -18,7 +18,7 @@ def run(context, name, text):
     return folder, deck.run(text, folder, name)
 
 
-def comparator_level(context, common, ramp, sample_delay, name):
+def comparator_level(context, common, ramp, sample_delay, name, whole=False):
     """Decision level of the comparator: a coarse sweep, then a fine one around its result.
 
     Where the fine sweep's decisions all come out alike (the level moved with the trials before
@@ -31,7 +31,7 @@ def comparator_level(context, common, ramp, sample_delay, name):
             levels = [level + FINE_STEP * (step - 5) for step in range(11)]
         tag = f"{name}_{sweep}"
         folder, _ = run(context, tag, blocks.decide_deck(context.header, context.netlist, context.vdd, levels, ramp,
-                                                         common, sample_delay, tag))
+                                                         common, sample_delay, tag, whole))
         found = blocks.decide_trials(blocks.read(folder, f"{tag}.txt", blocks.DECIDE_PROBES), levels, context.vdd)
         trials += found
         if sweep == "coarse":
@@ -67,20 +67,22 @@ def measure(context):
     range_ = context.range_
     period = blocks.period_of(range_)
 
+    # on a mismatch sample the block decks carry the macro's earlier blocks, so they draw its die
+    whole = blocks.has_mismatch(context.header)
     _, _, falls, rises = blocks.timing_plan(range_)
     session = macro_session(context)
     timing = blocks.analyse_timing(session.waves(), falls, rises, context.vdd)
     delay = timing["sample_fall_s"] - timing["slicer_fall_s"]
-    folder, _ = run(context, "core", blocks.core_deck(context.header, context.netlist, range_, context.vdd))
+    folder, _ = run(context, "core", blocks.core_deck(context.header, context.netlist, range_, context.vdd, whole))
     core = blocks.analyse_core(blocks.read(folder, "core.txt", blocks.CORE_PROBES), range_, context.vdd)
 
     ramp = core["sample_slope"]
     common = 0.5 + timing["output_cm_error_v"]
-    comparator, band = comparator_level(context, common, ramp, delay, "decide_cm")
-    comparator_vref, _ = comparator_level(context, 0.5, ramp, delay, "decide_vref")
+    comparator, band = comparator_level(context, common, ramp, delay, "decide_cm", whole)
+    comparator_vref, _ = comparator_level(context, 0.5, ramp, delay, "decide_vref", whole)
     print(f"comparator_band_mv = {band * 1e3:.3f}")
 
-    folder, log = run(context, "noise", blocks.noise_deck(context.header, context.netlist))
+    folder, log = run(context, "noise", blocks.noise_deck(context.header, context.netlist, whole=whole))
     sigma = blocks.analyse_noise(log)
 
     return model.Parameters(

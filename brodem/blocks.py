@@ -55,6 +55,33 @@ vpdb pdb 0 {vdd}
 """
 
 
+# IDLE BLOCKS FOR A MISMATCH SAMPLE
+# The kit draws each device's mismatch as the netlist is expanded, one draw after another, so a
+# device's draw depends on every device before it. The macro places its blocks as bias, slicer,
+# core, pulse generator, decision block and steering delay, after the fixture's reference mirror.
+# With mismatch on, a block deck therefore places the blocks that the macro puts ahead of the ones
+# it measures too, idle and on nets of their own, so that every measured block gets the draw it has
+# in the macro; without mismatch nothing is drawn and the deck keeps only the blocks it measures.
+BIAS = ("xbias iref range pd pdb ibp_ota ibn_ota ibp_ramp ibn_ramp ibp_trim ibn_trim ibp_sl ibp_cmp ibp_pg ibn_pg vdd 0 "
+        "brodem_bias")
+IDLE_SLICER = ["venvsl envsl 0 0.8", "xslicer envsl vref envd_idle ibp_sl pd pdb vdd 0 brodem_slicer"]
+
+
+# the core with its steering input held and its outputs on nets of their own, at code 8, ahead of
+# the pulse generator (whose dump lines it loads, as in the macro)
+IDLE_CORE = ["venvdel envdel_idle 0 0", "vtrim0 trim0 0 0", "vtrim1 trim1 0 0", "vtrim2 trim2 0 0", "vtrim3 trim3 0 {vdd}",
+             "xcore envdel_idle trim0 trim1 trim2 trim3 sump_idle sumn_idle outp_idle outn_idle outp_idle outn_idle vref "
+             "dump dump_b pd pdb pd pdb ibp_ramp ibn_ramp ibp_trim ibn_trim ibp_ota ibn_ota vdd 0 brodem_core"]
+
+
+def has_mismatch(header):
+    """Whether the signoff header draws mismatch (MC_MM_SWITCH=1) or not (0); anything else fails."""
+    found = re.findall(r"(?mi)^\.param\s+MC_MM_SWITCH\s*=\s*(\S+)\s*$", header)
+    if len(found) != 1 or found[0] not in ("0", "1"):
+        raise WaveformError("the header has no single '.param MC_MM_SWITCH=0' or '=1' line")
+    return found[0] == "1"
+
+
 def block_deck(title, header, netlist, body, stop, probes, wrfile):
     vectors = " ".join(probes.values())
     return f"""{title}
@@ -169,9 +196,10 @@ def core_plan(range_):
     return period, falls, codes
 
 
-def core_deck(header, netlist, range_, vdd):
+def core_deck(header, netlist, range_, vdd, whole=False):
     """Bias, core, pulse generator, decision block and the steering delay, with envd driven as the
-    slicer drives it; the core's steering cells see envd through the delay stage, as in the macro."""
+    slicer drives it; the core's steering cells see envd through the delay stage, as in the macro.
+    With whole, the slicer sits idle in its place between the bias block and the core."""
     period, falls, codes = core_plan(range_)
     envd_changes = []
     for fall in falls:
@@ -183,7 +211,8 @@ def core_deck(header, netlist, range_, vdd):
         f"vrange range 0 {range_ * vdd}",
         pwl_source("venvd", "envd", "0", logic_points(envd_changes, vdd, 1, edge=SLICER_EDGE)),
         *trims,
-        "xbias iref range pd pdb ibp_ota ibn_ota ibp_ramp ibn_ramp ibp_trim ibn_trim ibp_sl ibp_cmp ibp_pg ibn_pg vdd 0 brodem_bias",
+        BIAS,
+        *(IDLE_SLICER if whole else []),
         "xcore envdel trim0 trim1 trim2 trim3 sump sumn outp outn outp outn vref dump dump_b pd pdb pd pdb "
         "ibp_ramp ibn_ramp ibp_trim ibn_trim ibp_ota ibn_ota vdd 0 brodem_core",
         "xpulse envd pd pdb ibp_pg ibn_pg sample sample_b dump dump_b capture capture_b valid resolve vdd 0 brodem_pulsegen",
@@ -266,10 +295,12 @@ def decide_plan(levels):
     return [DECIDE_FIRST + DECIDE_PERIOD * (index + 1) for index in range(len(levels) + 1)]
 
 
-def decide_deck(header, netlist, vdd, levels, ramp, common, sample_delay, name):
+def decide_deck(header, netlist, vdd, levels, ramp, common, sample_delay, name, whole=False):
     """Trials at differential input levels, each ramping at the down slope through sample's fall.
 
     levels are the differences at the expected fall of sample (sample_delay after envd's fall).
+    With whole, the slicer and the core sit idle in their places between the bias block and the
+    pulse generator.
     """
     falls = decide_plan(levels)
     envd_changes = []
@@ -287,7 +318,8 @@ def decide_deck(header, netlist, vdd, levels, ramp, common, sample_delay, name):
         pwl_source("venvd", "envd", "0", logic_points(envd_changes, vdd, 1)),
         pwl_source("voutp", "outp", "0", plus),
         pwl_source("voutn", "outn", "0", minus),
-        "xbias iref range pd pdb ibp_ota ibn_ota ibp_ramp ibn_ramp ibp_trim ibn_trim ibp_sl ibp_cmp ibp_pg ibn_pg vdd 0 brodem_bias",
+        BIAS,
+        *((IDLE_SLICER + IDLE_CORE) if whole else []),
         "xpulse envd pd pdb ibp_pg ibn_pg sample sample_b dump dump_b capture capture_b valid resolve vdd 0 brodem_pulsegen",
         "xdecide outp outn sample sample_b capture capture_b resolve pd pdb ibp_cmp data vdd 0 brodem_decide",
         "* output loads, one gate each",
@@ -327,11 +359,27 @@ def decide_trials(waves, levels, vdd):
 
 # NOISE
 
-def noise_deck(header, netlist, path=os.path.join(deck.ROOT, "benches", "noise.sp")):
-    """The noise bench's deck with the macro's own cells in place of its include."""
+# the pulse generator with its strobes on nets of their own, ahead of the decision block
+IDLE_PULSEGEN = ["xpulse envd pd pdb ibp_pg ibn_pg sample_idle sample_b_idle dump_idle dump_b_idle capture_idle "
+                 "capture_b_idle valid_idle resolve_idle vdd 0 brodem_pulsegen"]
+
+
+def noise_deck(header, netlist, path=os.path.join(deck.ROOT, "benches", "noise.sp"), whole=False):
+    """The noise bench's deck with the macro's own cells in place of its include. With whole, the
+    slicer sits idle after the bias block and the pulse generator before the decision block."""
     with open(path) as handle:
         lines = handle.read().splitlines()
-    body = [line for line in lines[1:] if not re.match(r"\s*\.include\s", line, re.I)]
+    body = []
+    for line in lines[1:]:
+        if re.match(r"\s*\.include\s", line, re.I):
+            continue
+        if whole and line.startswith("xdecide "):
+            body += IDLE_PULSEGEN
+        body.append(line)
+        if whole and line.startswith("xbias "):
+            body += IDLE_SLICER
+    if whole and not all(any(line.startswith(name) for line in body) for name in ("xslicer ", "xpulse ")):
+        raise WaveformError(f"{path} has no xbias or no xdecide line to place the idle blocks by")
     return "\n".join([lines[0], header, f".include {netlist}", *body]) + "\n"
 
 

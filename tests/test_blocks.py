@@ -226,3 +226,52 @@ def test_noise_reads_sigma():
 def test_noise_without_a_good_sigma_fails(log):
     with pytest.raises((WaveformError, ValueError)):
         blocks.analyse_noise(log)
+
+
+# IDLE BLOCKS ON A MISMATCH SAMPLE
+
+MACRO_ORDER = ["xbias", "xslicer", "xcore", "xpulse", "xdecide", "xenvdelay"]
+
+
+def instances(text):
+    return [line.split()[0] for line in text.splitlines() if line[:1] == "x" and not line.startswith(("xref", "xl"))]
+
+
+def test_mismatch_is_read_from_the_header_and_a_missing_or_garbled_switch_fails():
+    assert blocks.has_mismatch("* tt\n.param MC_MM_SWITCH=1\n.param MC_PR_SWITCH=0\n")
+    assert not blocks.has_mismatch("* tt\n.param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=1\n")
+    for header in ("* tt\n.param MC_PR_SWITCH=1\n", ".param MC_MM_SWITCH=on\n",
+                   ".param MC_MM_SWITCH=1\n.param MC_MM_SWITCH=0\n"):
+        with pytest.raises(WaveformError):
+            blocks.has_mismatch(header)
+
+
+def test_block_decks_on_a_sample_place_the_macros_blocks_in_its_order():
+    # the kit draws mismatch device after device, so a measured block draws its die in the macro
+    # only behind the same blocks in the same order
+    decks = [blocks.core_deck("", "n", 1, VDD, whole=True),
+             blocks.decide_deck("", "n", VDD, [0.0, 1e-3], 1e5, 0.5, 3e-7, "d", whole=True),
+             blocks.noise_deck("", "n", whole=True)]
+    for text in decks:
+        found = instances(text)
+        assert found == MACRO_ORDER[:len(found)] and len(found) >= 5
+    # without mismatch nothing is drawn, and the decks keep only the blocks they measure
+    assert instances(blocks.core_deck("", "n", 1, VDD)) == ["xbias", "xcore", "xpulse", "xdecide", "xenvdelay"]
+    assert instances(blocks.decide_deck("", "n", VDD, [0.0], 1e5, 0.5, 3e-7, "d")) == ["xbias", "xpulse", "xdecide"]
+    assert instances(blocks.noise_deck("", "n")) == ["xbias", "xcore", "xdecide"]
+
+
+def test_idle_blocks_keep_off_the_measured_nets():
+    text = blocks.decide_deck("", "n", VDD, [0.0], 1e5, 0.5, 3e-7, "d", whole=True)
+    core = next(line for line in text.splitlines() if line.startswith("xcore "))
+    slicer = next(line for line in text.splitlines() if line.startswith("xslicer "))
+    # the decision block's inputs outp and outn are driven by the deck, not by the idle core
+    assert " outp " not in core and " outn " not in core and " envd " not in slicer
+
+
+def test_a_noise_deck_without_the_blocks_to_place_by_fails(tmp_path):
+    path = tmp_path / "noise.sp"
+    path.write_text("* noise\nxbias a b brodem_bias\nxcore c d brodem_core\n.end\n")
+    assert instances(blocks.noise_deck("", "n", path=str(path))) == ["xbias", "xcore"]
+    with pytest.raises(WaveformError):
+        blocks.noise_deck("", "n", path=str(path), whole=True)
