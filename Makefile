@@ -36,9 +36,10 @@ plots: setup
 	$(PYTHON) benches/held_sweep.py
 
 # threshold against trim code from the model at every corner and range, with transistor
-# searches at codes 0, 8 and 15 (writes doc/threshold_sweep.csv, .md and two plots)
+# searches at codes 0, 8 and 15 (writes doc/threshold_sweep.csv, .md and two plots); with SAMPLES=8,
+# code 8 on eight mismatch samples of every corner and range (writes doc/model_samples.csv and .md)
 sweep: decks layout
-	$(PYTHON) benches/sweep.py
+	$(PYTHON) benches/sweep.py $(if $(SAMPLES),--samples $(SAMPLES) --jobs 8 --out build/sweep-samples)
 
 # trim code, untrimmed and trimmed threshold of every corner, range and mismatch sample (writes
 # doc/trim_table.csv, .md and .png); RUNS=build/signoff/brodem reads a finished signoff run

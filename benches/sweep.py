@@ -2,6 +2,9 @@
 
 Runs the model bench through `signoff sim` with the spot codes, then writes doc/threshold_sweep.csv,
 doc/threshold_vs_code.png, doc/error_probability.png and doc/threshold_sweep.md (the run's record).
+With --samples N it runs the bench at code 8 on N mismatch samples of every corner and range
+instead, and writes the model's agreement with the transistors per sample to doc/model_samples.csv
+and doc/model_samples.md.
 """
 
 import argparse
@@ -20,16 +23,21 @@ SPOT_CODES = (0, 8, 15)
 HEADER = "corner,range,code,model_pct,noise_rms_pct,transistor_pct"
 
 
-def simulate(out, corners, jobs):
-    """One signoff sim of the model bench for each corner, run side by side; returns their exit codes."""
-    env = dict(os.environ, MODEL_CODES=",".join(str(code) for code in SPOT_CODES))
+def simulate(out, corners, jobs, samples=0):
+    """One signoff sim of the model bench for each corner, run side by side; returns their exit codes.
+
+    With samples, the bench runs at code 8 alone on that many mismatch samples.
+    """
+    codes = (8,) if samples else SPOT_CODES
+    env = dict(os.environ, MODEL_CODES=",".join(str(code) for code in codes))
+    extra = ["--samples", str(samples)] if samples else []
     running = {}
     for corner in corners:
         folder = os.path.join(out, corner)
         log = open(os.path.join(out, f"{corner}.log"), "w")
         running[corner] = (subprocess.Popen(["signoff", "sim", "signoff/brodem.toml", "model", "--corner", corner,
-                                             "-j", str(jobs), "--out", folder], stdout=log, stderr=subprocess.STDOUT,
-                                            env=env), log)
+                                             "-j", str(jobs), "--out", folder, *extra], stdout=log,
+                                            stderr=subprocess.STDOUT, env=env), log)
     codes = {}
     for corner, (process, log) in running.items():
         codes[corner] = process.wait()
@@ -156,13 +164,88 @@ def record(out, corners, codes, runs, commit):
     return "\n".join(lines) + "\n"
 
 
+SAMPLE_HEADER = ("corner,range,sample,model_pct,transistor_pct,interpolated_error_pct,threshold_error_pct,"
+                 "comparator_mv,rounds")
+SAMPLE_FIELDS = {"model_pct": "model_code8_pct", "transistor_pct": "transistor_code8_after40_pct",
+                 "interpolated_error_pct": "interpolated_error_pct", "threshold_error_pct": "threshold_error_pct",
+                 "comparator_mv": "comparator_mv", "rounds": "rounds"}
+
+
+def read_sample(path):
+    """The printed figures of one sample's model run; a missing or garbled figure fails."""
+    with open(path) as handle:
+        text = handle.read()
+    found = {}
+    for field, printed in SAMPLE_FIELDS.items():
+        values = re.findall(rf"(?m)^{printed} = (\S+)$", text)
+        if len(values) != 1:
+            raise ValueError(f"{path}: no single line '{printed} = ...'")
+        found[field] = float(values[0])
+    return found
+
+
+def collect_samples(out, corners, samples):
+    """{(corner, range, sample): figures} of every run, and the runs missing or unreadable."""
+    found, failed = {}, []
+    for corner in corners:
+        for range_ in (0, 1):
+            for sample in range(1, samples + 1):
+                runs = glob.glob(os.path.join(out, corner, "spec", "model", f"{corner}_range_{range_}*_sample_{sample}"))
+                try:
+                    if len(runs) != 1:
+                        raise FileNotFoundError(f"no single model run of {corner}, range {range_}, sample {sample}")
+                    found[(corner, range_, sample)] = read_sample(os.path.join(runs[0], "command.log"))
+                except (OSError, ValueError) as error:
+                    failed.append(str(error))
+    return found, failed
+
+
+def sample_record(found, failed, corners, samples, commit):
+    lines = ["# Model against transistors on mismatch samples", "",
+             f"Made by benches/sweep.py (`make sweep SAMPLES={samples}`), simulated on commit {commit}: "
+             f"`signoff sim signoff/brodem.toml model --samples {samples}` at {', '.join(corners)} in both ranges, "
+             "code 8, extracted core. On a sample the model's block decks place the macro's earlier blocks, idle, "
+             "in its order, so each measured block draws the die it has in the macro.", "",
+             "| corner | range | sample | model (%) | transistors, interpolated (%) | difference (%) | "
+             "row figure (%) | comparator (mV) | rounds |", "|---|---|---|---|---|---|---|---|---|"]
+    for (corner, range_, sample), row in sorted(found.items()):
+        lines.append(f"| {corner} | {range_} | {sample} | {row['model_pct']:.3f} | {row['transistor_pct']:.3f} | "
+                     f"{row['interpolated_error_pct']:.3f} | {row['threshold_error_pct']:.3f} | "
+                     f"{row['comparator_mv']:.3f} | {row['rounds']:.0f} |")
+    if found:
+        worst = max(found.items(), key=lambda item: item[1]["threshold_error_pct"])
+        (corner, range_, sample), row = worst
+        lines += ["", f"{len(found)} runs read; the largest row figure is {row['threshold_error_pct']:.3f}% "
+                      f"({corner}, range {range_}, sample {sample}) against model_agreement's 1%."]
+    lines += [f"Failed: {line}" for line in failed]
+    return "\n".join(lines) + "\n"
+
+
+def main_samples(args, commit, codes):
+    found, failed = collect_samples(args.out, CORNERS, args.samples)
+    rows = [f"{corner},{range_},{sample}," + ",".join(f"{row[field]:g}" for field in SAMPLE_FIELDS)
+            for (corner, range_, sample), row in sorted(found.items())]
+    with open(os.path.join(args.doc, "model_samples.csv"), "w") as handle:
+        handle.write(SAMPLE_HEADER + "\n" + "\n".join(rows) + "\n")
+    with open(os.path.join(args.doc, "model_samples.md"), "w") as handle:
+        handle.write(sample_record(found, failed, CORNERS, args.samples, commit or "unknown"))
+    for line in failed:
+        print(f"sweep: {line}", file=sys.stderr)
+    bad = [corner for corner, code in codes.items() if code != 0 and not args.reuse]
+    return 1 if failed or bad else 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--out", default="build/sweep")
     parser.add_argument("--doc", default="doc")
-    parser.add_argument("--jobs", type=int, default=2, help="signoff sim jobs for each corner")
+    parser.add_argument("--jobs", type=int, default=2, help="signoff sim jobs for each corner (all at once, or one "
+                        "after another with --samples)")
     parser.add_argument("--reuse", action="store_true", help="collect the runs already under --out")
+    parser.add_argument("--samples", type=int, default=0, help="code 8 on this many mismatch samples instead")
     args = parser.parse_args(argv)
+    if args.samples < 0:
+        parser.error("--samples must be 0 or more")
     os.makedirs(args.out, exist_ok=True)
     stamp = os.path.join(args.out, "commit.txt")
     if args.reuse:
@@ -173,7 +256,15 @@ def main(argv=None):
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
         with open(stamp, "w") as handle:
             handle.write(commit + "\n")
-        codes = simulate(args.out, CORNERS, args.jobs)
+        if args.samples:
+            # one corner after another, each on every core the jobs allow
+            codes = {}
+            for corner in CORNERS:
+                codes.update(simulate(args.out, [corner], args.jobs, args.samples))
+        else:
+            codes = simulate(args.out, CORNERS, args.jobs)
+    if args.samples:
+        return main_samples(args, commit, codes)
 
     rows, runs, failed = [], {}, []
     for corner in CORNERS:
