@@ -185,12 +185,17 @@ def read_sample(path):
 
 
 def collect_samples(out, corners, samples):
-    """{(corner, range, sample): figures} of every run, and the runs missing or unreadable."""
+    """{(corner, range, sample): figures} of every run, and the runs missing or unreadable.
+
+    `signoff sim --samples N` draws N dies: the nominal one (sample 0 here) and samples 1 to N - 1.
+    """
     found, failed = {}, []
     for corner in corners:
         for range_ in (0, 1):
-            for sample in range(1, samples + 1):
-                runs = glob.glob(os.path.join(out, corner, "spec", "model", f"{corner}_range_{range_}*_sample_{sample}"))
+            for sample in range(samples):
+                suffix = f"_sample_{sample}" if sample else ""
+                runs = [run for run in glob.glob(os.path.join(out, corner, "spec", "model", f"{corner}_range_{range_}*"))
+                        if re.fullmatch(rf"{corner}_range_{range_}(\.0)?{suffix}", os.path.basename(run))]
                 try:
                     if len(runs) != 1:
                         raise FileNotFoundError(f"no single model run of {corner}, range {range_}, sample {sample}")
@@ -204,7 +209,7 @@ def sample_record(found, failed, corners, samples, commit):
     lines = ["# Model against transistors on mismatch samples", "",
              f"Made by benches/sweep.py (`make sweep SAMPLES={samples}`), simulated on commit {commit}: "
              f"`signoff sim signoff/brodem.toml model --samples {samples}` at {', '.join(corners)} in both ranges, "
-             "code 8, extracted core. On a sample the model's block decks place the macro's earlier blocks, idle, "
+             "code 8, extracted core; sample 0 is the nominal die. On a sample the model's block decks place the macro's earlier blocks, idle, "
              "in its order, so each measured block draws the die it has in the macro.", "",
              "| corner | range | sample | model (%) | transistors, interpolated (%) | difference (%) | "
              "row figure (%) | comparator (mV) | rounds |", "|---|---|---|---|---|---|---|---|---|"]
