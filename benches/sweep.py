@@ -187,12 +187,12 @@ def read_sample(path):
 def collect_samples(out, corners, samples):
     """{(corner, range, sample): figures} of every run, and the runs missing or unreadable.
 
-    `signoff sim --samples N` draws N dies: the nominal one (sample 0 here) and samples 1 to N - 1.
+    `signoff sim --samples N` runs the nominal die (sample 0 here) and samples 1 to N.
     """
     found, failed = {}, []
     for corner in corners:
         for range_ in (0, 1):
-            for sample in range(samples):
+            for sample in range(samples + 1):
                 suffix = f"_sample_{sample}" if sample else ""
                 runs = [run for run in glob.glob(os.path.join(out, corner, "spec", "model", f"{corner}_range_{range_}*"))
                         if re.fullmatch(rf"{corner}_range_{range_}(\.0)?{suffix}", os.path.basename(run))]

@@ -78,13 +78,13 @@ def write_sample(folder, corner, range_, sample, text=SAMPLE_LOG):
 def test_sample_figures_are_read_from_each_run(tmp_path):
     write_sample(tmp_path, "tt", 1, 0)
     write_sample(tmp_path, "tt", 0, 2, SAMPLE_LOG.replace("0.263", "0.91"))
-    found, failed = sweep.collect_samples(str(tmp_path), ["tt"], 3)
+    found, failed = sweep.collect_samples(str(tmp_path), ["tt"], 2)
     assert found[("tt", 1, 0)]["threshold_error_pct"] == pytest.approx(0.263)
     assert found[("tt", 1, 0)]["comparator_mv"] == pytest.approx(-10.912)
     assert found[("tt", 0, 2)]["threshold_error_pct"] == pytest.approx(0.91)
     # the four runs not made are listed, not skipped
     assert len(failed) == 4 and all("no single model run" in line for line in failed)
-    text = sweep.sample_record(found, failed, ["tt"], 3, "abc1234")
+    text = sweep.sample_record(found, failed, ["tt"], 2, "abc1234")
     assert "the largest row figure is 0.910% (tt, range 0, sample 2)" in text and text.count("Failed:") == 4
 
 
@@ -93,7 +93,7 @@ def test_sample_figures_are_read_from_each_run(tmp_path):
                                   SAMPLE_LOG + "threshold_error_pct = 0.5\n"])
 def test_a_sample_run_missing_or_garbling_a_figure_fails(tmp_path, text):
     write_sample(tmp_path, "tt", 1, 0, text)
-    found, failed = sweep.collect_samples(str(tmp_path), ["tt"], 1)
+    found, failed = sweep.collect_samples(str(tmp_path), ["tt"], 0)
     assert not found
     assert len(failed) == 2  # the garbled run and range 0's missing one
 
@@ -102,5 +102,5 @@ def test_a_sample_run_missing_or_garbling_a_figure_fails(tmp_path, text):
 def test_the_largest_row_figure_is_found_in_either_order(tmp_path, first, second, worst):
     write_sample(tmp_path, "ff_hot", 1, 1, SAMPLE_LOG.replace("0.263", first))
     write_sample(tmp_path, "ff_hot", 1, 2, SAMPLE_LOG.replace("0.263", second))
-    found, _ = sweep.collect_samples(str(tmp_path), ["ff_hot"], 3)
+    found, _ = sweep.collect_samples(str(tmp_path), ["ff_hot"], 2)
     assert f"0.910% (ff_hot, range 1, {worst})" in sweep.sample_record(found, [], ["ff_hot"], 2, "abc1234")
