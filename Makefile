@@ -37,9 +37,10 @@ plots: setup
 
 # threshold against trim code from the model at every corner and range, with transistor
 # searches at codes 0, 8 and 15 (writes doc/threshold_sweep.csv, .md and two plots); with SAMPLES=8,
-# code 8 on eight mismatch samples of every corner and range (writes doc/model_samples.csv and .md)
+# code 8 on eight mismatch samples of every corner and range (writes doc/model_samples.csv and .md);
+# CORNERS="tt ss_cold" limits it to those corners
 sweep: decks layout
-	$(PYTHON) benches/sweep.py $(if $(SAMPLES),--samples $(SAMPLES) --jobs 8 --out build/sweep-samples)
+	$(PYTHON) benches/sweep.py $(if $(SAMPLES),--samples $(SAMPLES) --jobs 4 --out build/sweep-samples) $(if $(CORNERS),--corners $(CORNERS))
 
 # trim code, untrimmed and trimmed threshold of every corner, range and mismatch sample (writes
 # doc/trim_table.csv, .md and .png); RUNS=build/signoff/brodem reads a finished signoff run

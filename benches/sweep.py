@@ -227,13 +227,13 @@ def sample_record(found, failed, corners, samples, commit):
 
 
 def main_samples(args, commit, codes):
-    found, failed = collect_samples(args.out, CORNERS, args.samples)
+    found, failed = collect_samples(args.out, args.corners, args.samples)
     rows = [f"{corner},{range_},{sample}," + ",".join(f"{row[field]:g}" for field in SAMPLE_FIELDS)
             for (corner, range_, sample), row in sorted(found.items())]
     with open(os.path.join(args.doc, "model_samples.csv"), "w") as handle:
         handle.write(SAMPLE_HEADER + "\n" + "\n".join(rows) + "\n")
     with open(os.path.join(args.doc, "model_samples.md"), "w") as handle:
-        handle.write(sample_record(found, failed, CORNERS, args.samples, commit or "unknown"))
+        handle.write(sample_record(found, failed, args.corners, args.samples, commit or "unknown"))
     for line in failed:
         print(f"sweep: {line}", file=sys.stderr)
     bad = [corner for corner, code in codes.items() if code != 0 and not args.reuse]
@@ -244,8 +244,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--out", default="build/sweep")
     parser.add_argument("--doc", default="doc")
-    parser.add_argument("--jobs", type=int, default=2, help="signoff sim jobs for each corner (all at once, or one "
-                        "after another with --samples)")
+    parser.add_argument("--jobs", type=int, default=2, help="signoff sim jobs for each corner, the corners side by side")
+    parser.add_argument("--corners", nargs="+", default=list(CORNERS), choices=CORNERS)
     parser.add_argument("--reuse", action="store_true", help="collect the runs already under --out")
     parser.add_argument("--samples", type=int, default=0, help="code 8 on this many mismatch samples instead")
     args = parser.parse_args(argv)
@@ -254,25 +254,19 @@ def main(argv=None):
     os.makedirs(args.out, exist_ok=True)
     stamp = os.path.join(args.out, "commit.txt")
     if args.reuse:
-        codes = {corner: "not rerun, collected again" for corner in CORNERS}
+        codes = {corner: "not rerun, collected again" for corner in args.corners}
         with open(stamp) as handle:
             commit = handle.read().strip()
     else:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
         with open(stamp, "w") as handle:
             handle.write(commit + "\n")
-        if args.samples:
-            # one corner after another, each on every core the jobs allow
-            codes = {}
-            for corner in CORNERS:
-                codes.update(simulate(args.out, [corner], args.jobs, args.samples))
-        else:
-            codes = simulate(args.out, CORNERS, args.jobs)
+        codes = simulate(args.out, args.corners, args.jobs, args.samples)
     if args.samples:
         return main_samples(args, commit, codes)
 
     rows, runs, failed = [], {}, []
-    for corner in CORNERS:
+    for corner in args.corners:
         try:
             corner_rows, corner_runs = collect(args.out, [corner])
         except (OSError, ValueError) as error:
@@ -283,7 +277,7 @@ def main(argv=None):
     with open(os.path.join(args.doc, "threshold_sweep.csv"), "w") as handle:
         handle.write(HEADER + "\n" + "\n".join(rows) + "\n")
     with open(os.path.join(args.doc, "threshold_sweep.md"), "w") as handle:
-        handle.write(record(args.out, CORNERS, codes, runs, commit or "unknown"))
+        handle.write(record(args.out, args.corners, codes, runs, commit or "unknown"))
         for line in failed:
             handle.write(f"\nFailed: {line}\n")
     if runs:
