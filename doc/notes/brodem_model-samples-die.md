@@ -50,6 +50,7 @@ tree (nine simulations on the machine):
 | 5 | -2.80 mV | 51.00% | 50.75% | 0.26% | 0.51% |
 | 6 | 10.73 mV | 55.17% | 55.31% | 0.14% | 0.39% |
 | 7 | 1.44 mV | 49.60% | 49.64% | 0.04% | 0.29% |
+| 8 | 0.92 mV | 50.89% | 50.85% | 0.04% | 0.29% |
 
 Every transistor threshold was confirmed in the second round; none fell back to the search. The
 comparator levels follow the offsets that the trim procedure finds on the same samples in the
