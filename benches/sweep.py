@@ -30,7 +30,7 @@ def simulate(out, corners, jobs, samples=0):
     """
     codes = (8,) if samples else SPOT_CODES
     env = dict(os.environ, MODEL_CODES=",".join(str(code) for code in codes))
-    extra = ["--samples", str(samples)] if samples else []
+    extra = ["--samples", str(samples), "--at", "range=0,1"] if samples else []
     running = {}
     for corner in corners:
         folder = os.path.join(out, corner)
