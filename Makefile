@@ -38,9 +38,9 @@ plots: setup
 # threshold against trim code from the model at every corner and range, with transistor
 # searches at codes 0, 8 and 15 (writes doc/threshold_sweep.csv, .md and two plots); with SAMPLES=8,
 # code 8 on eight mismatch samples of every corner and range (writes doc/model_samples.csv and .md);
-# CORNERS="tt ss_cold" limits it to those corners
+# CORNERS="tt ss_cold" limits it to those corners, and JOBS sets the cores of each corner (4)
 sweep: decks layout
-	$(PYTHON) benches/sweep.py $(if $(SAMPLES),--samples $(SAMPLES) --jobs 4 --out build/sweep-samples) $(if $(CORNERS),--corners $(CORNERS))
+	$(PYTHON) benches/sweep.py $(if $(SAMPLES),--samples $(SAMPLES) --jobs $(or $(JOBS),4) --out build/sweep-samples) $(if $(CORNERS),--corners $(CORNERS))
 
 # trim code, untrimmed and trimmed threshold of every corner, range and mismatch sample (writes
 # doc/trim_table.csv, .md and .png); RUNS=build/signoff/brodem reads a finished signoff run
