@@ -148,8 +148,8 @@ project covers it now. A cover marked pending has no run or test yet and stands 
    * - R27
      - The model missed the transistors by up to 3.7% (tt) and 5.8% (ss_cold) on fast-range samples, because its block decks draw another die.
      - serious
-     - Not built: the block decks still instantiate part of the macro. The model bench on the eight samples at tt, fast range (`signoff sim` on 4cb89ae) still missed the transistors' bracket by 0.51% to 3.67%.
-     - pending model-samples
+     - On a mismatch sample the core, decision-block and noise decks place the macro's earlier blocks, idle, in its order, so every block draws its die as in the macro. On eight samples at tt, fast range, the model lay 0.02% to 0.26% from the interpolated transistor threshold (0.51% to 3.67% to the bracket before); at ss_cold 0.02% to 0.46% (fast) and up to 0.66% (slow, row figure up to 1.004%).
+     - doc/model_samples.md (`make sweep SAMPLES=8`); tests of the decks' block order; pending model-samples-slow
    * - R28
      - model_agreement printed half the search's last bracket.
      - minor

@@ -94,7 +94,7 @@ brodem/model.py builds the decision threshold from its parts. A symbol's held va
 | ff_hot | slow | 51.36% | 51.35% | 51.10% to 51.60% | 0.01% | 0.26% |
 | ff_hot | fast | 51.73% | 51.70% | 51.45% to 51.95% | 0.03% | 0.28% |
 
-These come from the model bench of the CI run, nominal die, extracted core; each transistor threshold was confirmed in the bench's second round. The row's figure (threshold_error_pct) is the distance from the model to the confirmed bracket's edge farther from it, so it holds for every transistor threshold inside the bracket. The largest terms are the OTA's lag (-3.5% to -4.4%), the steering delay in the fast range (+4.1% to +7.5%) against the fast range's dead time (-1.5% to -3.6%), and, in the slow range, the settling at sample (+3.4% to +5.1%), which nearly cancels the lag there because the OTA has not caught up with the turn when sample falls. The first core bench, with ideal 500 ns dumps, put the residue 4 mV off (doc/notes/brodem_model-core-bench-strobes.md). The model's block decks still hold only part of the macro, so on a mismatch sample they would draw another die; the bench runs on the nominal die only (signoff/pending).
+These come from the model bench of the CI run, nominal die, extracted core; each transistor threshold was confirmed in the bench's second round. The row's figure (threshold_error_pct) is the distance from the model to the confirmed bracket's edge farther from it, so it holds for every transistor threshold inside the bracket. The largest terms are the OTA's lag (-3.5% to -4.4%), the steering delay in the fast range (+4.1% to +7.5%) against the fast range's dead time (-1.5% to -3.6%), and, in the slow range, the settling at sample (+3.4% to +5.1%), which nearly cancels the lag there because the OTA has not caught up with the turn when sample falls. The first core bench, with ideal 500 ns dumps, put the residue 4 mV off (doc/notes/brodem_model-core-bench-strobes.md). On a mismatch sample the model's block decks place the macro's earlier blocks, idle, in its order, so each measured block draws the die it has in the macro (doc/notes/brodem_model-samples-die.md). CI runs the model rows on the nominal die; `make sweep SAMPLES=8` records the agreement per sample (doc/model_samples.md). On eight samples it came to 0.02% to 0.26% from the interpolated transistor threshold at tt in the fast range (`signoff sim` on 3d1d041's tree), and at ss_cold to 0.02% to 0.46% in the fast range and up to 0.66% in the slow range, with row figures up to 1.004% (slow range, sample 8; `make sweep` on 81dfdfd), against 0.51% to 3.67% on tt's fast-range samples before; tt's slow range and ff_hot were not run.
 
 `make sweep` runs the same bench with transistor searches at codes 0, 8 and 15 and writes doc/threshold_sweep.csv, doc/threshold_sweep.md (its run), doc/threshold_vs_code.png and doc/error_probability.png. In its run (simulated in the working copy at commit 4b3b2b1, where every corner exited 0) the model stayed within 0.75% of the transistors at codes 0 and 15 (tt fast range at code 15 and ff_hot fast range at code 0 were the farthest), and in the slow range the code-8 search after a 60% symbol came 0.3% lower than in the code-8-only run, because its trials follow other symbols, which put the difference there at 0.45%.
 

@@ -136,7 +136,7 @@ The error-and-noise model (brodem/model.py) puts the threshold at 50% plus one t
 | ff_hot | slow | +0.02 | -0.38 | -3.54 | +0.36 | -0.00 | +0.02 | +0.00 | -0.18 | +5.06 | 51.36 | 51.35 |
 | ff_hot | fast | -0.02 | -1.53 | -4.03 | +0.97 | +4.06 | +0.04 | +0.00 | -0.15 | +2.39 | 51.73 | 51.70 |
 
-The OTA's lag is the largest term that lowers the threshold, in both ranges. In the slow range the output has not yet turned when sample falls, so the settling term gives it back, while in the fast range the steering delay does. The transistors' threshold at code 8, interpolated from two trials and confirmed by a decision 0.25% either side after a 40% and after a 60% symbol, came within 0.01% to 0.15% of the model; the row's figure is the distance to the confirmed bracket's far edge, 0.26% to 0.40%. The model bench runs on the nominal die only: its block decks hold only part of the macro, so on a mismatch sample they would draw another die (signoff/pending). The model's noise, from the .noise estimate, is 0.10% to 0.16% rms. doc/threshold_vs_code.png and doc/error_probability.png come from the earlier run of `make sweep` recorded in doc/threshold_sweep.md, before the steering delay and the merged slicer and OTA changes; they are not brought up to date.
+The OTA's lag is the largest term that lowers the threshold, in both ranges. In the slow range the output has not yet turned when sample falls, so the settling term gives it back, while in the fast range the steering delay does. The transistors' threshold at code 8, interpolated from two trials and confirmed by a decision 0.25% either side after a 40% and after a 60% symbol, came within 0.01% to 0.15% of the model; the row's figure is the distance to the confirmed bracket's far edge, 0.26% to 0.40%. The model rows run on the nominal die. On a mismatch sample the block decks place the macro's earlier blocks, idle, so each block draws its die as in the macro; doc/model_samples.md records the samples at ss_cold (model 0.00% to 0.66% from the interpolated transistor threshold, row figure up to 1.004%), and doc/notes/brodem_model-samples-die.md those of tt in the fast range (0.02% to 0.26%). The model's noise, from the .noise estimate, is 0.10% to 0.16% rms. doc/threshold_vs_code.png and doc/error_probability.png come from the earlier run of `make sweep` recorded in doc/threshold_sweep.md, before the steering delay and the merged slicer and OTA changes; they are not brought up to date.
 
 ## Calibration logic
 
@@ -195,7 +195,7 @@ signoff/pending holds every open item with its reason and its run; in short:
 - The slicer has about 2 mV of hysteresis against the plan's 30 to 50 mV, an input offset sigma of 12.4 mV against 4 mV, and a fall-minus-rise skew that spreads 56 ns rms over the eight samples at tt against 30 ns.
 - The DC gain of the OTA is 59.5 dB (slow range) and 58.0 dB (fast range) at ff_hot, against the plan's 60 dB.
 - After a long pd, the OTA's output common mode sat up to 144 mV from vref at the first judged strobe (against 100 mV), though every decision was right.
-- The model bench runs on the nominal die only, because its block decks hold part of the macro.
+- On mismatch samples at ss_cold in the slow range the model lies up to 0.66% from the transistors (0.15% on the nominal die), not traced; tt's slow range and ff_hot have no sample record.
 - The off-state leakage of the steering and trim switches at ff_hot has not been measured.
 - The sampler, comparator and latch draw 79.7 nA (slow range) and 92.3 nA (fast range) at tt against the plan's 60 nA. The pulse generator drew 36.5 nA and 81 nA against 20 and 60 nA, measured before its arming latch was added.
 - The calibration logic is timed with one supply derate, from its slowest synthesised cell (1.92). The delay cells that the flow inserts slow down more at 1.1 V (3.59 for clkdlybuf4s50_1), and the kit's ss model of the hold buffer dlygate4sd3_1 does not run in ngspice. With 3.59 on every cell the setup slack was still 119 ns.

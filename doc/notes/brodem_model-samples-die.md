@@ -56,3 +56,12 @@ Every transistor threshold was confirmed in the second round; none fell back to 
 comparator levels follow the offsets that the trim procedure finds on the same samples in the
 threshold bench (-10.4 mV on sample 3, +10.7 mV on sample 6, CI run on e0b64d3), as the same die
 should.
+
+`make sweep SAMPLES=8 CORNERS="ss_cold"` (run as `benches/sweep.py --samples 8 --corners ss_cold
+--jobs 8`, simulated on 81dfdfd; doc/model_samples.md) on the nominal die and eight samples in both
+ranges: in the fast range the model lay 0.02% to 0.46% from the transistors' interpolated threshold
+(row figure 0.27% to 0.77%), in the slow range 0.00% to 0.66% (row figure 0.38% to 1.00%, sample 8
+at 1.004%). Ten of the sixteen sample runs confirmed in their second round, five after moving a pair
+and one (fast range, sample 5) in the search; the row's figure is the distance to the bracket's far
+edge, so a moved or searched bracket widens it. The slow range's larger differences at ss_cold
+(0.15% on the nominal die) are not traced; tt in the slow range and ff_hot were not run this time.
