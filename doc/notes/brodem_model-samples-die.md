@@ -61,7 +61,7 @@ should.
 --jobs 8`, simulated on 81dfdfd; doc/model_samples.md) on the nominal die and eight samples in both
 ranges: in the fast range the model lay 0.02% to 0.46% from the transistors' interpolated threshold
 (row figure 0.27% to 0.77%), in the slow range 0.00% to 0.66% (row figure 0.38% to 1.00%, sample 8
-at 1.004%). Ten of the sixteen sample runs confirmed in their second round, five after moving a pair
+at 1.004%). Eight of the sixteen sample runs confirmed in their second round, seven after moving a pair
 and one (fast range, sample 5) in the search; the row's figure is the distance to the bracket's far
 edge, so a moved or searched bracket widens it. The slow range's larger differences at ss_cold
 (0.15% on the nominal die) are not traced; tt in the slow range and ff_hot were not run this time.
