@@ -209,7 +209,7 @@ def sample_record(found, failed, corners, samples, commit):
     lines = ["# Model against transistors on mismatch samples", "",
              f"Made by benches/sweep.py (`make sweep SAMPLES={samples} CORNERS=\"{' '.join(corners)}\"`), simulated on "
              f"commit {commit}: "
-             f"`signoff sim signoff/brodem.toml model --samples {samples}` at {', '.join(corners)} in both ranges, "
+             f"`signoff sim signoff/brodem.toml model --samples {samples} --at range=0,1` at {', '.join(corners)}, "
              "code 8, extracted core; sample 0 is the nominal die. On a sample the model's block decks place the macro's earlier blocks, idle, "
              "in its order, so each measured block draws the die it has in the macro.", "",
              "| corner | range | sample | model (%) | transistors, interpolated (%) | difference (%) | "

@@ -1,6 +1,6 @@
 # Model against transistors on mismatch samples
 
-Made by benches/sweep.py (`make sweep SAMPLES=8 CORNERS="ss_cold"`), simulated on commit 81dfdfd: `signoff sim signoff/brodem.toml model --samples 8` at ss_cold in both ranges, code 8, extracted core; sample 0 is the nominal die. On a sample the model's block decks place the macro's earlier blocks, idle, in its order, so each measured block draws the die it has in the macro.
+Made by benches/sweep.py (`make sweep SAMPLES=8 CORNERS="ss_cold"`), simulated on commit 81dfdfd: `signoff sim signoff/brodem.toml model --samples 8 --at range=0,1` at ss_cold, code 8, extracted core; sample 0 is the nominal die. On a sample the model's block decks place the macro's earlier blocks, idle, in its order, so each measured block draws the die it has in the macro.
 
 | corner | range | sample | model (%) | transistors, interpolated (%) | difference (%) | row figure (%) | comparator (mV) | rounds |
 |---|---|---|---|---|---|---|---|---|
