@@ -197,8 +197,8 @@ def core_plan(range_):
 
 
 def core_deck(header, netlist, range_, vdd, whole=False):
-    """Bias, core, pulse generator, decision block and the steering delay, with envd driven as the
-    slicer drives it; the core's steering cells see envd through the delay stage, as in the macro.
+    """Bias, core, pulse generator, decision block, steering delay and carrier timer, with envd driven
+    as the slicer drives it; the core's steering cells see envd through the delay stage, as in the macro.
     With whole, the slicer sits idle in its place between the bias block and the core."""
     period, falls, codes = core_plan(range_)
     envd_changes = []
@@ -215,9 +215,10 @@ def core_deck(header, netlist, range_, vdd, whole=False):
         *(IDLE_SLICER if whole else []),
         "xcore envdel trim0 trim1 trim2 trim3 sump sumn outp outn outp outn vref dump dump_b pd pdb pd pdb "
         "ibp_ramp ibn_ramp ibp_trim ibn_trim ibp_ota ibn_ota vdd 0 brodem_core",
-        "xpulse envd pd pdb ibp_pg ibn_pg sample sample_b dump dump_b capture capture_b valid resolve vdd 0 brodem_pulsegen",
+        "xpulse envd pd pdb hold_b ibp_pg ibn_pg sample sample_b dump dump_b capture capture_b valid resolve vdd 0 brodem_pulsegen",
         "xdecide outp outn sample sample_b capture capture_b resolve pd pdb ibp_cmp data vdd 0 brodem_decide",
         "xenvdelay envd range ibp_pg ibn_pg envdel vdd 0 brodem_envdelay",
+        "xcarrier envd pd range iref hold_b vdd 0 brodem_carrier",
     ])
     return block_deck("* brodem model core", header, netlist, body, falls[-1] + STROBE_WINDOW, CORE_PROBES, "core.txt")
 
@@ -320,7 +321,9 @@ def decide_deck(header, netlist, vdd, levels, ramp, common, sample_delay, name, 
         pwl_source("voutn", "outn", "0", minus),
         BIAS,
         *((IDLE_SLICER + IDLE_CORE) if whole else []),
-        "xpulse envd pd pdb ibp_pg ibn_pg sample sample_b dump dump_b capture capture_b valid resolve vdd 0 brodem_pulsegen",
+        # hold_b on pdb: the deck's symbols never run long enough to time a carrier out
+        "xpulse envd pd pdb pdb ibp_pg ibn_pg sample sample_b dump dump_b capture capture_b valid resolve vdd 0 "
+        "brodem_pulsegen",
         "xdecide outp outn sample sample_b capture capture_b resolve pd pdb ibp_cmp data vdd 0 brodem_decide",
         "* output loads, one gate each",
         "xldp datab data vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26",
@@ -360,7 +363,7 @@ def decide_trials(waves, levels, vdd):
 # NOISE
 
 # the pulse generator with its strobes on nets of their own, ahead of the decision block
-IDLE_PULSEGEN = ["xpulse envd pd pdb ibp_pg ibn_pg sample_idle sample_b_idle dump_idle dump_b_idle capture_idle "
+IDLE_PULSEGEN = ["xpulse envd pd pdb pdb ibp_pg ibn_pg sample_idle sample_b_idle dump_idle dump_b_idle capture_idle "
                  "capture_b_idle valid_idle resolve_idle vdd 0 brodem_pulsegen"]
 
 

@@ -10,11 +10,15 @@ xslicer env vref envd ibp_sl pd pdb vdd vss brodem_slicer
 xcore envdel trim0 trim1 trim2 trim3 sump sumn outp outn outp outn vref dump dump_b pd pdb pd pdb ibp_ramp ibn_ramp ibp_trim ibn_trim ibp_ota ibn_ota vdd vss brodem_core
 
 * TIMING AND DECISION
-xpulse envd pd pdb ibp_pg ibn_pg sample sample_b dump dump_b capture capture_b valid resolve vdd vss brodem_pulsegen
+xpulse envd pd pdb hold_b ibp_pg ibn_pg sample sample_b dump dump_b capture capture_b valid resolve vdd vss brodem_pulsegen
 xdecide outp outn sample sample_b capture capture_b resolve pd pdb ibp_cmp data vdd vss brodem_decide
 
 * STEERING DELAY
 * Placed last so that every block above keeps its mismatch draw.
 xenvdelay envd range ibp_pg ibn_pg envdel vdd vss brodem_envdelay
+
+* CARRIER TIMER
+* Placed last for the same reason.
+xcarrier envd pd range iref hold_b vdd vss brodem_carrier
 
 .ends brodem

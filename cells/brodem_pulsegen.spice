@@ -1,4 +1,4 @@
-.subckt brodem_pulsegen envd pd pdb ibp_pg ibn_pg sample sample_b dump dump_b capture capture_b valid resolve vdd vss
+.subckt brodem_pulsegen envd pd pdb hold_b ibp_pg ibn_pg sample sample_b dump dump_b capture capture_b valid resolve vdd vss
 
 * FEED DIODES
 * every stage source has L=4 like these diodes so the ratios hold over corners
@@ -81,8 +81,9 @@ cwsample sample vss 10f $ wire estimate, to the sample switches
 cwsample_b sample_b vss 10f $ wire estimate, to the sample switches
 
 * DUMP
+* hold_b is low while pd is high or a carrier has timed out (brodem_carrier)
 xdumpwin dump_win window fired2_b fired6 vdd vss brodem_pulsegen_nand3
-xdumpnand dump dump_win pdb vdd vss brodem_pulsegen_nand2
+xdumpnand dump dump_win hold_b vdd vss brodem_pulsegen_nand2
 xdumpbuf dump_b dump vdd vss brodem_pulsegen_buf
 cwdump dump vss 10f $ wire estimate, to the OTA dump switches
 cwdump_b dump_b vss 10f $ wire estimate, to the OTA dump switches

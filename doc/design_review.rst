@@ -215,3 +215,7 @@ Cases from a second reading of the plan
      - The calibration logic would be timed with Liberty views at 1.28 V or more, while the macro's supply reaches 1.1 V, and with a clock that is neither valid nor data's 20 ns lead.
      - Holds as fixed. The logic reads data on valid's falling edge, the constraints clock it with valid at 4 us and give data 170 ns of lead, and the slow corner's late cell delays carry 1.05 times 1.92, the delay of the netlist's slowest cell (or4_1) at ss, 0 C and 1.1 V in ngspice over its slow-view delay. The delay cells that the flow inserts slow down more (3.59 for clkdlybuf4s50_1, and the kit's ss model of dlygate4sd3_1 does not run in ngspice); with 3.59 on every cell the setup slack of the same routed block was 119 ns.
      - calflow bench (cal_setup_slack, cal_hold_slack); flow/derate/record.md
+   * - C3
+     - After a long carrier the railed integrator's dump leaves its common mode low, so the first symbol is decided at 44% to 46%.
+     - Held. A carrier timer keeps the integrator dumped after two periods of envd high.
+     - pattern bench (threshold_first_symbol)

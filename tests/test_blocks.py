@@ -230,7 +230,7 @@ def test_noise_without_a_good_sigma_fails(log):
 
 # IDLE BLOCKS ON A MISMATCH SAMPLE
 
-MACRO_ORDER = ["xbias", "xslicer", "xcore", "xpulse", "xdecide", "xenvdelay"]
+MACRO_ORDER = ["xbias", "xslicer", "xcore", "xpulse", "xdecide", "xenvdelay", "xcarrier"]
 
 
 def instances(text):
@@ -256,7 +256,8 @@ def test_block_decks_on_a_sample_place_the_macros_blocks_in_its_order():
         found = instances(text)
         assert found == MACRO_ORDER[:len(found)] and len(found) >= 5
     # without mismatch nothing is drawn, and the decks keep only the blocks they measure
-    assert instances(blocks.core_deck("", "n", 1, VDD)) == ["xbias", "xcore", "xpulse", "xdecide", "xenvdelay"]
+    assert instances(blocks.core_deck("", "n", 1, VDD)) == ["xbias", "xcore", "xpulse", "xdecide", "xenvdelay",
+                                                           "xcarrier"]
     assert instances(blocks.decide_deck("", "n", VDD, [0.0], 1e5, 0.5, 3e-7, "d")) == ["xbias", "xpulse", "xdecide"]
     assert instances(blocks.noise_deck("", "n")) == ["xbias", "xcore", "xdecide"]
 

@@ -6,6 +6,8 @@ The envelope is sliced against vref, and the sliced level steers one differentia
 
 In the fast range envd's rising edge reaches the steering cells through a delay of about 215 ns at tt (brodem_envdelay, two current-starved ramps on the pulse generator's bias lines), while the pulse generator keeps the undelayed envd. The delay moves time from the up ramp to the down ramp and so cancels the part of the dead time that is an absolute time, which at a 4 us symbol pulled code 8 down to about 44.5%. In the slow range envd passes in a few gate delays.
 
+On a continuous carrier no falling edge comes, and an integrator left running would end at its rails, where the dump at the carrier's end leaves its common mode far from vref. A carrier timer (brodem_carrier, a ramp of about 2.5 nA on a feed of its own) therefore holds the integrator dumped once envd has stayed high for about two periods (1.5 to 3.2 periods over the corners and crossings in a scratch deck of the schematic macro, doc/crossings.md), until envd falls. The first symbol after a carrier then starts from a dump like every other symbol (doc/notes/brodem_carrier-first-symbol.md).
+
 ```
           vref ──────────────┬──────────────────┬────────────────────────────────┐
                              │                  │ output common mode             │
@@ -34,42 +36,45 @@ The plot shows the held differential value against the envelope's duty at code 8
 | data | output | rail to rail | decision of the last symbol, written once per decision inside the capture slot |
 | valid | output | rail to rail | one pulse after each falling edge of env, about 120 ns wide at tt (function bench of the CI run) |
 
-The strobe at the first falling edge after power-up, a pd release or a continuous carrier carries no symbol, and the tag logic drops it. No strobe fires before that edge.
+The strobe at the first falling edge after power-up, a pd release or a continuous carrier carries no symbol, and the tag logic drops it. No strobe fires before that edge. The first falling edge of env must come at least 20 us after the supply reaches its level, as in the startup bench. After a much shorter wait the first symbol can be decided wrong.
 
 ## Results
 
-Every figure below comes from one run of .ci/run (`make test`) on a clean clone of commit e0b64d3 (the CI run), with `signoff run` on signoff/brodem.toml over tt, ss_cold and ff_hot in both ranges and eight fixed-seed mismatch samples where the row asks for them, then on signoff/brodem_core.toml. The integrator core is simulated from its drawn and extracted layout (C only) in every macro bench; the bias, slicer, steering delay, pulse generator and decision blocks are schematics. The run ended SIGNOFF PASS for brodem (every row of the specification met, its three planted faults caught) and SIGNOFF PASS for brodem_core, and took 2,982 s. doc/datasheet.md gives the figures of the same run by corner and range.
+Every figure below comes from one run of .ci/run (`make test`) on a clean clone of commit 04e3650 (the CI run), with `signoff run` on signoff/brodem.toml over tt, ss_cold and ff_hot in both ranges and eight fixed-seed mismatch samples where the row asks for them, then on signoff/brodem_core.toml. The integrator core is simulated from its drawn and extracted layout (C only) in every macro bench; the bias, slicer, steering delay, pulse generator, carrier timer and decision blocks are schematics. The run ended SIGNOFF PASS for brodem (every row of the specification and the first-symbol row met, its three planted faults caught) and SIGNOFF PASS for brodem_core, and took 10,421 s on a machine about 3.4 times slower than that of the earlier runs (Running it, below). doc/datasheet.md gives the figures of the same run by corner and range.
 
 | Row | Limit | Worst figure | Corner, range | Status |
 |---|---|---|---|---|
-| threshold_trimmed | 47 to 53% | 48.78% to 51.77% in all 48 runs | tt fast sample 1 (48.78%), ss_cold fast sample 6 (51.77%) | met |
-| threshold_untrimmed (printed) | none | 47.36% to 57.54% | ss_cold fast | printed |
-| threshold_trimmed_tight (stretch) | 48.5 to 51.5% | 3 of 48 runs outside, at most 51.77% | ss_cold fast samples 6 (51.77%) and 8 (51.63%); ff_hot fast sample 7 (51.69%) | missed, stretch |
-| trim_min_step | 0% or more | 1.131% | tt slow | met |
-| trim_max_step | 1.5% or less | 1.345% | tt fast | met |
-| trim_span | 16% or more | 17.80% | tt slow | met |
+| threshold_trimmed | 47 to 53% | 48.09% to 51.75% in all 48 runs | tt fast sample 6 (48.09%), ff_hot fast sample 7 (51.75%) | met |
+| threshold_untrimmed (printed) | none | 47.49% to 57.56% | ss_cold fast | printed |
+| threshold_trimmed_tight (stretch) | 48.5 to 51.5% | 3 of 48 runs outside, at most 1.91% from 50% | tt fast sample 6 (48.09%), ss_cold fast sample 6 (51.68%), ff_hot fast sample 7 (51.75%) | missed, stretch |
+| trim_min_step | 0% or more | 1.133% | tt slow | met |
+| trim_max_step | 1.5% or less | 1.346% | tt fast | met |
+| trim_span | 16% or more | 17.75% | tt slow | met |
 | function_typical | 0 bits | 0 | tt, both ranges | met |
 | pattern_errors | 0 bits | 0 | every corner, both ranges | met |
-| valid_delay | 1.0 us or less | 0.684 us | ss_cold slow | met |
+| valid_delay | 1.0 us or less | 0.683 us | ss_cold slow | met |
 | startup_errors | 0 bits | 0 | every corner, both ranges | met |
 | ota_phase_margin | 55 deg or more | 69.5 deg | ff_hot fast | met |
 | cmfb_phase_margin | 45 deg or more | 76.0 deg | tt fast | met |
-| power_slow_range | 1.2 uW or less | 1.078 uW | tt | met |
-| power_fast_range | 3.5 uW or less | 3.445 uW | tt | met |
+| power_slow_range | 1.2 uW or less | 1.095 uW | tt | met |
+| power_fast_range | 3.5 uW or less | 3.462 uW | tt | met |
 | threshold_noise (stretch, a .noise estimate) | 0.5% rms or less | 0.174% | ff_hot fast | met |
-| model_agreement | 1% or less | 0.404% (interpolated 0.013% to 0.154%) | ss_cold slow | met |
+| model_agreement | 1% or less | 0.369% (interpolated 0.005% to 0.119%) | ss_cold slow | met |
 | cal_bench_failures | 0 cases | 0 | logic | met |
 | cal_reset_unknowns | 0 bits | 0 | logic, Icarus | met |
 | cal_setup_slack | 0 ns or more | 143.17 ns | routed logic, slow view | met |
 | cal_hold_slack | 0 ns or more | 0.14 ns | routed logic, fast view | met |
 | cal_route_violations | 0 | 0 | routed logic | met |
 | core_ota_phase_margin (brodem_core) | 55 deg or more | 69.5 deg | ff_hot fast, extracted core alone | met |
+| threshold_first_symbol (signoff/brodem.toml) | 47 to 53% | 50.29% to 51.08% | ss_cold fast (51.08%) | met |
 
-The macro's three planted faults were all caught in the same run (450 s; the three run side by side, and the trim bench's slow range under the trim-leg fault was the longest at 449 s), and the core's layout fault by LVS. doc/trim_table.md and .csv hold every run's code and thresholds, made by benches/trim_table.py from that run's threshold runs.
+The macro's three planted faults were all caught in the same run (1,406 s; the three run side by side, and the trim bench under the trim-leg fault was the longest), and the core's layout fault by LVS. doc/trim_table.md and .csv hold every run's code and thresholds, made by benches/trim_table.py from that run's threshold runs.
 
-Every one of the 48 threshold runs gave a value: 39 confirmed the interpolated threshold in their second round, 8 after moving the confirming pair once, and one (ss_cold slow sample 7) fell back to the bracketing search. A threshold run plays its trim procedure (seven slope symbols, then offset symbols placed one at a time as their decisions come in) in one transient and all its rounds of trials in a second, each paused between rounds in ngspice's shared library while the bench decides the next symbols; at tt, whose supply and temperature are the trim's own, the rounds play on in the trim transient (doc/notes/brodem_paused-transients.md). Code 8, printed only, takes one trial and the slope in duty of the trimmed code's history symbols.
+Every one of the 48 threshold runs gave a value: 34 confirmed the interpolated threshold in their second round, 13 after moving the confirming pair once, and one (ff_hot fast sample 8) fell back to the bracketing search. A threshold run plays its trim procedure (seven slope symbols, then offset symbols placed one at a time as their decisions come in) in one transient and all its rounds of trials in a second, each paused between rounds in ngspice's shared library while the bench decides the next symbols; at tt, whose supply and temperature are the trim's own, the rounds play on in the trim transient (doc/notes/brodem_paused-transients.md). Code 8, printed only, takes one trial and the slope in duty of the trimmed code's history symbols.
 
-The fast range is centred in the circuit. With the steering delay, code 8 sits at 50.24% (slow) and 50.49% (fast) on the nominal die at tt in the trim bench of the CI run, and at 47.36% to 57.54% over every corner and sample; the trim procedure's predictions put 50% at least 4.5% inside the span of codes 0 to 15 in every run. The drift of code 8 to the corners was measured for the delay and for a range-selected trim leg, and the leg drifts less (doc/notes/brodem_envdelay-centring.md), so that choice stays open. The slicer's skew spread over the eight samples at tt fell from 75 to 56 ns rms against an aim of 30 ns (doc/notes/brodem_slicer-skew-mismatch.md). The OTA's output common mode stays within 51 mV of vref at rest on eight samples at every corner with one feed path and a start-up aid (doc/notes/brodem_ota-common-mode-range.md). These three aims stand in signoff/pending.
+The fast range is centred in the circuit. With the steering delay, code 8 sits at 50.26% (slow) and 50.44% (fast) on the nominal die at tt in the trim bench of the CI run, and at 47.49% to 57.56% over every corner and sample; the trim procedure's predictions put 50% at least 4.9% inside the span of codes 0 to 15 in every run. The drift of code 8 to the corners was measured for the delay and for a range-selected trim leg, and the leg drifts less (doc/notes/brodem_envdelay-centring.md), so that choice stays open. The slicer's skew spread over the eight samples at tt fell from 75 to 56 ns rms against an aim of 30 ns (doc/notes/brodem_slicer-skew-mismatch.md). The OTA's output common mode stays within 51 mV of vref at rest on eight samples at every corner with one feed path and a start-up aid (doc/notes/brodem_ota-common-mode-range.md). These three aims stand in signoff/pending.
+
+The pattern bench also finds the threshold of the first symbol after a continuous carrier, at the trimmed code. Each trial starts from the operating point with env high, the state a long carrier settles to, and the threshold is interpolated from two trials and confirmed by a decision 0.25% either side, as in the threshold bench. In the CI run it came to 50.85% and 50.47% at tt, 50.30% and 51.08% at ss_cold and 50.42% and 50.29% at ff_hot (slow and fast range, the confirmed bracket's far edge). Before the carrier timer the same bench gave 46.22% at tt and 44.31% at ss_cold in the fast range (doc/notes/brodem_carrier-first-symbol.md). This row is the project's own, in signoff/brodem.toml.
 
 ## Layout
 
@@ -87,14 +92,14 @@ brodem/model.py builds the decision threshold from its parts. A symbol's held va
 
 | Corner | Range | Model, code 8 | Transistors, code 8 (interpolated) | Confirmed bracket | Difference | Row figure |
 |---|---|---|---|---|---|---|
-| tt | slow | 50.38% | 50.27% | 50.02% to 50.52% | 0.11% | 0.36% |
-| tt | fast | 50.52% | 50.49% | 50.24% to 50.74% | 0.02% | 0.27% |
-| ss_cold | slow | 49.94% | 50.09% | 49.84% to 50.34% | 0.15% | 0.40% |
-| ss_cold | fast | 50.84% | 50.76% | 50.51% to 51.01% | 0.08% | 0.33% |
-| ff_hot | slow | 51.36% | 51.35% | 51.10% to 51.60% | 0.01% | 0.26% |
-| ff_hot | fast | 51.73% | 51.70% | 51.45% to 51.95% | 0.03% | 0.28% |
+| tt | slow | 50.42% | 50.31% | 50.06% to 50.56% | 0.11% | 0.36% |
+| tt | fast | 50.50% | 50.44% | 50.19% to 50.69% | 0.06% | 0.31% |
+| ss_cold | slow | 49.93% | 50.05% | 49.80% to 50.30% | 0.12% | 0.37% |
+| ss_cold | fast | 50.88% | 50.83% | 50.58% to 51.08% | 0.05% | 0.30% |
+| ff_hot | slow | 51.35% | 51.34% | 51.09% to 51.59% | 0.01% | 0.26% |
+| ff_hot | fast | 51.72% | 51.75% | 51.75% to 52.05% after a 40% symbol, 51.50% to 52.00% after a 60% symbol | 0.03% | 0.33% |
 
-These come from the model bench of the CI run, nominal die, extracted core; each transistor threshold was confirmed in the bench's second round. The row's figure (threshold_error_pct) is the distance from the model to the confirmed bracket's edge farther from it, so it holds for every transistor threshold inside the bracket. The largest terms are the OTA's lag (-3.5% to -4.4%), the steering delay in the fast range (+4.1% to +7.5%) against the fast range's dead time (-1.5% to -3.6%), and, in the slow range, the settling at sample (+3.4% to +5.1%), which nearly cancels the lag there because the OTA has not caught up with the turn when sample falls. The first core bench, with ideal 500 ns dumps, put the residue 4 mV off (doc/notes/brodem_model-core-bench-strobes.md). On a mismatch sample the model's block decks place the macro's earlier blocks, idle, in its order, so each measured block draws the die it has in the macro (doc/notes/brodem_model-samples-die.md). CI runs the model rows on the nominal die; `make sweep SAMPLES=8` records the agreement per sample (doc/model_samples.md). On eight samples it came to 0.02% to 0.26% from the interpolated transistor threshold at tt in the fast range (`signoff sim` on 3d1d041's tree), and at ss_cold to 0.02% to 0.46% in the fast range and up to 0.66% in the slow range, with row figures up to 1.004% (slow range, sample 8; `make sweep` on 81dfdfd), against 0.51% to 3.67% on tt's fast-range samples before; tt's slow range and ff_hot were not run.
+These come from the model bench of the CI run, nominal die, extracted core. Each transistor threshold was confirmed in the bench's second round, except at ff_hot in the fast range, which took five rounds. The row's figure (threshold_error_pct) is the distance from the model to the confirmed bracket's edge farther from it, so it holds for every transistor threshold inside the bracket. The largest terms are the OTA's lag (-3.5% to -4.4%), the steering delay in the fast range (+4.0% to +7.5%) against the fast range's dead time (-1.5% to -3.6%), and, in the slow range, the settling at sample (+3.5% to +5.1%), which nearly cancels the lag there because the OTA has not caught up with the turn when sample falls. The first core bench, with ideal 500 ns dumps, put the residue 4 mV off (doc/notes/brodem_model-core-bench-strobes.md). On a mismatch sample the model's block decks place the macro's earlier blocks, idle, in its order, so each measured block draws the die it has in the macro (doc/notes/brodem_model-samples-die.md). CI runs the model rows on the nominal die; `make sweep SAMPLES=8` records the agreement per sample (doc/model_samples.md). On eight samples it came to 0.02% to 0.26% from the interpolated transistor threshold at tt in the fast range (`signoff sim` on 3d1d041's tree), and at ss_cold to 0.02% to 0.46% in the fast range and up to 0.66% in the slow range, with row figures up to 1.004% (slow range, sample 8; `make sweep` on 81dfdfd), against 0.51% to 3.67% on tt's fast-range samples before; tt's slow range and ff_hot were not run.
 
 `make sweep` runs the same bench with transistor searches at codes 0, 8 and 15 and writes doc/threshold_sweep.csv, doc/threshold_sweep.md (its run), doc/threshold_vs_code.png and doc/error_probability.png. In its run (simulated in the working copy at commit 4b3b2b1, where every corner exited 0) the model stayed within 0.75% of the transistors at codes 0 and 15 (tt fast range at code 15 and ff_hot fast range at code 0 were the farthest), and in the slow range the code-8 search after a 60% symbol came 0.3% lower than in the code-8-only run, because its trials follow other symbols, which put the difference there at 0.45%.
 
@@ -143,7 +148,7 @@ Two commands do all the set-up themselves:
 
 `signoff sim signoff/brodem.toml BENCH --corner tt` runs one bench at one corner while working. The Python packages are numpy, pytest, matplotlib and klayout (requirements.txt).
 
-The CI run took 2,982 s on 8 cores (50 minutes) from `make test` to the last verdict: brodem's specification check 2,517 s, its three faults 450 s side by side and brodem_core with the set-up under half a minute. That is inside the budget of 60 minutes; the aim of 45 and the specification's 30 stand in signoff/pending. The check's runs took 19,384 CPU-s in all (26,497 in the CI run on d009aee), the threshold bench's 48 runs 13,216 of them (220 CPU-minutes against 280), with mean run times of 287 s and 217 s at tt (slow and fast range), 386 s and 223 s at ss_cold and 319 s and 220 s at ff_hot. A threshold run is seven slope symbols, two to six offset symbols, 12 history and trial symbols for the trimmed code, two more for code 8 where it is not the trimmed code and four more for each moved pair; at ss_cold and ff_hot its rounds open a second transient with an operating point and a settling symbol, at tt they play on in the first. Every deck of the whole macro keeps only the vectors it reads, which took about a quarter off the startup bench under full load (1,503 CPU-s against 2,022), whose deck did not change otherwise. signoff runs the benches in the order of the locked rows, so the model bench's six runs (243 to 326 s) started last, and the machine was no longer full for the check's last three minutes. The faults' time is that of the trim bench's slow range under the trim-leg fault (449 s). doc/notes/brodem_ci-time.md has every attempt and what is left.
+The CI run took 10,421 s on 8 cores from `make test` to the last verdict: brodem's specification check 8,977 s, its three faults 1,406 s side by side and brodem_core with the set-up under a minute. The machine was slower than that of the earlier runs. The benches whose method did not change took 3.2 to 3.6 times the CPU time of the CI run on e0b64d3 (threshold 43,679 CPU-s against 13,216, trim 2,695 against 819, function 1,111 against 349, startup 5,469 against 1,503, model 6,153 against 1,691), and that run took 2,982 s there. The first-symbol trials added to the pattern bench took 1,920 CPU-s of the check's 67,413 (26 trials, about 74 s each), which at that ratio is about 580 CPU-s on the earlier machine. Scaled the same way this run comes to about 3,100 s there (52 minutes), an estimate, inside the budget of 60 minutes; the aim of 45 and the specification's 30 stand in signoff/pending. On this machine, where CI runs now, the run is over CI's 120 minutes: CI's own runs of 864bc5a and 3d55e2a, whose cells, benches and configuration are those of 04e3650 but for comments, did not end inside them, and the check's 67,413 CPU-s cannot end inside 7,200 s on eight cores. .ci/run on a clean clone of 3d55e2a here took about 11,230 s (specification check 9,414 s) and failed: the trim bench's slow-range run (42 symbols) did not end inside signoff's default time-out of 30 minutes, so the three trim rows gave no value and the trim-leg fault could not be judged. Every other row came out as in the CI run, with the same worst figures (all met but the stretch row threshold_trimmed_tight, missed there too). The trim, startup, threshold, pattern and model benches now allow 60 minutes a run. With that time-out, `signoff sim` of the trim bench at tt, beside three to five other runs on the machine, took 31 minutes in the slow range and gave the CI run's trim figures, and with the trim-leg fault's patch on a copy it missed trim_max_step as it must (2.00% slow, 1.63% fast). .ci/run was not run whole after that change. ngspice's device bypass cut the threshold bench by 26% and was dropped, because it moved a first-symbol trial that starts from the operating point by 13 mV (signoff/pending, ci-time). The threshold bench's mean run times were 1,049 s and 696 s at tt (slow and fast range), 1,121 s and 798 s at ss_cold and 1,040 s and 760 s at ff_hot. A threshold run is seven slope symbols, two to six offset symbols, 12 history and trial symbols for the trimmed code, two more for code 8 where it is not the trimmed code and four more for each moved pair; at ss_cold and ff_hot its rounds open a second transient with an operating point and a settling symbol, at tt they play on in the first. Every deck of the whole macro keeps only the vectors it reads. The model bench's six runs took 833 to 1,203 s and the pattern bench's 1,082 to 1,532 s. The faults' time is that of the trim bench under the trim-leg fault. doc/notes/brodem_ci-time.md has every attempt and what is left.
 
 ## Files
 

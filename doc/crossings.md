@@ -193,3 +193,19 @@ The trim DAC's diodes are now 76 separate unit devices in the schematic as in th
 | tt (the row's corner) | fast | 1.176 | 1.385 | 18.95 |
 
 The slow-range runs at ss carried 0.8 of a unit of extra fast-range feed, which does not act in the slow range. The span is met at both ss crossings, and the largest step stays under 1.5%. The slow range at the ff crossings, the fast range at ss with res/cap low, and the other benches were not run again after the mends.
+
+## Carrier timer
+
+The carrier timer (brodem_carrier) was added after the runs above, so its own shortest test was run at the four crossings and at the three corners: a scratch deck of the whole macro on the schematic (cells/ of commit 864bc5a, code 7, nominal die) with one 50% symbol and then env held high, reading the time from envd's rise to the fall of hold_b. The timeout must stay above one period, so that no symbol is dumped, and should stay near two, so that the integrator is held dumped soon after it would reach its rails.
+
+| Corner or crossing | Slow range | Fast range |
+|---|---|---|
+| tt | 35.2 us (2.20 periods) | 9.62 us (2.41 periods) |
+| ss_cold | 45.5 us (2.84) | 12.9 us (3.23) |
+| ff_hot | 24.4 us (1.52) | 6.70 us (1.68) |
+| ss_hv_cold_rc_high | 45.2 us (2.82) | 12.4 us (3.10) |
+| ss_hv_cold_rc_low | 34.6 us (2.16) | 9.45 us (2.36) |
+| ff_lv_hot_rc_low | 25.1 us (1.57) | 6.86 us (1.72) |
+| ff_lv_hot_rc_high | 32.7 us (2.04) | 9.01 us (2.25) |
+
+The crossings lie inside the corners' spread of 1.52 to 3.23 periods. The function, startup and threshold benches were not run again at the crossings with the timer in place.

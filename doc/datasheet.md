@@ -4,11 +4,11 @@ brodem is the forward-link PWM demodulator of a passive UHF RFID tag, a SKY130 m
 
 ## Sources of the figures
 
-Unless another run is named beside it, every figure below whose source is "extracted core", "core alone" or "model" comes from one run of .ci/run (`make test`) on a clean clone of commit e0b64d3 (the CI run), with `signoff run` on signoff/brodem.toml and signoff/brodem_core.toml. The run ended SIGNOFF PASS for both. The "logic" and "routed logic" figures come from the same run, and are the same as in the runs before it, as rtl/ and flow/ did not change.
+Unless another run is named beside it, every figure below whose source is "extracted core", "core alone" or "model" comes from one run of .ci/run (`make test`) on a clean clone of commit 04e3650 (the CI run), with `signoff run` on signoff/brodem.toml and signoff/brodem_core.toml. The run ended SIGNOFF PASS for both. The "logic" and "routed logic" figures come from the same run, and are the same as in the runs before it, as rtl/ and flow/ did not change.
 
 | Source | What was simulated |
 |---|---|
-| extracted core | the whole macro, with the integrator core (OTA with CMFB, steering, trim DAC and capacitors) from its drawn and extracted layout (capacitance only), and the bias, slicer, steering delay, pulse generator and decision blocks as schematics |
+| extracted core | the whole macro, with the integrator core (OTA with CMFB, steering, trim DAC and capacitors) from its drawn and extracted layout (capacitance only), and the bias, slicer, steering delay, pulse generator, carrier timer and decision blocks as schematics |
 | core alone | the configuration of brodem_core, the extracted core loaded as in the macro, without mismatch |
 | schematic | the whole macro from cells/, with the run named where it is used |
 | model | the error-and-noise model (brodem/model.py), with its parts measured at the corner by the model bench on the macro's netlist (nominal die, extracted core) |
@@ -31,7 +31,7 @@ signoff's own table writes "on the schematic" for every row of brodem, because t
 | data | output | rail to rail | decision of the last symbol, written once per decision inside the capture slot |
 | valid | output | rail to rail | one pulse after each falling edge of env, about 120 ns wide at tt (function bench, extracted core) |
 
-A symbol starts at a falling edge of env and is a one when its high time exceeds 50% of the period. The strobe at the first falling edge after power-up, a pd release or a continuous carrier carries no symbol, and the tag logic must drop it. No strobe fires before that edge.
+A symbol starts at a falling edge of env and is a one when its high time exceeds 50% of the period. The strobe at the first falling edge after power-up, a pd release or a continuous carrier carries no symbol, and the tag logic must drop it. No strobe fires before that edge. The first falling edge of env must come at least 20 us after the supply reaches its level, as in the startup bench. After a much shorter wait the first symbol can be decided wrong. Once env has stayed high for about two periods, the integrator is held dumped until env falls, so the symbol after the strobe that ends a carrier starts from a dump like every other symbol.
 
 ## Operating conditions
 
@@ -44,6 +44,7 @@ A symbol starts at a falling edge of env and is a one when its high time exceeds
 | env | 0.2 V low and 0.8 V high, driven from 200 kOhm with 1 us edges |
 | Symbol period | 16 us in the slow range (range = 0), 4 us in the fast range (range = 1) |
 | Trim | chosen once per range and die at 1.2 V and 27 C, then held over supply and temperature |
+| First falling edge of env | at least 20 us after the supply reaches its level (startup bench) |
 
 The results are given at three corners. The threshold rows are run on eight fixed-seed mismatch samples at each corner and range.
 
@@ -59,24 +60,24 @@ The table holds every row of the specification's locked limits for brodem and br
 
 | Row | Limit | Corner | Slow range | Fast range | Status | Source |
 |---|---|---|---|---|---|---|
-| threshold_trimmed | 47 to 53% | tt | 49.02 (49.02 to 50.53) | 48.78 (48.78 to 50.66) | met | extracted core |
-|  |  | ss_cold | 51.22 (49.44 to 51.22) | 51.77 (49.31 to 51.77) | met | extracted core |
-|  |  | ff_hot | 50.91 (49.48 to 50.91) | 51.69 (49.58 to 51.69) | met | extracted core |
-| threshold_untrimmed (code 8) | none, printed | tt | 53.29 (49.27 to 53.29) | 55.43 (47.76 to 55.43) | printed | extracted core |
-|  |  | ss_cold | 53.25 (48.85 to 53.25) | 57.54 (47.36 to 57.54) | printed | extracted core |
-|  |  | ff_hot | 54.14 (50.07 to 54.14) | 55.51 (49.56 to 55.51) | printed | extracted core |
-| threshold_trimmed_tight (stretch) | 48.5 to 51.5% | tt | 49.02 (49.02 to 50.53) | 48.78 (48.78 to 50.66) | met | extracted core |
-|  |  | ss_cold | 51.22 (49.44 to 51.22) | 51.77 (49.31 to 51.77) | missed, 2 of 16 | extracted core |
-|  |  | ff_hot | 50.91 (49.48 to 50.91) | 51.69 (49.58 to 51.69) | missed, 1 of 16 | extracted core |
-| trim_min_step | 0% or more | tt | 1.131% | 1.175% | met | extracted core |
-| trim_max_step | 1.5% or less | tt | 1.273% | 1.345% | met | extracted core |
-| trim_span | 16% or more | tt | 17.80% | 19.05% | met | extracted core |
+| threshold_trimmed | 47 to 53% | tt | 49.00 (49.00 to 50.53) | 48.09 (48.09 to 50.97) | met | extracted core |
+|  |  | ss_cold | 51.24 (49.38 to 51.24) | 51.68 (49.35 to 51.68) | met | extracted core |
+|  |  | ff_hot | 50.91 (49.22 to 50.91) | 51.75 (49.50 to 51.75) | met | extracted core |
+| threshold_untrimmed (code 8) | none, printed | tt | 53.30 (49.25 to 53.30) | 55.43 (47.77 to 55.43) | printed | extracted core |
+|  |  | ss_cold | 53.26 (48.84 to 53.26) | 57.56 (47.49 to 57.56) | printed | extracted core |
+|  |  | ff_hot | 54.13 (50.06 to 54.13) | 55.52 (49.13 to 55.52) | printed | extracted core |
+| threshold_trimmed_tight (stretch) | 48.5 to 51.5% | tt | 49.00 (49.00 to 50.53) | 48.09 (48.09 to 50.97) | missed, 1 of 16 | extracted core |
+|  |  | ss_cold | 51.24 (49.38 to 51.24) | 51.68 (49.35 to 51.68) | missed, 1 of 16 | extracted core |
+|  |  | ff_hot | 50.91 (49.22 to 50.91) | 51.75 (49.50 to 51.75) | missed, 1 of 16 | extracted core |
+| trim_min_step | 0% or more | tt | 1.133% | 1.218% | met | extracted core |
+| trim_max_step | 1.5% or less | tt | 1.285% | 1.346% | met | extracted core |
+| trim_span | 16% or more | tt | 17.75% | 19.04% | met | extracted core |
 | function_typical | 0 bits | tt | 0 | 0 | met | extracted core |
 | pattern_errors | 0 bits | tt | 0 | 0 | met | extracted core |
 |  |  | ss_cold | 0 | 0 | met | extracted core |
 |  |  | ff_hot | 0 | 0 | met | extracted core |
 | valid_delay | 1.0 us or less | tt | 0.555 us | 0.542 us | met | extracted core |
-|  |  | ss_cold | 0.684 us | 0.672 us | met | extracted core |
+|  |  | ss_cold | 0.683 us | 0.671 us | met | extracted core |
 |  |  | ff_hot | 0.467 us | 0.450 us | met | extracted core |
 | startup_errors | 0 bits | tt | 0 | 0 | met | extracted core |
 |  |  | ss_cold | 0 | 0 | met | extracted core |
@@ -87,24 +88,29 @@ The table holds every row of the specification's locked limits for brodem and br
 | cmfb_phase_margin | 45 deg or more | tt | 84.2 deg | 76.0 deg | met | extracted core |
 |  |  | ss_cold | 84.6 deg | 76.1 deg | met | extracted core |
 |  |  | ff_hot | 83.9 deg | 76.1 deg | met | extracted core |
-| model_agreement | 1% or less | tt | 0.361% | 0.274% | met | model |
-|  |  | ss_cold | 0.404% | 0.334% | met | model |
-|  |  | ff_hot | 0.263% | 0.279% | met | model |
+| model_agreement | 1% or less | tt | 0.355% | 0.305% | met | model |
+|  |  | ss_cold | 0.369% | 0.304% | met | model |
+|  |  | ff_hot | 0.255% | 0.331% | met | model |
 | threshold_noise (stretch, a .noise estimate) | 0.5% rms or less | tt | 0.113% | 0.146% | met | extracted core |
 |  |  | ss_cold | 0.097% | 0.122% | met | extracted core |
 |  |  | ff_hot | 0.135% | 0.174% | met | extracted core |
-| power_slow_range | 1.2 uW or less | tt | 1.078 uW | | met | extracted core |
-| power_fast_range | 3.5 uW or less | tt | | 3.445 uW | met | extracted core |
+| power_slow_range | 1.2 uW or less | tt | 1.095 uW | | met | extracted core |
+| power_fast_range | 3.5 uW or less | tt | | 3.462 uW | met | extracted core |
 | cal_bench_failures | 0 cases | no corners | 0 of 120 | | met | logic |
 | cal_reset_unknowns | 0 bits | no corners | 0 | | met | logic |
 | cal_setup_slack | 0 ns or more | slow view, derated | 143.17 ns | | met | routed logic |
 | cal_hold_slack | 0 ns or more | fast view | 0.140 ns | | met | routed logic |
 | cal_route_violations | 0 | | 0 | | met | routed logic |
 | core_ota_phase_margin (brodem_core) | 55 deg or more | every corner | 69.5 deg worst (ff_hot, fast range), 69.5 to 71.1 deg over the six runs | | met | core alone |
+| threshold_first_symbol (signoff/brodem.toml) | 47 to 53% | tt | 50.85% | 50.47% | met | extracted core |
+|  |  | ss_cold | 50.30% | 51.08% | met | extracted core |
+|  |  | ff_hot | 50.42% | 50.29% | met | extracted core |
 
 Power is the supply power averaged over the pattern bench at tt. valid_delay runs from the 50% falling crossing of env that ends a symbol to the rising edge of valid. signoff's table for brodem_core gives only the worst figure and the spread of its row.
 
-threshold_trimmed is met in all 48 runs. Every run gave a value: 39 confirmed the interpolated threshold in their second round, 8 after moving the confirming pair once, and one (ss_cold, slow range, sample 7) fell back to the bracketing search. The stretch row, 50 +/- 1.5%, is missed by 0.13% to 0.27% on three fast-range runs (ss_cold samples 6 and 8, ff_hot sample 7). Code 8 takes one trial after a 40% symbol, interpolated with the held value's slope in duty from the trimmed code's 40% and 60% history symbols (doc/notes/brodem_paused-transients.md).
+threshold_trimmed is met in all 48 runs. Every run gave a value: 34 confirmed the interpolated threshold in their second round, 13 after moving the confirming pair once, and one (ff_hot, fast range, sample 8) fell back to the bracketing search. The stretch row, 50 +/- 1.5%, is missed by 0.18% to 0.41% on three fast-range runs (tt sample 6, ss_cold sample 6, ff_hot sample 7). Code 8 takes one trial after a 40% symbol, interpolated with the held value's slope in duty from the trimmed code's 40% and 60% history symbols (doc/notes/brodem_paused-transients.md).
+
+threshold_first_symbol is the project's own row, in signoff/brodem.toml. The pattern bench finds the threshold of the first symbol after a continuous carrier at the trimmed code, each trial starting from the operating point with env high, and confirms it as the threshold bench does. The figure is the confirmed bracket's far edge.
 
 The noise figure is an estimate from .noise of the integrator, weighted by the reset integrator's window, not a periodic noise analysis.
 
@@ -114,14 +120,14 @@ The untrimmed threshold is the one at code 8. The offset is the threshold less 5
 
 | Corner | Range | Code 8 | Offset at code 8 | Trimmed | Offset after trim | Codes |
 |---|---|---|---|---|---|---|
-| tt | slow | 49.27 to 53.29% | -0.73 to +3.29 | 49.02 to 50.53% | -0.98 to +0.53 | 5 to 8 |
-| tt | fast | 47.76 to 55.43% | -2.24 to +5.43 | 48.78 to 50.66% | -1.22 to +0.66 | 4 to 10 |
-| ss_cold | slow | 48.85 to 53.25% | -1.15 to +3.25 | 49.44 to 51.22% | -0.56 to +1.22 | 6 to 9 |
-| ss_cold | fast | 47.36 to 57.54% | -2.64 to +7.54 | 49.31 to 51.77% | -0.69 to +1.77 | 3 to 10 |
-| ff_hot | slow | 50.07 to 54.14% | +0.07 to +4.14 | 49.48 to 50.91% | -0.52 to +0.91 | 5 to 8 |
-| ff_hot | fast | 49.56 to 55.51% | -0.44 to +5.51 | 49.58 to 51.69% | -0.42 to +1.69 | 4 to 9 |
+| tt | slow | 49.25 to 53.30% | -0.75 to +3.30 | 49.00 to 50.53% | -1.00 to +0.53 | 5 to 8 |
+| tt | fast | 47.77 to 55.43% | -2.23 to +5.43 | 48.09 to 50.97% | -1.91 to +0.97 | 3 to 10 |
+| ss_cold | slow | 48.84 to 53.26% | -1.16 to +3.26 | 49.38 to 51.24% | -0.62 to +1.24 | 6 to 9 |
+| ss_cold | fast | 47.49 to 57.56% | -2.51 to +7.56 | 49.35 to 51.68% | -0.65 to +1.68 | 3 to 10 |
+| ff_hot | slow | 50.06 to 54.13% | +0.06 to +4.13 | 49.22 to 50.91% | -0.78 to +0.91 | 5 to 8 |
+| ff_hot | fast | 49.13 to 55.52% | -0.87 to +5.52 | 49.50 to 51.75% | -0.50 to +1.75 | 4 to 9 |
 
-Over all 48 runs the offset is -2.64 to +7.54 before trim and -1.22 to +1.77 after it. The steering delay moves time from the up ramp to the down ramp in the fast range and cancels most of the strobes' dead time there, so both ranges start near 50% and every trimmed code lies between 3 and 10, well inside the trim's reach. The trimmed threshold is the edge of the confirmed bracket farther from 50%, so each figure holds for every threshold inside the bracket.
+Over all 48 runs the offset is -2.51 to +7.56 before trim and -1.91 to +1.75 after it. The steering delay moves time from the up ramp to the down ramp in the fast range and cancels most of the strobes' dead time there, so both ranges start near 50% and every trimmed code lies between 3 and 10, well inside the trim's reach. The trimmed threshold is the edge of the confirmed bracket farther from 50%, so each figure holds for every threshold inside the bracket.
 
 ## Model
 
@@ -129,14 +135,14 @@ The error-and-noise model (brodem/model.py) puts the threshold at 50% plus one t
 
 | Corner | Range | Ramp ratio | Dead time | OTA lag | Slicer | Steering delay | Comparator | CMFB | Residue | Settling | Threshold | Transistors |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | slow | +0.01 | -0.62 | -3.61 | +0.38 | -0.00 | +0.01 | -0.00 | -0.10 | +4.31 | 50.38 | 50.27 |
-| tt | fast | +0.28 | -2.52 | -4.00 | +1.07 | +5.27 | +0.01 | +0.00 | -0.11 | +0.52 | 50.52 | 50.49 |
-| ss_cold | slow | +0.31 | -0.89 | -3.64 | +0.50 | -0.00 | +0.25 | +0.00 | -0.03 | +3.44 | 49.94 | 50.09 |
-| ss_cold | fast | +0.22 | -3.59 | -4.35 | +1.53 | +7.50 | -0.14 | +0.00 | +0.24 | -0.57 | 50.84 | 50.76 |
-| ff_hot | slow | +0.02 | -0.38 | -3.54 | +0.36 | -0.00 | +0.02 | +0.00 | -0.18 | +5.06 | 51.36 | 51.35 |
-| ff_hot | fast | -0.02 | -1.53 | -4.03 | +0.97 | +4.06 | +0.04 | +0.00 | -0.15 | +2.39 | 51.73 | 51.70 |
+| tt | slow | +0.01 | -0.62 | -3.61 | +0.38 | -0.00 | +0.05 | -0.00 | -0.10 | +4.31 | 50.42 | 50.31 |
+| tt | fast | +0.28 | -2.52 | -4.00 | +1.07 | +5.25 | +0.02 | +0.00 | -0.11 | +0.51 | 50.50 | 50.44 |
+| ss_cold | slow | +0.31 | -0.89 | -3.64 | +0.50 | -0.00 | +0.26 | -0.04 | -0.03 | +3.47 | 49.93 | 50.05 |
+| ss_cold | fast | +0.22 | -3.60 | -4.35 | +1.53 | +7.46 | -0.12 | +0.06 | +0.24 | -0.55 | 50.88 | 50.83 |
+| ff_hot | slow | +0.02 | -0.38 | -3.54 | +0.36 | -0.00 | +0.02 | +0.00 | -0.18 | +5.06 | 51.35 | 51.34 |
+| ff_hot | fast | -0.02 | -1.53 | -4.03 | +0.98 | +4.02 | +0.06 | +0.00 | -0.15 | +2.39 | 51.72 | 51.75 |
 
-The OTA's lag is the largest term that lowers the threshold, in both ranges. In the slow range the output has not yet turned when sample falls, so the settling term gives it back, while in the fast range the steering delay does. The transistors' threshold at code 8, interpolated from two trials and confirmed by a decision 0.25% either side after a 40% and after a 60% symbol, came within 0.01% to 0.15% of the model; the row's figure is the distance to the confirmed bracket's far edge, 0.26% to 0.40%. The model rows run on the nominal die. On a mismatch sample the block decks place the macro's earlier blocks, idle, so each block draws its die as in the macro; doc/model_samples.md records the samples at ss_cold (model 0.00% to 0.66% from the interpolated transistor threshold, row figure up to 1.004%), and doc/notes/brodem_model-samples-die.md those of tt in the fast range (0.02% to 0.26%). The model's noise, from the .noise estimate, is 0.10% to 0.16% rms. doc/threshold_vs_code.png and doc/error_probability.png come from the earlier run of `make sweep` recorded in doc/threshold_sweep.md, before the steering delay and the merged slicer and OTA changes; they are not brought up to date.
+The OTA's lag is the largest term that lowers the threshold, in both ranges. In the slow range the output has not yet turned when sample falls, so the settling term gives it back, while in the fast range the steering delay does. The transistors' threshold at code 8, interpolated from two trials and confirmed by a decision 0.25% either side after a 40% and after a 60% symbol, came within 0.01% to 0.12% of the model; the row's figure is the distance to the confirmed bracket's far edge, 0.26% to 0.37%. The model rows run on the nominal die. On a mismatch sample the block decks place the macro's earlier blocks, idle, so each block draws its die as in the macro; doc/model_samples.md records the samples at ss_cold (model 0.00% to 0.66% from the interpolated transistor threshold, row figure up to 1.004%), and doc/notes/brodem_model-samples-die.md those of tt in the fast range (0.02% to 0.26%). The model's noise, from the .noise estimate, is 0.10% to 0.16% rms. doc/threshold_vs_code.png and doc/error_probability.png come from the earlier run of `make sweep` recorded in doc/threshold_sweep.md, before the steering delay and the merged slicer and OTA changes; they are not brought up to date.
 
 ## Calibration logic
 
@@ -157,7 +163,7 @@ The search ends on the largest code whose threshold lies below 50%, so the trimm
 
 The integrator core is drawn and measures 51,191 um2 (the area figure of brodem_core in the CI run). In that run it had no DRC violation in Magic and in the kit's KLayout deck and matched its schematic in LVS. The other blocks are still schematics, so their area is an estimate. doc/area_estimate.py made every number in the table below, from cells/ and the drawn area of the core. It sums the gate area (W x L, with W the total over the fingers) and the MIM capacitor area of every device under each block, and multiplies the sum by a layout factor.
 
-The factor comes from the drawn core. Its devices take 3,757 um2 (1,833 um2 of gate and 1,925 um2 of MIM), and its layout is 13.6 times that, but the MIM sits in one dense array. The capm shapes of that array have a bounding box of 3,414 um2 on the GDS that layout/brodem_core.py draws, under twice their own area. The rest of the core (transistor arrays with their dummies, rails and spines) takes 47,777 um2 for 1,833 um2 of gate, a factor of 26.1. The schematic blocks are about 89% gate area, so we apply 26.1 to their whole device area. That counts their 57 um2 of small MIM capacitors at the transistors' rate and overstates them by about 1,400 um2 at most.
+The factor comes from the drawn core. Its devices take 3,757 um2 (1,833 um2 of gate and 1,925 um2 of MIM), and its layout is 13.6 times that, but the MIM sits in one dense array. The capm shapes of that array have a bounding box of 3,414 um2 on the GDS that layout/brodem_core.py draws, under twice their own area. The rest of the core (transistor arrays with their dummies, rails and spines) takes 47,777 um2 for 1,833 um2 of gate, a factor of 26.1. The schematic blocks are about 77% gate area, so we apply 26.1 to their whole device area. That counts their 157 um2 of small MIM capacitors at the transistors' rate and overstates them by about 3,800 um2 at most.
 
 | Block | Gate area (um2) | MIM area (um2) | Layout area (um2) | From |
 |---|---|---|---|---|
@@ -167,9 +173,10 @@ The factor comes from the drawn core. Its devices take 3,757 um2 (1,833 um2 of g
 | brodem_pulsegen | 111.4 | 14.5 | 3,283 | estimate |
 | brodem_decide | 118.6 | 40.5 | 4,149 | estimate |
 | brodem_envdelay | 31.2 | 1.6 | 853 | estimate |
-| brodem | 2,309.6 | 1,981.1 | 65,100 | sum |
+| brodem_carrier | 58.3 | 100.0 | 4,127 | estimate |
+| brodem | 2,367.9 | 2,081.1 | 69,227 | sum |
 
-The macro comes to about 0.065 mm2, before the wiring between the blocks at the top level, which the estimate leaves out.
+The macro comes to about 0.069 mm2, before the wiring between the blocks at the top level, which the estimate leaves out.
 
 ## Curves
 
@@ -189,8 +196,8 @@ The probability of a wrong decision against the envelope's duty, from the model.
 
 signoff/pending holds every open item with its reason and its run; in short:
 
-- CI takes 50 minutes on 8 cores, inside the budget of 60 but over the aim of 45 and the specification's 30.
-- Only the integrator core is drawn. The pulse generator's layout is next; the bias, slicer, steering delay and decision blocks are schematics.
+- The CI run took 10,421 s on a machine that ran the unchanged benches 3.2 to 3.6 times slower than the one of the run before, which took 50 minutes. Scaled the same way it is about 52 minutes, inside the budget of 60 but over the aim of 45 and the specification's 30. On that machine, where CI runs now, the run does not end inside CI's 120 minutes. A later run of the same design there (3d55e2a) failed when the trim bench's slow-range run passed signoff's default time-out of 30 minutes; the macro benches now allow 60 minutes a run, and the whole run was not repeated.
+- Only the integrator core is drawn. The pulse generator's layout is next; the bias, slicer, steering delay, carrier timer and decision blocks are schematics.
 - Whether a range-selected trim leg should replace or join the steering delay is open: the leg drifted code 8 less to the corners when both were measured.
 - The slicer has about 2 mV of hysteresis against the plan's 30 to 50 mV, an input offset sigma of 12.4 mV against 4 mV, and a fall-minus-rise skew that spreads 56 ns rms over the eight samples at tt against 30 ns.
 - The DC gain of the OTA is 59.5 dB (slow range) and 58.0 dB (fast range) at ff_hot, against the plan's 60 dB.

@@ -14,6 +14,9 @@ step, so the work is counted in simulated symbols.
 | 764f5e8 | a round switches the trim code 1 us into the new code's first history symbol, so no switching kick lands on a held value that is read (the note on the code switch's kick) | 4,417 s, every row met, no slow-range run in the search |
 | d009aee | the trim procedure (seven slope symbols and the offset sweep) in one paused transient and every round of a threshold run in a second (brodem/live.py); code 8 one trial; the trim bench 42 symbols in place of 54 | 4,392 s: specification check 3,636 s, faults 739 s |
 | e0b64d3 | offset symbols placed one at a time; at tt the rounds on in the trim transient; the model bench's rounds on in its timing transient; every macro deck keeps only the vectors it reads (section Cuts after the run on d009aee) | 2,982 s: specification check 2,517 s, faults 450 s, every row met |
+| 04e3650 | the carrier timer and the pattern bench's first-symbol trials, on a machine that ran the unchanged benches 3.2 to 3.6 times slower (section The run on 04e3650) | 10,421 s: specification check 8,977 s, faults 1,406 s, every row met; CI's own run did not end inside 120 minutes |
+| de71f11 | ngspice's device bypass in every run | stopped after 96 minutes: the threshold bench took 26% less time, and the first-symbol row failed at tt in the slow range, from the solver (section Device bypass); bypass dropped |
+| 3d55e2a | nothing: 04e3650's cells, benches and configuration but for comments | about 11,230 s, failed: specification check 9,414 s with the trim bench's slow-range run stopped at the default 30-minute time-out, faults 1,805 s (section The run on 3d55e2a); CI's own run did not end inside 120 minutes |
 
 A cheaper trim bench was tried on ab6e47b and dropped before CI: two symbols a code in place of
 three (35 symbols in place of 54, which would have cut the trim fault's run, the longest fault,
@@ -90,10 +93,118 @@ From the file times of the CI run on e0b64d3:
 - The faults, 450 s side by side, set by the trim bench's slow range under the trim-leg fault
   (449 s); the function bench under its fault took 204 s.
 
+## The run on 04e3650
+
+The carrier timer and the pattern bench's first-symbol trials came next. .ci/run on a clean clone of 04e3650 took 10,421 s: brodem's specification check 8,977 s, its faults 1,406 s side by side, brodem_core and the set-up under a minute. It ran on a slower machine. From the file times, the benches whose method did not change took 3.2 to 3.6 times their CPU time on e0b64d3: threshold 43,679 CPU-s (13,216), model 6,153 (1,691), startup 5,469 (1,503), trim 2,695 (819), function 1,111 (349). The pattern bench took 8,006 (1,687), of which the 26 first-symbol trials were 1,920, about 74 s a trial, and the rest 3.6 times its earlier time. The check's runs took 67,413 CPU-s in all.
+
+Scaled by the unchanged benches' ratio (about 3.4), the run is about 3,100 s on the machine of e0b64d3's run, an estimate and not a measurement. The trials add about 580 CPU-s there, 3% of the check. The carrier timer adds 24 devices to the macro. Whether they cost simulation time cannot be told from this run, because every bench simulates them and the machine changed too.
+
+## Device bypass
+
+The CI run on 04e3650 took 10,421 s here, and CI's own run of 864bc5a (the same cells, benches and
+configuration but for comments) did not finish inside its 120 minutes. On this machine a symbol of
+the extracted macro costs about 25 CPU-s in the function bench, where the plan counted 8.5. The threshold bench alone is then over 5,000 s of eight cores,
+and its method is near its floor (section What is left), so the solver's own cost was measured
+again.
+
+The function bench's fast-range deck at tt (18 symbols, extracted core, nominal die, the netlists of
+864bc5a) was run with ngspice 45 with one setting added at a time, four or five runs side by side, and each
+judged symbol's held value (holdp - holdn after the strobe, brodem.decode) was compared with a run at
+reltol 1e-5. The columns are the 16 symbols after the first three; 1 mV is 0.16% of duty.
+
+| Added to gear, reltol 1e-4, 10 ns maximum step, KLU | CPU s | rms from reltol 1e-5 (mV) | mean | largest |
+|---|---|---|---|---|
+| nothing (the plan's settings, kept in every run) | 433 | 0.235 | +0.030 | 0.480 |
+| bypass=1 | 234 | 0.352 | +0.303 | 0.588 |
+| maxord=3 | 364 | 0.331 | +0.095 | 0.866 |
+| trtol=14 | 284 | 0.548 | -0.188 | 1.123 |
+| bypass=1 maxord=3 | 319 | 0.294 | +0.203 | 0.544 |
+| bypass=1 trtol=10 | 245 | 0.428 | +0.101 | 0.798 |
+| bypass=1 trtol=14 | 212 | 0.529 | -0.343 | 1.030 |
+| Sparse 1.3 in place of KLU | 550 | 0.242 | +0.029 | 0.504 |
+| 5 ns maximum step | 540 | 0.590 | +0.449 | 0.839 |
+| reltol 1e-5 (the reference) | 672 | | | |
+
+In these steady symbols, halving the maximum step moved the held values further from the reference
+than device bypass did. Bypass was first tried on one threshold round (section Where the 4,417 s
+went on 764f5e8) and not taken, because it moved that round's first trial by 0.64 mV; that
+comparison had no reference run. trtol moved them further and saved little on top of bypass, so it
+was not tried further. The function bench's figures at tt with and without bypass: no errors in
+both; valid_delay_us 0.5571 and 0.5560 (fast), 0.5702 and 0.5688 (slow); residue_one_mv 11.926 and 11.899 (fast), 10.953 and 10.891
+(slow). The slow-range deck took 502 s without bypass and 331 s with it, side by side.
+
+The saving is smaller in the threshold bench. The first 30 us of a fast-range trim transient (tt,
+sample 2) took 146 s without bypass and 111 s with it: device loading fell from 94 s to 61 s, the
+matrix factorisation stayed at 18 s, and the time points rose from 8,074 to 8,407. The threshold
+bench at tt with bypass (`signoff sim signoff/brodem.toml threshold --corner tt --samples 8` on
+864bc5a's tree with the option, eight runs at once and at times one more beside them) took 622 to 899 s a slow-range run (mean 741 s)
+against 957 to 1,238 s (1,048 s) in the CI run on 04e3650, and 549 to 640 s a fast-range run (602
+s) against 598 to 927 s (696 s). Every run gave a value. Twelve of the 16 runs chose the same code
+as in the CI run, and their trimmed thresholds moved by -0.04% to +0.07%, except fast-range sample
+7, whose confirming pair moved once (three rounds) so that its bracket's far edge moved by -0.39%.
+Four runs chose the neighbouring code (slow samples 3 and 4, fast samples 5 and 6), where the
+prediction lay near the middle between two codes; the trimmed thresholds there were 50.79%, 50.50%,
+49.36% and 50.50%. Code 8's threshold moved by -0.09% to +0.11% in all 16.
+
+Bypass was then set in every run (de71f11) and .ci/run was started on a clean clone of that commit.
+It was stopped after 96 minutes, with the threshold, trim and function benches done and the pattern,
+startup, stability and model benches started, because the pattern bench's first-symbol row failed
+at tt in the slow range: 53.054% (interpolated 52.804%), against 47% to 53%, at code 8, where the run on
+04e3650 gave 50.85% at code 7. The trial that decides it (50.844% duty, the second trial) was run again
+from that run's deck, which starts from the operating point:
+
+| Setting | Held value | Decision |
+|---|---|---|
+| gear, reltol 1e-4, 10 ns maximum step (the plan's) | +1.111 mV | 1 |
+| the same with a 5 ns maximum step | +1.297 mV | 1 |
+| the same at reltol 1e-5 | +1.139 mV | 1 |
+| the plan's with bypass=1 | -12.129 mV | 0 |
+
+With bypass the trial lay 13 mV (2% of duty) from the other three. A transient that starts from the
+operating point carries the bias lines' slow settling into its first symbols, and bypass skips the
+devices whose terminal voltages move less than its tolerance in an iteration, which is how such a
+settling moves; that is the likely cause, not traced further. Bypass was therefore dropped again
+(1f7f7e8), and every run keeps the plan's settings. The stopped run also measured the
+saving: its 48 threshold runs took 428 to 1,116 s each and 32,366 s together, against 43,679 s on
+04e3650 (26% less), and the specification check had not ended after 96 minutes. With bypass the
+whole run would still have taken over 7,200 s here, an estimate from those times.
+
+## The run on 3d55e2a
+
+CI's own run of 3d55e2a, whose cells, benches and configuration are 04e3650's but for comments,
+did not end inside 120 minutes, like that of 864bc5a. .ci/run on a clean clone of 3d55e2a here took
+about 11,230 s and failed. The specification check ended at 9,414 s with an error: the trim bench's
+slow-range deck (42 symbols), started 88 minutes in beside seven threshold runs, had not ended after
+signoff's default time-out of 30 minutes, so trim_min_step, trim_max_step and trim_span gave no
+value there. Its fast-range deck took 20.5 minutes. Every other row came out as in the CI run on
+04e3650, with the same worst figures: all met but the stretch row threshold_trimmed_tight, missed there too. The faults took 1,805 s, and the trim-leg fault could not be judged,
+because its row already failed without the fault.
+
+From the file times, the threshold runs took 44,881 s together (43,679 on 04e3650), with means of
+1,029 s and 693 s at tt (slow and fast range), 1,163 s and 796 s at ss_cold and 1,096 s and 832 s
+at ff_hot; the longest threshold run took 1,483 s, the longest pattern run 1,688 s and the
+longest startup and model runs about 1,205 s, each against the same 30 minutes.
+
+The five benches of the whole macro whose runs come near that time-out (trim, startup, threshold,
+pattern and model) now allow 60 minutes a run (signoff/brodem.toml); a time-out still fails the
+row. With it the trim bench at tt (`signoff sim`, beside three to five other runs) took 1,878 s in the slow
+range and 1,325 s in the fast range and gave the CI run's figures: smallest step 1.133%, largest
+step 1.346%, span 17.75%, code 8 at 50.26% and 50.44%. With the trim-leg fault's patch applied to
+a copy, the same bench with only its own two runs on the machine took 1,875 s (slow) and 1,285 s
+(fast), so the slow range passes 30 minutes even with only its own runs on the machine, and trim_max_step missed as the fault must:
+2.00% (slow) and 1.63% (fast) against 1.5%. .ci/run was not run whole after the change; it takes
+over three hours here.
+
 ## What is left
 
-CI is inside the budget of 60 minutes, by ten minutes on this run, and over the plan's aim of 45
-and the specification's 30. The parts that remain:
+CI was inside the budget of 60 minutes by ten minutes on e0b64d3's run, and by about eight on
+04e3650's run scaled to the same machine, and over the plan's aim of 45 and the specification's 30.
+On the machine of 04e3650's run, which is also the machine CI runs on now, it takes 10,421 s and does
+not land in CI's 120 minutes, and the check's 67,413 CPU-s could not end inside 7,200 s on eight
+cores even with no idle core. Landing there needs the run's CPU time cut by about two fifths: a
+faster machine, or a specification check whose every row is still run at every corner and sample it
+names but whose threshold method takes far fewer symbols, which the plan and its review would have to
+allow. The parts that remain:
 
 - The threshold bench, two thirds of the check's CPU time, is near the floor of its method: seven
   slope symbols, two to six offset symbols and 12 to 15 round symbols a run. Fewer symbols would
