@@ -16,16 +16,17 @@ RAMP = 10e-6  # supply ramp
 FIRST_FALL = 30e-6  # 20 us of carrier after the ramp
 
 # start-up sequence: (bit, judged); the strobe after each symbol is skipped where judged is False
-STARTUP = ([(bit, True) for bit in "10110010"]
+# four judged symbols after each start, with a one after a one and a zero after a zero among them
+STARTUP = ([(bit, True) for bit in "1011"]
            + [("c", False), ("c", False)]  # pd asserted, strobes cancelled
            + [("0", False)]  # pd released 0.5 us before this symbol's falling edge
-           + [(bit, True) for bit in "1001101"]
+           + [(bit, True) for bit in "1001"]
            + [("c", False)]  # pd asserted again
            + [("1", False)]  # pd released while env is low
-           + [(bit, True) for bit in "011010"])
-PD_ON = (8, 18)  # pd rises 1.5 us after these falling edges
-PD_RELEASE_HIGH = 11  # released 0.5 us before this falling edge
-PD_RELEASE_LOW = 19  # released 0.2 periods after this falling edge, in the symbol's low part
+           + [(bit, True) for bit in "0110"])
+PD_ON = (4, 11)  # pd rises 1.5 us after these falling edges
+PD_RELEASE_HIGH = 7  # released 0.5 us before this falling edge
+PD_RELEASE_LOW = 12  # released 0.2 periods after this falling edge, in the symbol's low part
 PERIOD = "{16u-12u*range}"
 PROBE_TEXT = " ".join(deck.PROBES.values())
 

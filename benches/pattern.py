@@ -68,6 +68,7 @@ def main():
     print(f"first_symbol_trials = {len(trials.trials)}")
     print(f"first_symbol_interpolated_pct = {threshold.interpolated * 100:.3f}")
     print(f"first_symbol_searched = {int(threshold.searched)}")
+    print(f"first_symbol_resolution_pct = {threshold.width * 100:.3f}")
     print(f"first_symbol_pct = {threshold.far_edge() * 100:.3f}")
     return 0
 

@@ -10,7 +10,6 @@ from brodem import bench, confirm, decode, deck, live, search, trim  # noqa: E40
 from brodem.wave import WaveformError  # noqa: E402
 
 HISTORIES = (0.4, 0.6)
-UNTRIMMED_HISTORY = 0.4  # code 8 is printed only, so one history serves
 CAPACITY = 40  # symbols a transient can hold; a round that does not fit starts another
 
 
@@ -33,9 +32,18 @@ class Slot:
 
 
 def round_slots(asked):
-    """Every trial of a round after a 40% or a 60% symbol of its own code, codes in rising order."""
+    """Every trial of a round after a 40% or a 60% symbol of its own code, codes in rising order.
+
+    A key whose history is None has no history symbol: its one trial opens the round and follows
+    the symbol before it, which must be at its code.
+    """
     slots = []
-    for code in sorted({code for code, _ in asked}):
+    follow = [(code, duties) for (code, history), duties in asked.items() if history is None]
+    if len(follow) > 1 or any(len(duties) != 1 for _, duties in follow):
+        raise search.SearchError("a round holds at most one trial without a history symbol")
+    for code, duties in follow:
+        slots.append(Slot(duties[0], code, (code, None, duties[0])))
+    for code in sorted({code for code, history in asked if history is not None}):
         for history in HISTORIES:
             for duty in asked.get((code, history), []):
                 slots += [Slot(history, code), Slot(duty, code, (code, history, duty))]
@@ -68,11 +76,15 @@ class Rounds:
     def _place(self, slots):
         """First symbol of the round, in this transient or a new one."""
         session = self.session
+        follows = slots[0].trial is not None and slots[0].trial[1] is None
         if session is not None:
             start = self.spare
-            if (slots[0].duty, slots[0].code) != (session.duties[start], session.codes[start]):
+            if follows or (slots[0].duty, slots[0].code) != (session.duties[start], session.codes[start]):
                 start += 1
             if start + len(slots) < session.capacity:
+                if follows and session.codes[start - 1] != slots[0].code:
+                    raise search.SearchError(f"the trial at code {slots[0].code} would follow a symbol of "
+                                             f"code {session.codes[start - 1]}")
                 return start
         self.transients += 1
         context = self.context
@@ -133,21 +145,22 @@ def main():
     print(f"rounds_in_trim_transient = {int(at_trim)}")
 
     trimmed = [(result.code, history) for history in HISTORIES]
-    untrimmed = (trim.CENTRE_CODE, UNTRIMMED_HISTORY)
     predictions = {key: result.predicted_pct[key[0]] / 100 for key in trimmed}
-    # Code 8 takes one trial, in the first confirming round, and its held value is interpolated with
-    # the slope in duty of the trimmed code's 40% and 60% history symbols at this corner. The 20%
-    # between them keeps the 0.5 mV that a held value moves with the solver's steps to under 1% of
-    # the slope, where two trials 0.5% apart let it move the slope by 15%.
+    # Code 8 takes one trial that opens the first round, right after a code-8 symbol near 50% (the
+    # transient's settling symbol, or at tt the symbol under way after the offset search), and its
+    # held value is interpolated with the slope in duty of the trimmed code's 40% and 60% history
+    # symbols at this corner. The 20% between them keeps the 0.5 mV that a held value moves with the
+    # solver's steps to under 1% of the slope, where two trials 0.5% apart let it move the slope by 15%.
+    untrimmed = (trim.CENTRE_CODE, None)
     riders = {}
-    if untrimmed not in predictions:
+    if result.code != trim.CENTRE_CODE:
         riders[untrimmed] = [round(result.predicted_pct[trim.CENTRE_CODE] / 100, 6)]
-    rounds = Rounds(context, period, lookahead=(HISTORIES[0], min(result.code, trim.CENTRE_CODE)), session=session,
-                    spare=spare)
+    rounds = Rounds(context, period, lookahead=(HISTORIES[0], result.code), session=session, spare=spare)
 
-    # the trimmed code's two trials take one history each and share one interpolation
+    # the trimmed code's two trials take one history each and share one interpolation, and the
+    # decision of each serves as one edge of its history's bracket
     found = confirm.measure(rounds, predictions, result.offset, confirm=trimmed, groups=[tuple(trimmed)],
-                            riders=riders)
+                            riders=riders, reuse=True)
     print(f"rounds = {rounds.count}")
     print(f"transients = {rounds.transients}")
 
@@ -155,11 +168,15 @@ def main():
         tag = f"code{code}_after{int(history * 100)}"
         print(f"{tag}_interpolated_pct = {threshold.interpolated * 100:.3f}")
         if threshold.confirmed:
+            if threshold.limit is None:
+                print(f"{tag}_low_pct = {threshold.low * 100:.3f}")
+                print(f"{tag}_high_pct = {threshold.high * 100:.3f}")
             print(f"{tag}_edge_pct = {threshold.far_edge() * 100:.3f}")
             print(f"{tag}_searched = {int(threshold.searched)}")
     print(f"trimmed_pct = {confirm.worst(found[key] for key in trimmed) * 100:.3f}")
+    print(f"trimmed_resolution_pct = {max(found[key].width for key in trimmed) * 100:.3f}")
     if not riders:
-        untrimmed_value = found[untrimmed].interpolated
+        untrimmed_value = found[(trim.CENTRE_CODE, HISTORIES[0])].interpolated
     else:
         [(duty, _, held)] = rounds.trials[untrimmed]
         span = [(history, held) for history in HISTORIES for held in rounds.histories[(result.code, history)]]

@@ -5,6 +5,11 @@ meets the comparator's level. That level is known only to the offset sweep's ste
 the corners, so the interpolated threshold is checked by a trial 0.25% either side, which must
 decide 0 below and 1 above. A pair that misses on one side moves 0.5% that way once; a second
 miss hands the key to the bracketing search.
+
+With reuse, a decision of the interpolation's own trials serves as one edge of its key's bracket
+where it lies on the right side and within 1.2% of the interpolated threshold, and only the
+missing edge takes a confirming trial, 0.25% beyond the threshold. The bracket is then up to
+1.45% wide in place of 0.5%, and its far edge is the figure.
 """
 
 import math
@@ -16,6 +21,7 @@ from .wave import WaveformError
 SPACING = 0.012  # between the two interpolation trials
 CONFIRM = 0.0025  # confirmation trials either side of the interpolated threshold
 SHIFT = 0.005  # move of a pair that missed on one side
+REACH = SPACING  # farthest an interpolation trial's decision may lie from the threshold to serve as an edge
 
 
 @dataclass
@@ -31,6 +37,15 @@ class Threshold:
     @property
     def confirmed(self):
         return self.limit is not None or (self.low is not None and self.high is not None)
+
+    @property
+    def width(self):
+        """Width of the confirmed bracket, the figure's resolution (0 at a search limit)."""
+        if self.limit is not None:
+            return 0.0
+        if not self.confirmed:
+            raise search.SearchError("the threshold has not been confirmed")
+        return self.high - self.low
 
     def far_edge(self, centre=0.5):
         """The bound farther from centre, so that every threshold inside the bracket is no worse."""
@@ -101,15 +116,16 @@ def _checked(answers, asked):
     return answers
 
 
-def measure(run_round, predictions, level, confirm=None, groups=None, riders=None):
+def measure(run_round, predictions, level, confirm=None, groups=None, riders=None, reuse=False):
     """Thresholds of every key from its predicted duty.
 
     run_round takes {key: [duties]} and returns {key: [(duty, bit, held)]} for exactly those
     trials. Keys in confirm (all by default) are confirmed; the others keep the interpolation only.
     groups lists tuples of two keys with one prediction that share the interpolation, the first
     taking the lower trial and the second the upper (one history each); any other key takes both.
-    riders ({key: [duties]}, keys of their own) ride along in the first confirming round, whose
-    answers hold them too; measure itself does not read them.
+    riders ({key: [duties]}, keys of their own) ride along in the first round, whose answers hold
+    them too; measure itself does not read them. With reuse, the interpolation trials' decisions
+    serve as edges (module text).
     """
     confirm = set(predictions) if confirm is None else set(confirm)
     groups = [tuple(group) for group in (groups or [])]
@@ -121,8 +137,11 @@ def measure(run_round, predictions, level, confirm=None, groups=None, riders=Non
     if any(predictions[first] != predictions[second] for first, second in groups):
         raise search.SearchError("the keys of a group must share one prediction")
     groups += [(key,) for key in predictions if key not in grouped]
+    riders = dict(riders or {})
+    if any(key in predictions for key in riders):
+        raise search.SearchError("a rider must be a key of its own")
 
-    asked = {}
+    asked = dict(riders)
     for group in groups:
         value = predictions[group[0]]
         pair = [_clip(value - SPACING / 2), _clip(value + SPACING / 2)]
@@ -137,16 +156,16 @@ def measure(run_round, predictions, level, confirm=None, groups=None, riders=Non
         for key in group:
             results[key] = Threshold(interpolate(trials, level))
 
+    if reuse:
+        first = {key: [(duty, bit) for duty, bit, _ in answers[key]] for key in confirm}
+        _confirm_edges(run_round, results, first)
+        return results
+
     pairs = {key: (_clip(results[key].interpolated - CONFIRM), _clip(results[key].interpolated + CONFIRM))
              for key in confirm}
-    riders = dict(riders or {})
-    if any(key in predictions for key in riders):
-        raise search.SearchError("a rider must be a key of its own")
     moved = set()
     while pairs:
         asked = {key: list(pair) for key, pair in pairs.items()}
-        asked.update(riders)
-        riders = {}
         answers = _checked(run_round(asked), asked)
         failed, again = {}, {}
         for key, (below, above) in pairs.items():
@@ -169,6 +188,72 @@ def measure(run_round, predictions, level, confirm=None, groups=None, riders=Non
                 if bracket.limit is None:
                     results[key].low, results[key].high = bracket.low, bracket.high
     return results
+
+
+def _edges(trials):
+    """(highest duty decided 0, lowest duty decided 1) of (duty, bit) trials; None where there is none."""
+    low = max((duty for duty, bit in trials if bit == 0), default=None)
+    high = min((duty for duty, bit in trials if bit == 1), default=None)
+    return low, high
+
+
+def _confirm_edges(run_round, results, first):
+    """Confirm each key of first ({key: [(duty, bit)]}, its interpolation trials) by the edges it lacks.
+
+    A side takes a trial 0.25% beyond the interpolated threshold (or beyond the other edge, where
+    that lies past the threshold) where no decision within REACH bounds it. A trial that decides
+    the other way becomes the other edge, and its side tries once more 0.5% further out; a second
+    miss hands the key to the bracketing search.
+    """
+    decided = {key: list(trials) for key, trials in first.items()}
+    tries = {key: {"low": 0, "high": 0} for key in decided}
+    failed = {}
+    while True:
+        asked = {}
+        for key in list(decided):
+            threshold = results[key].interpolated
+            low, high = _edges(decided[key])
+            missing = []
+            if low is None or low < threshold - REACH - 1e-9:
+                missing.append("low")
+            if high is None or high > threshold + REACH + 1e-9:
+                missing.append("high")
+            if not missing and low < high:
+                results[key].low, results[key].high = low, high
+                del decided[key]
+                continue
+            duties = []
+            for side in missing:
+                if side == "low" and (tries[key]["low"] == 0 or high is None):
+                    duties.append(min(threshold, threshold if high is None else high) - CONFIRM)
+                elif side == "low":
+                    duties.append(high - SHIFT)
+                elif tries[key]["high"] == 0 or low is None:
+                    duties.append(max(threshold, threshold if low is None else low) + CONFIRM)
+                else:
+                    duties.append(low + SHIFT)
+            # contradicting decisions, a second miss or a trial outside the search's range: search
+            contradicted = low is not None and high is not None and low >= high
+            if contradicted or any(tries[key][side] >= 2 for side in missing) or \
+                    any(not search.LOWEST <= duty <= search.HIGHEST for duty in duties):
+                failed[key] = threshold
+                del decided[key]
+                continue
+            for side in missing:
+                tries[key][side] += 1
+            asked[key] = sorted({round(duty, 6) for duty in duties})
+        if not asked:
+            break
+        answers = _checked(run_round(asked), asked)
+        for key in decided:
+            decided[key] += [(duty, bit) for duty, bit, _ in answers[key]]
+    if failed:
+        brackets = search.search(_bits_only(run_round), failed)
+        for key, bracket in brackets.items():
+            results[key].searched = True
+            results[key].limit = bracket.limit
+            if bracket.limit is None:
+                results[key].low, results[key].high = bracket.low, bracket.high
 
 
 def _bits_only(run_round):

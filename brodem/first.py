@@ -3,7 +3,8 @@
 Every trial is a transient of its own that starts from the operating point with env high, which
 is the state a long carrier settles to, so each trial symbol follows a settled carrier. The strobe
 at the falling edge that ends the carrier carries no symbol and is not read. The threshold comes
-from the held values of two trials and is confirmed by a decision either side (brodem.confirm).
+from the held values of two trials 1.2% apart, whose decisions are the edges of its bracket where
+they fall either side of it; a missing edge takes a trial 0.25% beyond it (brodem.confirm, reuse).
 """
 
 from . import confirm, decode
@@ -48,5 +49,5 @@ def measure(simulate, prediction, level):
     """The first symbol's threshold (a confirm.Threshold) and its trials, from the predicted duty and
     the comparator's level."""
     trials = Trials(simulate)
-    found = confirm.measure(trials, {KEY: prediction}, level)
+    found = confirm.measure(trials, {KEY: prediction}, level, reuse=True)
     return found[KEY], trials

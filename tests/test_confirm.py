@@ -171,12 +171,120 @@ def test_borrowed_slope_that_falls_or_is_missing_or_garbled_fails(trial, line):
         confirm.borrowed(trial, line, 0.0)
 
 
-def test_a_rider_plays_once_in_the_first_confirming_round():
+def test_a_rider_plays_once_in_the_first_round():
     log = []
     thresholds = {"a": 0.4712, "b": 0.52}
     results = confirm.measure(macro(thresholds, log=log), {"a": 0.475}, 0.0, riders={"b": [0.515]})
-    assert "b" not in log[0] and log[1]["b"] == [0.515]
-    assert all("b" not in asked for asked in log[2:])
+    assert log[0]["b"] == [0.515] and log[0]["a"] == [pytest.approx(0.469), pytest.approx(0.481)]
+    assert all("b" not in asked for asked in log[1:])
     assert set(results) == {"a"}
     with pytest.raises(search.SearchError):
         confirm.measure(macro(thresholds), {"a": 0.475}, 0.0, riders={"a": [0.5]})
+
+
+# EDGES FROM THE INTERPOLATION TRIALS
+
+def test_reuse_takes_the_interpolation_decisions_as_edges():
+    # after a 40% symbol the lower trial decides 0, after a 60% symbol the upper decides 1, so each
+    # history lacks one edge only
+    log = []
+    truth = {(8, 0.4): 0.503, (8, 0.6): 0.504}
+    groups = [tuple(truth)]
+    results = confirm.measure(macro(truth, log=log), {key: 0.502 for key in truth}, 0.0, groups=groups, reuse=True)
+    threshold = results[(8, 0.4)].interpolated
+    assert log[0] == {(8, 0.4): [pytest.approx(0.496)], (8, 0.6): [pytest.approx(0.508)]}
+    assert log[1] == {(8, 0.4): [pytest.approx(threshold + 0.0025, abs=1e-6)],
+                      (8, 0.6): [pytest.approx(threshold - 0.0025, abs=1e-6)]}
+    assert len(log) == 2
+    assert (results[(8, 0.4)].low, results[(8, 0.6)].high) == (pytest.approx(0.496), pytest.approx(0.508))
+    for key, value in truth.items():
+        assert results[key].low < value < results[key].high
+    # the 60% history's 50.8% sets the figure; the 40% history's bracket is the wider
+    assert confirm.worst(results.values()) == pytest.approx(0.508)
+    assert results[(8, 0.4)].width == pytest.approx(threshold + 0.0025 - 0.496, abs=1e-6)
+    assert results[(8, 0.6)].width == pytest.approx(0.508 - threshold + 0.0025, abs=1e-6)
+
+
+def test_reuse_with_both_decisions_alike_confirms_the_other_side():
+    # the threshold lies 1% under the prediction, so both interpolation trials decide 1
+    log = []
+    truth = {(8, 0.4): 0.480, (8, 0.6): 0.481}
+    results = confirm.measure(macro(truth, log=log), {key: 0.49 for key in truth}, 0.0, groups=[tuple(truth)],
+                              reuse=True)
+    threshold = results[(8, 0.4)].interpolated
+    below, above = pytest.approx(threshold - 0.0025, abs=1e-6), pytest.approx(threshold + 0.0025, abs=1e-6)
+    # 48.4% after a 40% symbol is an upper edge; 49.6% after a 60% symbol lies 1.6% above and is not
+    assert log[1] == {(8, 0.4): [below], (8, 0.6): [below, above]}
+    assert results[(8, 0.4)].high == pytest.approx(0.484) and results[(8, 0.6)].high == above
+    assert confirm.worst(results.values()) == below
+
+
+def test_reuse_leaves_out_a_decision_beyond_reach():
+    # a single key whose upper trial lies 1.5% above the interpolation: that edge is confirmed again
+    log = []
+    results = confirm.measure(macro({"a": 0.477}, log=log), {"a": 0.48}, 0.0, reuse=True)
+    found = results["a"]
+    assert log[0]["a"] == [pytest.approx(0.474), pytest.approx(0.486)]
+    assert len(log) == 1 and (found.low, found.high) == (pytest.approx(0.474), pytest.approx(0.486))
+    log = []
+    results = confirm.measure(macro({"a": 0.4720}, log=log), {"a": 0.4855}, 0.0, reuse=True)
+    found = results["a"]
+    # 47.95% and 49.15% both decide 1; 49.15% lies 1.95% above the threshold and is not an edge
+    assert log[1]["a"] == [pytest.approx(round(0.472 - 0.0025, 6))]
+    assert found.high == pytest.approx(0.4795) and found.low == pytest.approx(0.4695)
+
+
+def test_reuse_misses_move_once_then_search():
+    log = []
+    results = confirm.measure(macro({"a": 0.52}, level=3.2e-3, log=log), {"a": 0.51}, 0.0, reuse=True)
+    found = results["a"]
+    assert found.interpolated == pytest.approx(0.515, abs=1e-6)
+    # 51.6% decided 0, 51.85% decided 0 (a miss), then 52.35% decided 1
+    assert [asked["a"] for asked in log[1:]] == [[pytest.approx(0.5185)], [pytest.approx(0.5235)]]
+    assert (found.low, found.high) == (pytest.approx(0.5185), pytest.approx(0.5235)) and not found.searched
+    log = []
+    results = confirm.measure(macro({"a": 0.47}, level=9e-3, log=log), {"a": 0.47}, 0.0, reuse=True)
+    found = results["a"]
+    assert found.searched and found.low <= 0.47 <= found.high
+    assert found.high - found.low <= search.FINEST + search.SLACK
+
+
+@pytest.mark.parametrize("first, second", [(0.47, 0.49), (0.49, 0.47), (0.53, 0.51), (0.51, 0.53)])
+def test_reuse_picks_the_worst_history_in_both_orders(first, second):
+    truth = {(8, 0.4): first, (8, 0.6): second}
+    results = confirm.measure(macro(truth), {key: 0.5 for key in truth}, 0.0, reuse=True)
+    for key, value in truth.items():
+        assert results[key].low <= value <= results[key].high
+    farther = max(truth.values(), key=lambda value: abs(value - 0.5))
+    assert abs(confirm.worst(results.values()) - 0.5) >= abs(farther - 0.5)
+
+
+def test_reuse_contradicting_decisions_go_to_the_search():
+    # a demodulator that decides 1 at 49.6% but 0 at 50.8% is not monotonic
+    log = []
+
+    def contrary(answers):
+        return {key: [(duty, 1 if duty < 0.5 else 0, held) for duty, _, held in trials]
+                for key, trials in answers.items()}
+    results = confirm.measure(macro({"a": 0.5}, log=log, broken=contrary), {"a": 0.502}, 0.0, reuse=True)
+    assert results["a"].searched and len(log) >= 2
+
+
+def test_reuse_rider_plays_in_the_first_round_where_nothing_is_left_to_confirm():
+    log = []
+    results = confirm.measure(macro({"a": 0.477, "b": 0.52}, log=log), {"a": 0.48}, 0.0, riders={"b": [0.515]},
+                              reuse=True)
+    assert len(log) == 1 and log[0]["b"] == [0.515]
+    assert results["a"].width == pytest.approx(0.012)
+
+
+def test_reuse_round_that_drops_a_trial_fails():
+    def drop(answers):
+        return {key: trials[:1] for key, trials in answers.items()}
+    with pytest.raises(search.SearchError):
+        confirm.measure(macro({"a": 0.5}, broken=drop), {"a": 0.5}, 0.0, reuse=True)
+
+
+def test_width_of_an_unconfirmed_threshold_fails():
+    with pytest.raises(search.SearchError):
+        confirm.Threshold(0.5).width

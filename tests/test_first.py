@@ -38,9 +38,18 @@ def test_a_known_threshold_is_found_and_confirmed(period):
     assert threshold.interpolated == pytest.approx(expected, abs=3e-4)
     assert threshold.low < expected < threshold.high
     assert not threshold.searched
-    assert len(trials.trials) == 4 and trials.rounds == 2
-    # the far edge of a bracket below 50% is its low edge
-    assert threshold.far_edge() == threshold.low
+    if period == SLOW:
+        # the two interpolation trials at 49.4% and 50.6% fall either side and are the bracket
+        assert len(trials.trials) == 2 and trials.rounds == 1
+        assert (threshold.low, threshold.high) == (pytest.approx(0.494), pytest.approx(0.506))
+    else:
+        # both decide 1, and 49.4% lies 1.5% above the interpolation, beyond an edge's reach, so
+        # both edges take a trial 0.25% either side
+        assert len(trials.trials) == 4 and trials.rounds == 2
+        assert threshold.low == pytest.approx(round(threshold.interpolated - 0.0025, 6))
+        assert threshold.high == pytest.approx(round(threshold.interpolated + 0.0025, 6))
+        # the far edge of a bracket below 50% is its low edge
+        assert threshold.far_edge() == threshold.low
 
 
 def test_the_held_value_follows_duty_with_its_sign():

@@ -172,3 +172,49 @@ def test_untrimmed_threshold_from_one_trial_and_another_codes_history_symbols(id
     own = confirm.interpolate([(duty, held) for duty, _, held in rounds.trials[(8, 0.4)]], 0.0)
     assert borrowed == pytest.approx(own, abs=5e-4)  # the ideal transient keeps a 10 ns grid
     assert gains[0] > 0
+
+
+# A TRIAL WITHOUT A HISTORY SYMBOL
+
+def test_a_trial_without_history_opens_the_round_with_no_symbol_of_its_own():
+    asked = asked_of(7)
+    asked[(8, None)] = [0.503]
+    slots = round_slots(asked)
+    assert slots[0].trial == (8, None, 0.503) and slots[0].code == 8
+    assert [slot.code for slot in slots[1:]] == [7, 7, 7, 7] and len(slots) == 5
+    with pytest.raises(search.SearchError):
+        round_slots({(8, None): [0.5, 0.51]})
+    with pytest.raises(search.SearchError):
+        round_slots({(8, None): [0.5], (9, None): [0.5]})
+
+
+def test_a_trial_without_history_follows_the_settling_symbol_of_a_new_transient(ideal):
+    rounds = Rounds(Context(), FAST, lookahead=(HISTORIES[0], 7))
+    asked = asked_of(7)
+    asked[(8, None)] = [0.503]
+    rounds(asked)
+    session = ideal[0]
+    assert session.codes[:3] == [8, 8, 7] and session.duties[:3] == [0.5, 0.503, 0.4]
+    assert [trial[0] for trial in rounds.trials[(8, None)]] == [0.503]
+
+
+@pytest.mark.parametrize("spare_duty", [0.503, 0.47])
+def test_a_trial_without_history_follows_the_symbol_under_way(ideal, spare_duty):
+    # even a spare of the same duty is passed by, so the trial always has a symbol before it
+    session = IdealSession("unused", "trim", "", "unused", FAST, 1, synthetic.VDD, 30, 8, SWITCH_DELAY)
+    session.set(5, spare_duty, 8)
+    session.run_to(session.falls[5] + 1.5e-6)
+    rounds = Rounds(Context(), FAST, lookahead=(HISTORIES[0], 7), session=session, spare=5)
+    asked = asked_of(7)
+    asked[(8, None)] = [0.503]
+    rounds(asked)
+    assert session.duties[5:8] == [spare_duty, 0.503, 0.4] and session.codes[5:8] == [8, 8, 7]
+
+
+def test_a_trial_without_history_after_another_code_fails(ideal):
+    session = IdealSession("unused", "trim", "", "unused", FAST, 1, synthetic.VDD, 30, 8, SWITCH_DELAY)
+    session.set(5, 0.5, 6)
+    session.run_to(session.falls[5] + 1.5e-6)
+    rounds = Rounds(Context(), FAST, session=session, spare=5)
+    with pytest.raises(search.SearchError):
+        rounds({(8, None): [0.503]})
