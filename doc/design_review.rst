@@ -219,3 +219,7 @@ Cases from a second reading of the plan
      - After a long carrier the railed integrator's dump leaves its common mode low, so the first symbol is decided at 44% to 46%.
      - Held. A carrier timer keeps the integrator dumped after two periods of envd high.
      - pattern bench (threshold_first_symbol)
+   * - C4
+     - CI does not end inside its 120 minutes on the machine at hand.
+     - Not held: with one confirming trial a history, whose other edge is the interpolation trial's decision, CI took 7,324 s, 124 s over.
+     - CI time in the README; threshold_trimmed with its resolution (trimmed_resolution_pct)

@@ -40,13 +40,13 @@ The strobe at the first falling edge after power-up, a pd release or a continuou
 
 ## Results
 
-Every figure below comes from one run of .ci/run (`make test`) on a clean clone of commit 04e3650 (the CI run), with `signoff run` on signoff/brodem.toml over tt, ss_cold and ff_hot in both ranges and eight fixed-seed mismatch samples where the row asks for them, then on signoff/brodem_core.toml. The integrator core is simulated from its drawn and extracted layout (C only) in every macro bench; the bias, slicer, steering delay, pulse generator, carrier timer and decision blocks are schematics. The run ended SIGNOFF PASS for brodem (every row of the specification and the first-symbol row met, its three planted faults caught) and SIGNOFF PASS for brodem_core, and took 10,421 s on a machine about 3.4 times slower than that of the earlier runs (Running it, below). doc/datasheet.md gives the figures of the same run by corner and range.
+Every figure below comes from one run of .ci/run (`make test`) on a clean clone of commit aea4469 (the CI run), with `signoff run` on signoff/brodem.toml over tt, ss_cold and ff_hot in both ranges and eight fixed-seed mismatch samples where the row asks for them, then on signoff/brodem_core.toml. The integrator core is simulated from its drawn and extracted layout (C only) in every macro bench; the bias, slicer, steering delay, pulse generator, carrier timer and decision blocks are schematics. The run ended SIGNOFF PASS for brodem (every row of the specification and the first-symbol row met, its three planted faults caught) and SIGNOFF PASS for brodem_core, and took 7,324 s, over CI's 7,200 s (Running it, below). doc/datasheet.md gives the figures of the same run by corner and range.
 
 | Row | Limit | Worst figure | Corner, range | Status |
 |---|---|---|---|---|
 | threshold_trimmed | 47 to 53% | 48.09% to 51.75% in all 48 runs | tt fast sample 6 (48.09%), ff_hot fast sample 7 (51.75%) | met |
-| threshold_untrimmed (printed) | none | 47.49% to 57.56% | ss_cold fast | printed |
-| threshold_trimmed_tight (stretch) | 48.5 to 51.5% | 3 of 48 runs outside, at most 1.91% from 50% | tt fast sample 6 (48.09%), ss_cold fast sample 6 (51.68%), ff_hot fast sample 7 (51.75%) | missed, stretch |
+| threshold_untrimmed (printed) | none | 47.54% to 57.46% | ss_cold fast | printed |
+| threshold_trimmed_tight (stretch) | 48.5 to 51.5% | 6 of 48 runs outside, at most 1.91% from 50% | tt fast samples 5 (51.57%) and 6 (48.09%), ss_cold fast samples 6 (51.68%) and 8 (51.74%), ff_hot fast samples 7 (51.75%) and 8 (51.74%) | missed, stretch |
 | trim_min_step | 0% or more | 1.133% | tt slow | met |
 | trim_max_step | 1.5% or less | 1.346% | tt fast | met |
 | trim_span | 16% or more | 17.75% | tt slow | met |
@@ -66,15 +66,15 @@ Every figure below comes from one run of .ci/run (`make test`) on a clean clone 
 | cal_hold_slack | 0 ns or more | 0.14 ns | routed logic, fast view | met |
 | cal_route_violations | 0 | 0 | routed logic | met |
 | core_ota_phase_margin (brodem_core) | 55 deg or more | 69.5 deg | ff_hot fast, extracted core alone | met |
-| threshold_first_symbol (signoff/brodem.toml) | 47 to 53% | 50.29% to 51.08% | ss_cold fast (51.08%) | met |
+| threshold_first_symbol (signoff/brodem.toml) | 47 to 53% | 49.18% to 50.98% | ss_cold fast (50.98%) | met |
 
-The macro's three planted faults were all caught in the same run (1,406 s; the three run side by side, and the trim bench under the trim-leg fault was the longest), and the core's layout fault by LVS. doc/trim_table.md and .csv hold every run's code and thresholds, made by benches/trim_table.py from that run's threshold runs.
+The macro's three planted faults were all caught in the same run (670 s; the three run side by side, and the trim bench under the trim-leg fault was the longest), and the core's layout fault by LVS. doc/trim_table.md and .csv hold every run's code and thresholds, made by benches/trim_table.py from that run's threshold runs.
 
-Every one of the 48 threshold runs gave a value: 34 confirmed the interpolated threshold in their second round, 13 after moving the confirming pair once, and one (ff_hot fast sample 8) fell back to the bracketing search. A threshold run plays its trim procedure (seven slope symbols, then offset symbols placed one at a time as their decisions come in) in one transient and all its rounds of trials in a second, each paused between rounds in ngspice's shared library while the bench decides the next symbols; at tt, whose supply and temperature are the trim's own, the rounds play on in the trim transient (doc/notes/brodem_paused-transients.md). Code 8, printed only, takes one trial and the slope in duty of the trimmed code's history symbols.
+Every one of the 48 threshold runs gave a value: 34 confirmed their brackets in the second round and 14 after one confirming trial missed and moved, and none fell back to the bracketing search. A threshold run plays its trim procedure (seven slope symbols, then offset symbols placed one at a time as their decisions come in) in one transient and all its rounds of trials in a second, each paused between rounds in ngspice's shared library while the bench decides the next symbols; at tt, whose supply and temperature are the trim's own, the rounds play on in the trim transient (doc/notes/brodem_paused-transients.md). The trimmed code's two interpolation trials, 1.2% apart, follow a 40% and a 60% symbol. The decision of each is one edge of its history's bracket where it lies on the right side of the interpolated threshold and within 1.2% of it, and only the missing edge takes a confirming trial 0.25% beyond the threshold. A confirming trial that misses moves that side 0.5% once, and a second miss falls back to the bracketing search. The brackets are therefore 0.5% to 1.45% wide, and the figure is the edge farther from 50%, so it holds for every threshold inside the bracket; the bench prints the widest bracket as the figure's resolution (trimmed_resolution_pct, 0.50% to 1.40% in the CI run). Code 8, printed only, takes one trial right after a code-8 symbol near 50% (the settling symbol of the rounds' transient, or at tt the symbol under way after the offset search), interpolated with the slope in duty of the trimmed code's history symbols.
 
-The fast range is centred in the circuit. With the steering delay, code 8 sits at 50.26% (slow) and 50.44% (fast) on the nominal die at tt in the trim bench of the CI run, and at 47.49% to 57.56% over every corner and sample; the trim procedure's predictions put 50% at least 4.9% inside the span of codes 0 to 15 in every run. The drift of code 8 to the corners was measured for the delay and for a range-selected trim leg, and the leg drifts less (doc/notes/brodem_envdelay-centring.md), so that choice stays open. The slicer's skew spread over the eight samples at tt fell from 75 to 56 ns rms against an aim of 30 ns (doc/notes/brodem_slicer-skew-mismatch.md). The OTA's output common mode stays within 51 mV of vref at rest on eight samples at every corner with one feed path and a start-up aid (doc/notes/brodem_ota-common-mode-range.md). These three aims stand in signoff/pending.
+The fast range is centred in the circuit. With the steering delay, code 8 sits at 50.26% (slow) and 50.44% (fast) on the nominal die at tt in the trim bench of the CI run, and at 47.54% to 57.46% over every corner and sample; the trim procedure's predictions put 50% at least 4.9% inside the span of codes 0 to 15 in every run. The drift of code 8 to the corners was measured for the delay and for a range-selected trim leg, and the leg drifts less (doc/notes/brodem_envdelay-centring.md), so that choice stays open. The slicer's skew spread over the eight samples at tt fell from 75 to 56 ns rms against an aim of 30 ns (doc/notes/brodem_slicer-skew-mismatch.md). The OTA's output common mode stays within 51 mV of vref at rest on eight samples at every corner with one feed path and a start-up aid (doc/notes/brodem_ota-common-mode-range.md). These three aims stand in signoff/pending.
 
-The pattern bench also finds the threshold of the first symbol after a continuous carrier, at the trimmed code. Each trial starts from the operating point with env high, the state a long carrier settles to, and the threshold is interpolated from two trials and confirmed by a decision 0.25% either side, as in the threshold bench. In the CI run it came to 50.85% and 50.47% at tt, 50.30% and 51.08% at ss_cold and 50.42% and 50.29% at ff_hot (slow and fast range, the confirmed bracket's far edge). Before the carrier timer the same bench gave 46.22% at tt and 44.31% at ss_cold in the fast range (doc/notes/brodem_carrier-first-symbol.md). This row is the project's own, in signoff/brodem.toml.
+The pattern bench also finds the threshold of the first symbol after a continuous carrier, at the trimmed code. Each trial starts from the operating point with env high, the state a long carrier settles to. The threshold is interpolated from two trials 1.2% apart, whose decisions are the edges of its bracket where they fall either side of it, and a missing edge takes a trial 0.25% beyond it, as in the threshold bench. In the CI run it came to 50.84% and 50.92% at tt, 49.18% and 50.98% at ss_cold and 49.28% and 49.29% at ff_hot (slow and fast range, the bracket's far edge). In every run the two interpolation trials fell either side of the threshold, so each bracket is their 1.2% and no further trial was needed. Before the carrier timer the same bench gave 46.22% at tt and 44.31% at ss_cold in the fast range (doc/notes/brodem_carrier-first-symbol.md). This row is the project's own, in signoff/brodem.toml.
 
 ## Layout
 
@@ -148,7 +148,7 @@ Two commands do all the set-up themselves:
 
 `signoff sim signoff/brodem.toml BENCH --corner tt` runs one bench at one corner while working. The Python packages are numpy, pytest, matplotlib and klayout (requirements.txt).
 
-The CI run took 10,421 s on 8 cores from `make test` to the last verdict: brodem's specification check 8,977 s, its three faults 1,406 s side by side and brodem_core with the set-up under a minute. The machine was slower than that of the earlier runs. The benches whose method did not change took 3.2 to 3.6 times the CPU time of the CI run on e0b64d3 (threshold 43,679 CPU-s against 13,216, trim 2,695 against 819, function 1,111 against 349, startup 5,469 against 1,503, model 6,153 against 1,691), and that run took 2,982 s there. The first-symbol trials added to the pattern bench took 1,920 CPU-s of the check's 67,413 (26 trials, about 74 s each), which at that ratio is about 580 CPU-s on the earlier machine. Scaled the same way this run comes to about 3,100 s there (52 minutes), an estimate, inside the budget of 60 minutes; the aim of 45 and the specification's 30 stand in signoff/pending. On this machine, where CI runs now, the run is over CI's 120 minutes: CI's own runs of 864bc5a and 3d55e2a, whose cells, benches and configuration are those of 04e3650 but for comments, did not end inside them, and the check's 67,413 CPU-s cannot end inside 7,200 s on eight cores. .ci/run on a clean clone of 3d55e2a here took about 11,230 s (specification check 9,414 s) and failed: the trim bench's slow-range run (42 symbols) did not end inside signoff's default time-out of 30 minutes, so the three trim rows gave no value and the trim-leg fault could not be judged. Every other row came out as in the CI run, with the same worst figures (all met but the stretch row threshold_trimmed_tight, missed there too). The trim, startup, threshold, pattern and model benches now allow 60 minutes a run. With that time-out, `signoff sim` of the trim bench at tt, beside three to five other runs on the machine, took 31 minutes in the slow range and gave the CI run's trim figures, and with the trim-leg fault's patch on a copy it missed trim_max_step as it must (2.00% slow, 1.63% fast). .ci/run was not run whole after that change. ngspice's device bypass cut the threshold bench by 26% and was dropped, because it moved a first-symbol trial that starts from the operating point by 13 mV (signoff/pending, ci-time). The threshold bench's mean run times were 1,049 s and 696 s at tt (slow and fast range), 1,121 s and 798 s at ss_cold and 1,040 s and 760 s at ff_hot. A threshold run is seven slope symbols, two to six offset symbols, 12 history and trial symbols for the trimmed code, two more for code 8 where it is not the trimmed code and four more for each moved pair; at ss_cold and ff_hot its rounds open a second transient with an operating point and a settling symbol, at tt they play on in the first. Every deck of the whole macro keeps only the vectors it reads. The model bench's six runs took 833 to 1,203 s and the pattern bench's 1,082 to 1,532 s. The faults' time is that of the trim bench under the trim-leg fault. doc/notes/brodem_ci-time.md has every attempt and what is left.
+The CI run took 7,324 s on 8 cores from `make test` to the last verdict: brodem's specification check 6,631 s, its three faults 670 s side by side and brodem_core with the set-up under a minute. That is 124 s over CI's 120 minutes, so this design does not land on this machine yet, and it is over the budget of 60 minutes, the aim of 45 and the specification's 30 (signoff/pending, ci-time). The check's runs took 50,822 CPU-s (threshold 37,582, pattern 4,735, model 3,106, startup 2,189, trim 2,083, function 963, the rest 163), against 67,413 in the run on 04e3650 on an earlier machine. A threshold run simulates about a sixth less than before (16% and 18% less time at tt for sample 2, slow and fast range), with one confirming trial a history where nothing misses and code 8 without a history symbol of its own, and the startup bench 17 symbols in place of 26. The machine's speed moved during the run: the threshold runs at tt took about 1.5 times as long a symbol as in a `signoff sim` run of the same decks made before it, and the faults took 670 s while the same trim bench's slow range had taken 1,182 s in the check (doc/notes/brodem_ci-time.md).
 
 ## Files
 

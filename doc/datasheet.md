@@ -4,7 +4,7 @@ brodem is the forward-link PWM demodulator of a passive UHF RFID tag, a SKY130 m
 
 ## Sources of the figures
 
-Unless another run is named beside it, every figure below whose source is "extracted core", "core alone" or "model" comes from one run of .ci/run (`make test`) on a clean clone of commit 04e3650 (the CI run), with `signoff run` on signoff/brodem.toml and signoff/brodem_core.toml. The run ended SIGNOFF PASS for both. The "logic" and "routed logic" figures come from the same run, and are the same as in the runs before it, as rtl/ and flow/ did not change.
+Unless another run is named beside it, every figure below whose source is "extracted core", "core alone" or "model" comes from one run of .ci/run (`make test`) on a clean clone of commit aea4469 (the CI run), with `signoff run` on signoff/brodem.toml and signoff/brodem_core.toml. The run ended SIGNOFF PASS for both. The "logic" and "routed logic" figures come from the same run, and are the same as in the runs before it, as rtl/ and flow/ did not change.
 
 | Source | What was simulated |
 |---|---|
@@ -60,15 +60,15 @@ The table holds every row of the specification's locked limits for brodem and br
 
 | Row | Limit | Corner | Slow range | Fast range | Status | Source |
 |---|---|---|---|---|---|---|
-| threshold_trimmed | 47 to 53% | tt | 49.00 (49.00 to 50.53) | 48.09 (48.09 to 50.97) | met | extracted core |
-|  |  | ss_cold | 51.24 (49.38 to 51.24) | 51.68 (49.35 to 51.68) | met | extracted core |
-|  |  | ff_hot | 50.91 (49.22 to 50.91) | 51.75 (49.50 to 51.75) | met | extracted core |
-| threshold_untrimmed (code 8) | none, printed | tt | 53.30 (49.25 to 53.30) | 55.43 (47.77 to 55.43) | printed | extracted core |
-|  |  | ss_cold | 53.26 (48.84 to 53.26) | 57.56 (47.49 to 57.56) | printed | extracted core |
-|  |  | ff_hot | 54.13 (50.06 to 54.13) | 55.52 (49.13 to 55.52) | printed | extracted core |
-| threshold_trimmed_tight (stretch) | 48.5 to 51.5% | tt | 49.00 (49.00 to 50.53) | 48.09 (48.09 to 50.97) | missed, 1 of 16 | extracted core |
-|  |  | ss_cold | 51.24 (49.38 to 51.24) | 51.68 (49.35 to 51.68) | missed, 1 of 16 | extracted core |
-|  |  | ff_hot | 50.91 (49.22 to 50.91) | 51.75 (49.50 to 51.75) | missed, 1 of 16 | extracted core |
+| threshold_trimmed | 47 to 53% | tt | 48.70 (48.70 to 50.84) | 48.09 (48.09 to 51.57) | met | extracted core |
+|  |  | ss_cold | 51.23 (49.16 to 51.23) | 51.74 (48.93 to 51.74) | met | extracted core |
+|  |  | ff_hot | 48.84 (48.84 to 50.91) | 51.75 (48.93 to 51.75) | met | extracted core |
+| threshold_untrimmed (code 8) | none, printed | tt | 53.25 (49.25 to 53.25) | 55.31 (47.76 to 55.31) | printed | extracted core |
+|  |  | ss_cold | 53.20 (48.77 to 53.20) | 57.46 (47.54 to 57.46) | printed | extracted core |
+|  |  | ff_hot | 54.11 (50.06 to 54.11) | 55.42 (49.07 to 55.42) | printed | extracted core |
+| threshold_trimmed_tight (stretch) | 48.5 to 51.5% | tt | 48.70 (48.70 to 50.84) | 48.09 (48.09 to 51.57) | missed, 2 of 16 | extracted core |
+|  |  | ss_cold | 51.23 (49.16 to 51.23) | 51.74 (48.93 to 51.74) | missed, 2 of 16 | extracted core |
+|  |  | ff_hot | 48.84 (48.84 to 50.91) | 51.75 (48.93 to 51.75) | missed, 2 of 16 | extracted core |
 | trim_min_step | 0% or more | tt | 1.133% | 1.218% | met | extracted core |
 | trim_max_step | 1.5% or less | tt | 1.285% | 1.346% | met | extracted core |
 | trim_span | 16% or more | tt | 17.75% | 19.04% | met | extracted core |
@@ -102,15 +102,15 @@ The table holds every row of the specification's locked limits for brodem and br
 | cal_hold_slack | 0 ns or more | fast view | 0.140 ns | | met | routed logic |
 | cal_route_violations | 0 | | 0 | | met | routed logic |
 | core_ota_phase_margin (brodem_core) | 55 deg or more | every corner | 69.5 deg worst (ff_hot, fast range), 69.5 to 71.1 deg over the six runs | | met | core alone |
-| threshold_first_symbol (signoff/brodem.toml) | 47 to 53% | tt | 50.85% | 50.47% | met | extracted core |
-|  |  | ss_cold | 50.30% | 51.08% | met | extracted core |
-|  |  | ff_hot | 50.42% | 50.29% | met | extracted core |
+| threshold_first_symbol (signoff/brodem.toml) | 47 to 53% | tt | 50.84% | 50.92% | met | extracted core |
+|  |  | ss_cold | 49.18% | 50.98% | met | extracted core |
+|  |  | ff_hot | 49.28% | 49.29% | met | extracted core |
 
 Power is the supply power averaged over the pattern bench at tt. valid_delay runs from the 50% falling crossing of env that ends a symbol to the rising edge of valid. signoff's table for brodem_core gives only the worst figure and the spread of its row.
 
-threshold_trimmed is met in all 48 runs. Every run gave a value: 34 confirmed the interpolated threshold in their second round, 13 after moving the confirming pair once, and one (ff_hot, fast range, sample 8) fell back to the bracketing search. The stretch row, 50 +/- 1.5%, is missed by 0.18% to 0.41% on three fast-range runs (tt sample 6, ss_cold sample 6, ff_hot sample 7). Code 8 takes one trial after a 40% symbol, interpolated with the held value's slope in duty from the trimmed code's 40% and 60% history symbols (doc/notes/brodem_paused-transients.md).
+threshold_trimmed is met in all 48 runs. Every run gave a value: 34 confirmed their brackets in the second round and 14 after one confirming trial missed and moved, and none fell back to the bracketing search. Each history's bracket takes the decision of its own interpolation trial as one edge where that trial lies on the right side of the interpolated threshold and within 1.2% of it, and a confirming trial 0.25% beyond the threshold for the other edge, so the brackets are 0.5% to 1.45% wide (0.50% to 1.40% in this run) and the figure is the edge farther from 50%. The stretch row, 50 +/- 1.5%, is missed by 0.07% to 0.41% on six fast-range runs (tt samples 5 and 6, ss_cold samples 6 and 8, ff_hot samples 7 and 8). Code 8 takes one trial right after a code-8 symbol near 50%, interpolated with the held value's slope in duty from the trimmed code's 40% and 60% history symbols (doc/notes/brodem_paused-transients.md).
 
-threshold_first_symbol is the project's own row, in signoff/brodem.toml. The pattern bench finds the threshold of the first symbol after a continuous carrier at the trimmed code, each trial starting from the operating point with env high, and confirms it as the threshold bench does. The figure is the confirmed bracket's far edge.
+threshold_first_symbol is the project's own row, in signoff/brodem.toml. The pattern bench finds the threshold of the first symbol after a continuous carrier at the trimmed code, each trial starting from the operating point with env high. The two interpolation trials' decisions are the edges of its bracket where they fall either side of it, and a missing edge takes a trial 0.25% beyond it. The figure is the bracket's far edge.
 
 The noise figure is an estimate from .noise of the integrator, weighted by the reset integrator's window, not a periodic noise analysis.
 
@@ -120,14 +120,14 @@ The untrimmed threshold is the one at code 8. The offset is the threshold less 5
 
 | Corner | Range | Code 8 | Offset at code 8 | Trimmed | Offset after trim | Codes |
 |---|---|---|---|---|---|---|
-| tt | slow | 49.25 to 53.30% | -0.75 to +3.30 | 49.00 to 50.53% | -1.00 to +0.53 | 5 to 8 |
-| tt | fast | 47.77 to 55.43% | -2.23 to +5.43 | 48.09 to 50.97% | -1.91 to +0.97 | 3 to 10 |
-| ss_cold | slow | 48.84 to 53.26% | -1.16 to +3.26 | 49.38 to 51.24% | -0.62 to +1.24 | 6 to 9 |
-| ss_cold | fast | 47.49 to 57.56% | -2.51 to +7.56 | 49.35 to 51.68% | -0.65 to +1.68 | 3 to 10 |
-| ff_hot | slow | 50.06 to 54.13% | +0.06 to +4.13 | 49.22 to 50.91% | -0.78 to +0.91 | 5 to 8 |
-| ff_hot | fast | 49.13 to 55.52% | -0.87 to +5.52 | 49.50 to 51.75% | -0.50 to +1.75 | 4 to 9 |
+| tt | slow | 49.25 to 53.25% | -0.75 to +3.25 | 48.70 to 50.84% | -1.30 to +0.84 | 5 to 8 |
+| tt | fast | 47.76 to 55.31% | -2.24 to +5.31 | 48.09 to 51.57% | -1.91 to +1.57 | 3 to 10 |
+| ss_cold | slow | 48.77 to 53.20% | -1.23 to +3.20 | 49.16 to 51.23% | -0.84 to +1.23 | 6 to 9 |
+| ss_cold | fast | 47.54 to 57.46% | -2.46 to +7.46 | 48.93 to 51.74% | -1.07 to +1.74 | 3 to 10 |
+| ff_hot | slow | 50.06 to 54.11% | +0.06 to +4.11 | 48.84 to 50.91% | -1.16 to +0.91 | 5 to 8 |
+| ff_hot | fast | 49.07 to 55.42% | -0.93 to +5.42 | 48.93 to 51.75% | -1.07 to +1.75 | 4 to 9 |
 
-Over all 48 runs the offset is -2.51 to +7.56 before trim and -1.91 to +1.75 after it. The steering delay moves time from the up ramp to the down ramp in the fast range and cancels most of the strobes' dead time there, so both ranges start near 50% and every trimmed code lies between 3 and 10, well inside the trim's reach. The trimmed threshold is the edge of the confirmed bracket farther from 50%, so each figure holds for every threshold inside the bracket.
+Over all 48 runs the offset is -2.46 to +7.46 before trim and -1.91 to +1.75 after it. The steering delay moves time from the up ramp to the down ramp in the fast range and cancels most of the strobes' dead time there, so both ranges start near 50% and every trimmed code lies between 3 and 10, well inside the trim's reach. The trimmed threshold is the edge of the confirmed bracket farther from 50%, so each figure holds for every threshold inside the bracket.
 
 ## Model
 
@@ -196,7 +196,7 @@ The probability of a wrong decision against the envelope's duty, from the model.
 
 signoff/pending holds every open item with its reason and its run; in short:
 
-- The CI run took 10,421 s on a machine that ran the unchanged benches 3.2 to 3.6 times slower than the one of the run before, which took 50 minutes. Scaled the same way it is about 52 minutes, inside the budget of 60 but over the aim of 45 and the specification's 30. On that machine, where CI runs now, the run does not end inside CI's 120 minutes. A later run of the same design there (3d55e2a) failed when the trim bench's slow-range run passed signoff's default time-out of 30 minutes; the macro benches now allow 60 minutes a run, and the whole run was not repeated.
+- The CI run took 7,324 s on 8 cores, 124 s over CI's 120 minutes on the machine at hand, so this design does not land there yet; it is also over the budget of 60 minutes, the aim of 45 and the specification's 30. The threshold bench now takes one confirming trial a history, with the interpolation trial's decision as the bracket's other edge, and is 74% of the check's CPU time.
 - Only the integrator core is drawn. The pulse generator's layout is next; the bias, slicer, steering delay, carrier timer and decision blocks are schematics.
 - Whether a range-selected trim leg should replace or join the steering delay is open: the leg drifted code 8 less to the corners when both were measured.
 - The slicer has about 2 mV of hysteresis against the plan's 30 to 50 mV, an input offset sigma of 12.4 mV against 4 mV, and a fall-minus-rise skew that spreads 56 ns rms over the eight samples at tt against 30 ns.

@@ -14,7 +14,7 @@ The benches did not see it. The pattern and function benches put two unjudged 50
 
 ## Bench
 
-The pattern bench now also finds the threshold of the first symbol after a settled carrier, at the code that the trim procedure chooses. Each trial is a transient of its own that starts from the operating point with env high, which is the state that a long carrier settles to. The first falling edge comes 4 us later and the trial symbol follows. Two trials 1.2% apart give the interpolated threshold, and a trial 0.25% either side confirms it (brodem/first.py). The row threshold_first_symbol in signoff/brodem.toml holds the confirmed bracket's far edge to 47% to 53% in both ranges at every corner.
+The pattern bench now also finds the threshold of the first symbol after a settled carrier, at the code that the trim procedure chooses. Each trial is a transient of its own that starts from the operating point with env high, which is the state that a long carrier settles to. The first falling edge comes 4 us later and the trial symbol follows. Two trials 1.2% apart give the interpolated threshold, and their decisions are the edges of its bracket where they fall either side of it; a missing edge takes a trial 0.25% beyond the threshold (brodem/first.py; until aea4469 a trial 0.25% either side confirmed every threshold). The row threshold_first_symbol in signoff/brodem.toml holds the confirmed bracket's far edge to 47% to 53% in both ranges at every corner.
 
 A trial from the operating point and one after a supply ramp and 120 us of carrier agree. In the scratch deck with the first timer below, the 46% first symbol was held at -18.80 mV after the operating point and 4 us of carrier, -18.81 mV after 20 us and -18.19 mV after the ramp and 120 us (schematic core, tt, fast range).
 

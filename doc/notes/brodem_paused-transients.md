@@ -39,9 +39,11 @@ falling edge, a code until its switch. live.Session refuses any other change.
   trimmed code's 40% and 60% history symbols at the same corner. The trim current moves both ramps
   alike, so that slope differs by about 1% over the codes.
 
-A threshold run is now 7 + 5 slope and sweep symbols and 1 + 4 + 8 + 2 round symbols (13 where
+A threshold run was then 7 + 5 slope and sweep symbols and 1 + 4 + 8 + 2 round symbols (13 where
 code 8 is trimmed), with two operating points, against 32 to 37 symbols and four or five
-operating points before. The pattern bench's trim procedure is the same 12 symbols.
+operating points before. Since aea4469 code 8's trial opens the first round right after a code-8
+symbol, and each history takes one confirming trial, so the rounds are 1 + 1 + 4 + 4 symbols when
+nothing misses (doc/notes/brodem_ci-time.md, section Fewer confirming trials). The pattern bench's trim procedure is the same 12 symbols.
 
 At the first pause after the operating point ngspice reports "Too many iterations without
 convergence" where later pauses report "pause requested"; the transient resumes from the pause
