@@ -180,13 +180,7 @@ def measure(run_round, predictions, level, confirm=None, groups=None, riders=Non
             else:
                 failed[key] = results[key].interpolated
         pairs = again
-        if failed:
-            brackets = search.search(_bits_only(run_round), failed)
-            for key, bracket in brackets.items():
-                results[key].searched = True
-                results[key].limit = bracket.limit
-                if bracket.limit is None:
-                    results[key].low, results[key].high = bracket.low, bracket.high
+        _search(run_round, results, failed)
     return results
 
 
@@ -247,13 +241,19 @@ def _confirm_edges(run_round, results, first):
         answers = _checked(run_round(asked), asked)
         for key in decided:
             decided[key] += [(duty, bit) for duty, bit, _ in answers[key]]
-    if failed:
-        brackets = search.search(_bits_only(run_round), failed)
-        for key, bracket in brackets.items():
-            results[key].searched = True
-            results[key].limit = bracket.limit
-            if bracket.limit is None:
-                results[key].low, results[key].high = bracket.low, bracket.high
+    _search(run_round, results, failed)
+
+
+def _search(run_round, results, failed):
+    """The bracketing search for the keys in failed ({key: interpolated threshold})."""
+    if not failed:
+        return
+    brackets = search.search(_bits_only(run_round), failed)
+    for key, bracket in brackets.items():
+        results[key].searched = True
+        results[key].limit = bracket.limit
+        if bracket.limit is None:
+            results[key].low, results[key].high = bracket.low, bracket.high
 
 
 def _bits_only(run_round):
