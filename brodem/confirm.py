@@ -7,8 +7,9 @@ decide 0 below and 1 above. A pair that misses on one side moves 0.5% that way o
 miss hands the key to the bracketing search.
 
 With reuse, a decision of the interpolation's own trials serves as one edge of its key's bracket
-where it lies on the right side and within 1.2% of the interpolated threshold, and only the
-missing edge takes a confirming trial, 0.25% beyond the threshold. The bracket is then up to
+(a 0 the lower edge, a 1 the upper) where it lies no more than 1.2% beyond the interpolated
+threshold on that side, and only the missing edge takes a confirming trial, 0.25% beyond the
+threshold. The bracket is then up to
 1.45% wide in place of 0.5%, and its far edge is the figure.
 """
 

@@ -70,7 +70,7 @@ Every figure below comes from one run of .ci/run (`make test`) on a clean clone 
 
 The macro's three planted faults were all caught in the same run (670 s; the three run side by side, and the trim bench under the trim-leg fault was the longest), and the core's layout fault by LVS. doc/trim_table.md and .csv hold every run's code and thresholds, made by benches/trim_table.py from that run's threshold runs.
 
-Every one of the 48 threshold runs gave a value: 34 confirmed their brackets in the second round and 14 after one confirming trial missed and moved, and none fell back to the bracketing search. A threshold run plays its trim procedure (seven slope symbols, then offset symbols placed one at a time as their decisions come in) in one transient and all its rounds of trials in a second, each paused between rounds in ngspice's shared library while the bench decides the next symbols; at tt, whose supply and temperature are the trim's own, the rounds play on in the trim transient (doc/notes/brodem_paused-transients.md). The trimmed code's two interpolation trials, 1.2% apart, follow a 40% and a 60% symbol. The decision of each is one edge of its history's bracket where it lies on the right side of the interpolated threshold and within 1.2% of it, and only the missing edge takes a confirming trial 0.25% beyond the threshold. A confirming trial that misses moves that side 0.5% once, and a second miss falls back to the bracketing search. The brackets are therefore 0.5% to 1.45% wide, and the figure is the edge farther from 50%, so it holds for every threshold inside the bracket; the bench prints the widest bracket as the figure's resolution (trimmed_resolution_pct, 0.50% to 1.40% in the CI run). Code 8, printed only, takes one trial right after a code-8 symbol near 50% (the settling symbol of the rounds' transient, or at tt the symbol under way after the offset search), interpolated with the slope in duty of the trimmed code's history symbols.
+Every one of the 48 threshold runs gave a value: 34 confirmed their brackets in the second round and 14 after one confirming trial missed and moved, and none fell back to the bracketing search. A threshold run plays its trim procedure (seven slope symbols, then offset symbols placed one at a time as their decisions come in) in one transient and all its rounds of trials in a second, each paused between rounds in ngspice's shared library while the bench decides the next symbols; at tt, whose supply and temperature are the trim's own, the rounds play on in the trim transient (doc/notes/brodem_paused-transients.md). The trimmed code's two interpolation trials, 1.2% apart, follow a 40% and a 60% symbol. The decision of each is one edge of its history's bracket (a 0 the lower edge, a 1 the upper) where it lies no more than 1.2% beyond the interpolated threshold on that side, and only the missing edge takes a confirming trial 0.25% beyond the threshold. A confirming trial that misses moves that side 0.5% once, and a second miss falls back to the bracketing search. The brackets are therefore 0.5% to 1.45% wide, and the figure is the edge farther from 50%, so it holds for every threshold inside the bracket; the bench prints the widest bracket as the figure's resolution (trimmed_resolution_pct, 0.50% to 1.40% in the CI run). Code 8, printed only, takes one trial right after a code-8 symbol near 50% (the settling symbol of the rounds' transient, or at tt the symbol under way after the offset search), interpolated with the slope in duty of the trimmed code's history symbols.
 
 The fast range is centred in the circuit. With the steering delay, code 8 sits at 50.26% (slow) and 50.44% (fast) on the nominal die at tt in the trim bench of the CI run, and at 47.54% to 57.46% over every corner and sample; the trim procedure's predictions put 50% at least 4.9% inside the span of codes 0 to 15 in every run. The drift of code 8 to the corners was measured for the delay and for a range-selected trim leg, and the leg drifts less (doc/notes/brodem_envdelay-centring.md), so that choice stays open. The slicer's skew spread over the eight samples at tt fell from 75 to 56 ns rms against an aim of 30 ns (doc/notes/brodem_slicer-skew-mismatch.md). The OTA's output common mode stays within 51 mV of vref at rest on eight samples at every corner with one feed path and a start-up aid (doc/notes/brodem_ota-common-mode-range.md). These three aims stand in signoff/pending.
 

@@ -108,7 +108,7 @@ The table holds every row of the specification's locked limits for brodem and br
 
 Power is the supply power averaged over the pattern bench at tt. valid_delay runs from the 50% falling crossing of env that ends a symbol to the rising edge of valid. signoff's table for brodem_core gives only the worst figure and the spread of its row.
 
-threshold_trimmed is met in all 48 runs. Every run gave a value: 34 confirmed their brackets in the second round and 14 after one confirming trial missed and moved, and none fell back to the bracketing search. Each history's bracket takes the decision of its own interpolation trial as one edge where that trial lies on the right side of the interpolated threshold and within 1.2% of it, and a confirming trial 0.25% beyond the threshold for the other edge, so the brackets are 0.5% to 1.45% wide (0.50% to 1.40% in this run) and the figure is the edge farther from 50%. The stretch row, 50 +/- 1.5%, is missed by 0.07% to 0.41% on six fast-range runs (tt samples 5 and 6, ss_cold samples 6 and 8, ff_hot samples 7 and 8). Code 8 takes one trial right after a code-8 symbol near 50%, interpolated with the held value's slope in duty from the trimmed code's 40% and 60% history symbols (doc/notes/brodem_paused-transients.md).
+threshold_trimmed is met in all 48 runs. Every run gave a value: 34 confirmed their brackets in the second round and 14 after one confirming trial missed and moved, and none fell back to the bracketing search. Each history's bracket takes the decision of its own interpolation trial as one edge (a 0 the lower edge, a 1 the upper) where it lies no more than 1.2% beyond the interpolated threshold on that side, and a confirming trial 0.25% beyond the threshold for the other edge, so the brackets are 0.5% to 1.45% wide (0.50% to 1.40% in this run) and the figure is the edge farther from 50%. The stretch row, 50 +/- 1.5%, is missed by 0.07% to 0.41% on six fast-range runs (tt samples 5 and 6, ss_cold samples 6 and 8, ff_hot samples 7 and 8). Code 8 takes one trial right after a code-8 symbol near 50%, interpolated with the held value's slope in duty from the trimmed code's 40% and 60% history symbols (doc/notes/brodem_paused-transients.md).
 
 threshold_first_symbol is the project's own row, in signoff/brodem.toml. The pattern bench finds the threshold of the first symbol after a continuous carrier at the trimmed code, each trial starting from the operating point with env high. The two interpolation trials' decisions are the edges of its bracket where they fall either side of it, and a missing edge takes a trial 0.25% beyond it. The figure is the bracket's far edge.
 

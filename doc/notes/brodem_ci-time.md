@@ -200,7 +200,7 @@ over three hours here.
 
 The machine changed again (8 cores, AMD EPYC). `signoff sim` of the threshold bench at tt with eight samples on c0c3de5, whose cells and benches are 04e3650's, took 9,478 CPU-s with eight runs at once, 0.69 of the same runs' time in the CI run on 04e3650, and the function bench at tt took 727 CPU-s against 1,190 there. Scaled by 0.69 the whole run would have taken about 7,500 s, over CI's 7,200 s, so the simulated symbols were cut where the method allows:
 
-- Threshold bench: the decision of each history's interpolation trial is one edge of that history's bracket, where it lies on the right side of the interpolated threshold and within 1.2% of it, and only the missing edge takes a confirming trial 0.25% beyond the threshold (brodem/confirm.py, reuse). A miss moves that side 0.5% once, and a second miss falls back to the search. A run that misses nothing takes two confirming trials in place of four. The bracket is up to 1.45% wide in place of 0.5%; its far edge stays the figure, and the bench prints the widest bracket as trimmed_resolution_pct.
+- Threshold bench: the decision of each history's interpolation trial is one edge of that history's bracket, (a 0 the lower edge, a 1 the upper) where it lies no more than 1.2% beyond the interpolated threshold on that side, and only the missing edge takes a confirming trial 0.25% beyond the threshold (brodem/confirm.py, reuse). A miss moves that side 0.5% once, and a second miss falls back to the search. A run that misses nothing takes two confirming trials in place of four. The bracket is up to 1.45% wide in place of 0.5%; its far edge stays the figure, and the bench prints the widest bracket as trimmed_resolution_pct.
 - Threshold bench: code 8's one trial opens the first round right after a code-8 symbol near 50% (the rounds' settling symbol, or at tt the symbol under way after the offset search), in place of a 40% history symbol of its own in the second round.
 - Pattern bench: the first-symbol trials take their edges the same way, so a run needs two trials where they fall either side of the threshold.
 - Startup bench: four judged symbols after each start, 17 symbols in place of 26.
