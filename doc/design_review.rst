@@ -223,3 +223,7 @@ Cases from a second reading of the plan
      - CI does not end inside its 120 minutes on the machine at hand.
      - Not held: with one confirming trial a history, whose other edge is the interpolation trial's decision, CI took 7,324 s, 124 s over.
      - CI time in the README; threshold_trimmed with its resolution (trimmed_resolution_pct)
+   * - C5
+     - 20 us from power-up is too short at ss_cold in the slow range: the OTA's common mode still moves, and the first symbol can be decided wrong.
+     - Held: the datasheet asks for 70 us.
+     - startup deck outside CI (datasheet, Results)

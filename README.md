@@ -36,7 +36,7 @@ The plot shows the held differential value against the envelope's duty at code 8
 | data | output | rail to rail | decision of the last symbol, written once per decision inside the capture slot |
 | valid | output | rail to rail | one pulse after each falling edge of env, about 120 ns wide at tt (function bench of the CI run) |
 
-The strobe at the first falling edge after power-up, a pd release or a continuous carrier carries no symbol, and the tag logic drops it. No strobe fires before that edge. The first falling edge of env must come at least 20 us after the supply reaches its level, as in the startup bench. After a much shorter wait the first symbol can be decided wrong.
+The strobe at the first falling edge after power-up, a pd release or a continuous carrier carries no symbol, and the tag logic drops it. No strobe fires before that edge. The first falling edge of env must come at least 70 us after the supply reaches its level.
 
 ## Results
 

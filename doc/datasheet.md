@@ -31,7 +31,7 @@ signoff's own table writes "on the schematic" for every row of brodem, because t
 | data | output | rail to rail | decision of the last symbol, written once per decision inside the capture slot |
 | valid | output | rail to rail | one pulse after each falling edge of env, about 120 ns wide at tt (function bench, extracted core) |
 
-A symbol starts at a falling edge of env and is a one when its high time exceeds 50% of the period. The strobe at the first falling edge after power-up, a pd release or a continuous carrier carries no symbol, and the tag logic must drop it. No strobe fires before that edge. The first falling edge of env must come at least 20 us after the supply reaches its level, as in the startup bench. After a much shorter wait the first symbol can be decided wrong. Once env has stayed high for about two periods, the integrator is held dumped until env falls, so the symbol after the strobe that ends a carrier starts from a dump like every other symbol.
+A symbol starts at a falling edge of env and is a one when its high time exceeds 50% of the period. The strobe at the first falling edge after power-up, a pd release or a continuous carrier carries no symbol, and the tag logic must drop it. No strobe fires before that edge. The first falling edge of env must come at least 70 us after the supply reaches its level. Once env has stayed high for about two periods, the integrator is held dumped until env falls, so the symbol after the strobe that ends a carrier starts from a dump like every other symbol.
 
 ## Operating conditions
 
@@ -44,7 +44,7 @@ A symbol starts at a falling edge of env and is a one when its high time exceeds
 | env | 0.2 V low and 0.8 V high, driven from 200 kOhm with 1 us edges |
 | Symbol period | 16 us in the slow range (range = 0), 4 us in the fast range (range = 1) |
 | Trim | chosen once per range and die at 1.2 V and 27 C, then held over supply and temperature |
-| First falling edge of env | at least 20 us after the supply reaches its level (startup bench) |
+| First falling edge of env | at least 70 us after the supply reaches its level (first symbol at 47% and 53% after power-up, ss_cold, slow range) |
 
 The results are given at three corners. The threshold rows are run on eight fixed-seed mismatch samples at each corner and range.
 
@@ -111,6 +111,21 @@ Power is the supply power averaged over the pattern bench at tt. valid_delay run
 threshold_trimmed is met in all 48 runs. Every run gave a value: 34 confirmed their brackets in the second round and 14 after one confirming trial missed and moved, and none fell back to the bracketing search. Each history's bracket takes the decision of its own interpolation trial as one edge (a 0 the lower edge, a 1 the upper) where it lies no more than 1.2% beyond the interpolated threshold on that side, and a confirming trial 0.25% beyond the threshold for the other edge, so the brackets are 0.5% to 1.45% wide (0.50% to 1.40% in this run) and the figure is the edge farther from 50%. The stretch row, 50 +/- 1.5%, is missed by 0.07% to 0.41% on six fast-range runs (tt samples 5 and 6, ss_cold samples 6 and 8, ff_hot samples 7 and 8). Code 8 takes one trial right after a code-8 symbol near 50%, interpolated with the held value's slope in duty from the trimmed code's 40% and 60% history symbols (doc/notes/brodem_paused-transients.md).
 
 threshold_first_symbol is the project's own row, in signoff/brodem.toml. The pattern bench finds the threshold of the first symbol after a continuous carrier at the trimmed code, each trial starting from the operating point with env high. The two interpolation trials' decisions are the edges of its bracket where they fall either side of it, and a missing edge takes a trial 0.25% beyond it. The figure is the bracket's far edge.
+
+The wait from power-up in the operating conditions comes from one run outside CI on commit d4442ee, `signoff sim signoff/brodem.toml startup --corner ss_cold --at range=0` 16 times (nominal die, extracted core), each with the startup deck's sequence replaced by env high from the start of the 10 us supply ramp, its first falling edge the wait after the supply reaches its level, then symbols of D, 60%, D, 40% and D duty with D at 47% or 53%, at code 7 or code 8. Every decision was right. The table gives the first symbol's held value beside that of the same symbol two symbols later, and the output common mode 0.6 us before the first falling edge. The held value moves 4.75 mV per 1% of duty here.
+
+| Wait | Code | Common mode | 47%, first | 47%, two later | 53%, first | 53%, two later |
+|---|---|---|---|---|---|---|
+| 20 us | 7 | 0.324 V | -7.46 mV | -7.79 mV | +21.70 mV | +20.71 mV |
+| 20 us | 8 | 0.320 V | -9.60 mV | -13.32 mV | +19.51 mV | +15.20 mV |
+| 35 us | 7 | 0.614 V | -11.83 mV | -7.82 mV | +17.50 mV | +20.77 mV |
+| 35 us | 8 | 0.615 V | -13.28 mV | -13.35 mV | +16.03 mV | +15.23 mV |
+| 50 us | 7 | 0.560 V | -8.28 mV | -7.74 mV | +20.17 mV | +20.78 mV |
+| 50 us | 8 | 0.560 V | -13.26 mV | -13.29 mV | +15.14 mV | +15.23 mV |
+| 70 us | 7 | 0.489 V | -6.98 mV | -7.74 mV | +21.44 mV | +20.80 mV |
+| 70 us | 8 | 0.489 V | -14.77 mV | -13.29 mV | +13.64 mV | +15.26 mV |
+
+In these runs the carrier timer trips 48.7 us after the supply reaches its level, and the output common mode is within 0.48 to 0.49 V from 55 us on. After 20 and 35 us the integrator has run on the carrier (the strobe at the first falling edge held 233 to 235 mV and 476 mV) while its common mode still moves, and the first symbol lies up to 4.3 mV (0.9% of duty) from the later one. At 50 us the timer has tripped only 1.3 us before the falling edge. At 70 us the first symbol starts from a dump on a settled common mode and lies within 1.6 mV (0.34% of duty) of the later one. The startup bench (startup_errors) starts its sequence 20 us after the supply reaches its level with a 60% symbol first; it counts decision errors and does not put the first symbol near the threshold.
 
 The noise figure is an estimate from .noise of the integrator, weighted by the reset integrator's window, not a periodic noise analysis.
 
