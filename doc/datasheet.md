@@ -125,7 +125,7 @@ The wait from power-up in the operating conditions comes from one run outside CI
 | 70 us | 7 | 0.489 V | -6.98 mV | -7.74 mV | +21.44 mV | +20.80 mV |
 | 70 us | 8 | 0.489 V | -14.77 mV | -13.29 mV | +13.64 mV | +15.26 mV |
 
-In these runs the carrier timer trips 48.7 us after the supply reaches its level, and the output common mode is within 0.48 to 0.49 V from 55 us on. After 20 and 35 us the integrator has run on the carrier (the strobe at the first falling edge held 233 to 235 mV and 476 mV) while its common mode still moves, and the first symbol lies up to 4.3 mV (0.9% of duty) from the later one. At 50 us the timer has tripped only 1.3 us before the falling edge. At 70 us the first symbol starts from a dump on a settled common mode and lies within 1.6 mV (0.34% of duty) of the later one. The startup bench (startup_errors) starts its sequence 20 us after the supply reaches its level with a 60% symbol first; it counts decision errors and does not put the first symbol near the threshold.
+In the 50 and 70 us runs the carrier timer trips 48.7 us after the supply reaches its level, and in the 70 us runs the output common mode is within 0.48 to 0.49 V from 55 us on. After 20 and 35 us the integrator has run on the carrier (the strobe at the first falling edge held 233 to 235 mV and 476 mV) while its common mode still moves, and the first symbol lies up to 4.3 mV (0.9% of duty) from the later one. At 50 us the timer has tripped only 1.3 us before the falling edge. At 70 us the first symbol starts from a dump on a settled common mode and lies within 1.6 mV (0.34% of duty) of the later one. The startup bench (startup_errors) starts its sequence 20 us after the supply reaches its level with a 60% symbol first; it counts decision errors and does not put the first symbol near the threshold.
 
 The noise figure is an estimate from .noise of the integrator, weighted by the reset integrator's window, not a periodic noise analysis.
 
